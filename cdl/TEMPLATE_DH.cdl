@@ -1,0 +1,3 @@
+.SUBCKT TEMPLATE_DH VDD VDDH VSS
+*.PININFO VDD:B VDDH:B VSS:B
+.ENDS

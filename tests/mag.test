@@ -1,0 +1,37 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+proc layout_body {path} {
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+    return [lsearch -all -inline -not -regexp $lines {^timestamp }]
+}
+
+# each generator repaints its committed layout exactly
+foreach gen [glob -nocomplain -directory [file join $root mag gen] *.tcl] {
+    set cell [file rootname [file tail $gen]]
+    if {$cell eq "common"} continue
+    test mag-generated-$cell "mag/$cell.mag is what mag/gen/$cell.tcl writes" -setup {
+        set work [makeDirectory gen_$cell]
+        file mkdir $work/mag/gen $work/spec
+        file copy -force {*}[glob $root/mag/gen/*.tcl] $work/mag/gen
+        file copy -force $root/spec/template.tcl $work/spec
+    } -body {
+        set here [pwd]
+        cd $work
+        set status [catch {exec magic -dnull -noconsole -rcfile $magicrc mag/gen/$cell.tcl < /dev/null} output]
+        cd $here
+        if {![file exists $work/mag/$cell.mag]} {
+            error "generator wrote no layout: $output"
+        }
+        expr {[layout_body $work/mag/$cell.mag] eq [layout_body $root/mag/$cell.mag]}
+    } -cleanup {
+        removeDirectory gen_$cell
+    } -result 1
+}
+
+cleanupTests
