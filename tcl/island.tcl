@@ -1,0 +1,383 @@
+package require Tcl 8.6
+
+namespace eval island {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable nwell_types {nwell nw}
+    variable tie_types {ntapdiff ntapdiffcont nsubdiff nsubdiffcont ntap ntapc nsd nsc}
+    variable max_depth 16
+}
+
+source [file join $island::root spec template.tcl]
+
+proc island::nm {microns} {
+    return [expr {round($microns * 1000.0)}]
+}
+
+proc island::slurp {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# nwell and tie rects of a .mag file and its subcells, in nm of the file's own frame
+proc island::read_mag {path {depth 0}} {
+    variable nwell_types
+    variable tie_types
+    variable max_depth
+
+    if {$depth > $max_depth} {
+        error "$path: subcells nested deeper than $max_depth"
+    }
+    set lines [split [slurp $path] \n]
+    if {[string trim [lindex $lines 0]] ne "magic"} {
+        error "$path: not a Magic layout, the first line is not 'magic'"
+    }
+
+    set scale 10.0
+    set section header
+    set bbox {}
+    set nwell {}
+    set ties {}
+    set uses {}
+    set use {}
+    set number 1
+
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set line [string trim $line]
+        set where "$path:$number"
+        if {$line eq ""} {
+            continue
+        }
+
+        if {[regexp {^<<\s*(\S+)\s*>>$} $line -> name]} {
+            if {$use ne ""} {
+                lappend uses $use
+                set use {}
+            }
+            switch -- $name {
+                labels - properties - end {set section $name}
+                default {set section paint}
+            }
+            set layer $name
+            continue
+        }
+
+        if {[regexp {^use\s} $line] && $section in {paint header use}} {
+            if {$use ne ""} {
+                lappend uses $use
+            }
+            if {![regexp {^use\s+(\S+)\s+(\S+)(?:\s+(\S+))?$} $line -> cell instance location]} {
+                error "$where: unparsed use line: $line"
+            }
+            set use [dict create cell $cell location $location transform {}]
+            set section use
+            continue
+        }
+
+        switch -- $section {
+            header {
+                if {[regexp {^magscale\s+(\d+)\s+(\d+)$} $line -> numerator denominator]} {
+                    if {$numerator == 0 || $denominator == 0} {
+                        error "$where: bad magscale: $line"
+                    }
+                    set scale [expr {10.0 * $numerator / $denominator}]
+                } elseif {![regexp {^(tech|timestamp)\s+\S+$} $line]} {
+                    error "$where: unparsed header line: $line"
+                }
+            }
+            paint {
+                set rect [parse_rect $line $where]
+                set rect [lmap value $rect {expr {$value * $scale}}]
+                if {$layer in $nwell_types} {
+                    lappend nwell $rect
+                } elseif {$layer in $tie_types} {
+                    lappend ties $rect
+                }
+            }
+            use {
+                if {[regexp {^transform((?:\s+-?\d+){6})$} $line -> values]} {
+                    dict set use transform [concat $values]
+                } elseif {[regexp {^array\s} $line]} {
+                    error "$where: arrayed subcell [dict get $use cell] is not read"
+                } elseif {![regexp {^(timestamp\s+\S+|box(\s+-?\d+){4})$} $line]} {
+                    error "$where: unparsed line in a use: $line"
+                }
+            }
+            properties {
+                if {[regexp {^string\s+FIXED_BBOX(\s.*)?$} $line -> values]} {
+                    if {![regexp {^\s*(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s*$} $values -> x1 y1 x2 y2]
+                            || $x1 >= $x2 || $y1 >= $y2} {
+                        error "$where: garbled FIXED_BBOX: $line"
+                    }
+                    set bbox [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
+                }
+            }
+        }
+    }
+    if {$use ne ""} {
+        lappend uses $use
+    }
+
+    # subcells
+    foreach use $uses {
+        set child [subcell_path $path [dict get $use cell] [dict get $use location]]
+        set transform [dict get $use transform]
+        if {[llength $transform] != 6} {
+            error "$path: use of [dict get $use cell] has no transform"
+        }
+        lassign $transform a b c d e f
+        set c [expr {$c * $scale}]
+        set f [expr {$f * $scale}]
+        set inner [read_mag $child [expr {$depth + 1}]]
+        foreach key {nwell ties} {
+            foreach rect [dict get $inner $key] {
+                lassign $rect x1 y1 x2 y2
+                set u1 [expr {$a * $x1 + $b * $y1 + $c}]
+                set v1 [expr {$d * $x1 + $e * $y1 + $f}]
+                set u2 [expr {$a * $x2 + $b * $y2 + $c}]
+                set v2 [expr {$d * $x2 + $e * $y2 + $f}]
+                set placed [list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] \
+                    [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]]
+                if {$key eq "nwell"} {
+                    lappend nwell $placed
+                } else {
+                    lappend ties $placed
+                }
+            }
+        }
+    }
+
+    return [dict create bbox $bbox nwell $nwell ties $ties]
+}
+
+proc island::parse_rect {line where} {
+    if {![regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)$} $line -> x1 y1 x2 y2]} {
+        if {[regexp {^rect\s} $line]} {
+            error "$where: garbled rect: $line"
+        }
+        error "$where: unparsed line in a paint section: $line"
+    }
+    if {$x1 >= $x2 || $y1 >= $y2} {
+        error "$where: garbled rect, empty or reversed: $line"
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc island::subcell_path {parent cell location} {
+    set directory [file dirname $parent]
+    if {$location ne ""} {
+        if {[regexp {^\$(\w+)(.*)$} $location -> variable rest]} {
+            if {![info exists ::env($variable)]} {
+                error "$parent: subcell $cell is under \$$variable, which is not set"
+            }
+            set location $::env($variable)$rest
+        }
+        set directory [file join $directory $location]
+    }
+    set path [file join $directory $cell.mag]
+    if {![file isfile $path]} {
+        error "$parent: subcell $cell not found at $path"
+    }
+    return $path
+}
+
+# positive overlap on one axis and at least touching on the other
+proc island::connected {r s} {
+    lassign $r ax1 ay1 ax2 ay2
+    lassign $s bx1 by1 bx2 by2
+    set x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+    set y [expr {min($ay2, $by2) - max($ay1, $by1)}]
+    return [expr {($x > 0 && $y >= 0) || ($x >= 0 && $y > 0)}]
+}
+
+proc island::overlap {r s} {
+    lassign $r ax1 ay1 ax2 ay2
+    lassign $s bx1 by1 bx2 by2
+    set x1 [expr {max($ax1, $bx1)}]
+    set y1 [expr {max($ay1, $by1)}]
+    set x2 [expr {min($ax2, $bx2)}]
+    set y2 [expr {min($ay2, $by2)}]
+    if {$x1 >= $x2 || $y1 >= $y2} {
+        return {}
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc island::gap {r s} {
+    lassign $r ax1 ay1 ax2 ay2
+    lassign $s bx1 by1 bx2 by2
+    set x [expr {max(0.0, max($ax1, $bx1) - min($ax2, $bx2))}]
+    set y [expr {max(0.0, max($ay1, $by1) - min($ay2, $by2))}]
+    return [expr {hypot($x, $y)}]
+}
+
+proc island::components {rects} {
+    set count [llength $rects]
+    set parent {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend parent $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[connected [lindex $rects $i] [lindex $rects $j]]} {
+                set a [find_root $parent $i]
+                set b [find_root $parent $j]
+                if {$a != $b} {
+                    lset parent [expr {max($a, $b)}] [expr {min($a, $b)}]
+                }
+            }
+        }
+    }
+
+    # components in the order of their first rect in the file
+    set groups [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        dict lappend groups [find_root $parent $i] [lindex $rects $i]
+    }
+    return [dict values $groups]
+}
+
+proc island::find_root {parent i} {
+    while {[lindex $parent $i] != $i} {
+        set i [lindex $parent $i]
+    }
+    return $i
+}
+
+proc island::extent {rects} {
+    set x1 Inf
+    set y1 Inf
+    set x2 -Inf
+    set y2 -Inf
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc island::holds_vdd_tie {rects ties low high} {
+    foreach rect $rects {
+        foreach tie $ties {
+            set common [overlap $rect $tie]
+            if {$common eq ""} {
+                continue
+            }
+            lassign $common -> y1 -> y2
+            if {$y1 < $high && $y2 > $low} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+proc island::um {value} {
+    return [format %.3f [expr {$value / 1000.0}]]
+}
+
+proc island::box_um {rect} {
+    return [join [lmap value $rect {um $value}]]
+}
+
+# dict of islands (count) and violations (one message each)
+proc island::check {path} {
+    set tolerance 1e-6
+    set cell [read_mag $path]
+    set bbox [dict get $cell bbox]
+    if {$bbox eq ""} {
+        error "$path: no FIXED_BBOX property"
+    }
+    lassign $bbox left bottom right top
+    set height [nm $::template::site_height]
+    if {abs($bottom) > $tolerance || abs($top - $height) > $tolerance} {
+        error "$path: FIXED_BBOX runs from y = [um $bottom] to [um $top], not 0 to [um $height]"
+    }
+
+    set vdd [nm $::template::vdd_rail_y]
+    set half [nm $::template::ntap_activ_half]
+    set tie_low [expr {$vdd - $half}]
+    set tie_high [expr {$vdd + $half}]
+    lassign [lmap value $::template::island_band {nm $value}] band_low band_high
+    set margin [nm $::template::island_side_margin]
+    set space [nm $::template::nwell_space_b1]
+
+    set supplied {}
+    set islands {}
+    foreach component [components [dict get $cell nwell]] {
+        if {[holds_vdd_tie $component [dict get $cell ties] $tie_low $tie_high]} {
+            lappend supplied $component
+        } else {
+            lappend islands $component
+        }
+    }
+
+    set violations {}
+    set index 0
+    foreach island $islands {
+        incr index
+        lassign [extent $island] x1 y1 x2 y2
+        set name "island $index ([box_um [list $x1 $y1 $x2 $y2]])"
+        if {$y1 < $band_low - $tolerance} {
+            lappend violations "$name bottom [um $y1] below the island band [um $band_low]"
+        }
+        if {$y2 > $band_high + $tolerance} {
+            lappend violations "$name top [um $y2] above the island band [um $band_high]"
+        }
+        if {$x1 - $left < $margin - $tolerance} {
+            lappend violations "$name [um [expr {$x1 - $left}]] from the left side, under [um $margin]"
+        }
+        if {$right - $x2 < $margin - $tolerance} {
+            lappend violations "$name [um [expr {$right - $x2}]] from the right side, under [um $margin]"
+        }
+        set nearest Inf
+        foreach component $supplied {
+            foreach r $island {
+                foreach s $component {
+                    set nearest [expr {min($nearest, [gap $r $s])}]
+                }
+            }
+        }
+        if {$nearest < $space - $tolerance} {
+            lappend violations "$name [um $nearest] from the VDD NWell, under [um $space]"
+        }
+    }
+    return [dict create islands [llength $islands] violations $violations]
+}
+
+proc island::main {paths} {
+    if {[llength $paths] == 0} {
+        puts stderr "usage: tclsh tcl/island.tcl mag/CELL.mag ..."
+        return 2
+    }
+    set status 0
+    foreach path $paths {
+        set cell [file rootname [file tail $path]]
+        if {[catch {check $path} result]} {
+            puts "$cell error: $result"
+            set status 1
+            continue
+        }
+        set count [dict get $result islands]
+        set violations [dict get $result violations]
+        if {[llength $violations] > 0} {
+            puts "$cell fail: [join $violations {; }]"
+            set status 1
+        } else {
+            puts "$cell ok: $count island[expr {$count == 1 ? {} : {s}}]"
+        }
+    }
+    return $status
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [island::main $::argv]
+}

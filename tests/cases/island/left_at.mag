@@ -1,0 +1,13 @@
+magic
+tech ihp-sg13g2
+timestamp 1797700000
+<< nwell >>
+rect 204 150 364 600
+rect 592 175 672 581
+<< nsubdiff >>
+rect 224 500 344 530
+<< ntapdiff >>
+rect 602 363 662 393
+<< properties >>
+string FIXED_BBOX 0 0 672 756
+<< end >>

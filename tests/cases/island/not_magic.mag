@@ -1,0 +1,3 @@
+magik
+<< nwell >>
+rect 0 0 10 10

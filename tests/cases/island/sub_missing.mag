@@ -1,0 +1,14 @@
+magic
+tech ihp-sg13g2
+timestamp 1797700000
+<< nwell >>
+rect 0 175 80 581
+<< ntapdiff >>
+rect 10 363 70 393
+use no_such_subcell island_0
+timestamp 1797700000
+transform 1 0 280 0 -1 540
+box 0 0 160 450
+<< properties >>
+string FIXED_BBOX 0 0 672 756
+<< end >>
