@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS ?= $(basename $(notdir $(wildcard mag/*.mag)))
 CONFIG := signoff/ifstack.toml
 
-.PHONY: all views mag install test tests signoff clean
+.PHONY: all views mag install study test tests signoff clean
 
 all: views install
 
@@ -26,6 +26,10 @@ mag:
 	for gen in $(foreach c,$(CELLS),$(wildcard mag/gen/$(c).tcl)); do \
 	    $(MAGIC) $$gen > build/log/gen_$$(basename $$gen .tcl).log 2>&1 || exit 1; \
 	done
+
+# schematic stress study of the stacked converter, both specification corners
+study:
+	tclsh tcl/study.tcl -corners "typ slow" -cases all cdl/LS_STK_1.cdl
 
 # committed copies of the built abstracts
 install: views
