@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan of the library was reviewed twice before any cell was drawn. The first review (R1 to R10)
+looked at ordinary operation, at limits, errors and mode changes, and at the budgets. The second
+(S1 to S4) was made by reading the plan and the specification, and its cases were then simulated
+here where a part exists. Each row names the test or run that covers it. A row whose part is not
+built yet says so, and its item stays on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - LS_STK_1 with the N2A and N2B gates at VDD and a plain cross-coupled pair. The off stack's
+       N1/N2 node sits near VDD minus a threshold, so N2A sees 1.50 V across drain and source
+       statically and 1.87 to 1.93 V on a 50 ps edge at typ, against the 1.32 V limit.
+     - The stack's inner nodes are held near VDD while off, and the topology is chosen on a
+       schematic stress study at both corners before layout. The limit stays.
+     - The schematic study chose a 24-device topology (``cdl/LS_STK_1.cdl``, report "LS_STK_1
+       topology study") whose worst pair is 1.258 V at typ and 1.171 V at slow over every edge,
+       load, slew and supply ramp (``make study``). The stress bench on the extraction is not
+       written yet (``brief:review:R1``).
+   * - R2
+     - high
+     - A clean sketch reached 1.3195 V of Vgd at typ through the Cgd coupling of a 50 ps edge, so
+       the clean stress row could already fail and the planted N2A fault would prove nothing.
+     - Every thin device keeps 50 mV of margin at typ on the clean design, and the row runs clean
+       before the fault is planted.
+     - On the schematic every pair keeps at least 12 mV under the 1.27 V that the margin leaves
+       at typ (``make study``). The margin on the extraction and the planted N2A fault wait for
+       the layout (``brief:review:R2``).
+   * - R3
+     - high
+     - Signing off on the project's own extraction makes signoff refuse a patched layout as not an
+       extraction of the cell, so both LS_STK_1 faults end as errors.
+     - ``signoff/ifstack.toml`` has no ``extracted`` key. Benches read ``$SIGNOFF_NETLIST`` and
+       characterisation uses ``signoff extract``.
+     - The configuration has no ``extracted`` key now. The faults check with both LS_STK_1
+       faults is not run yet, because LS_STK_1 is not drawn (``brief:review:R3``).
+   * - R4
+     - high
+     - ThickGateOx carried to the side of LS_UP_HV_1 or LS_DN_HV_1 crosses the kit's tie Activ
+       and comes within 0.225 um of the device Activ of sg13g2_and2_1 (TGO.b, TGO.d).
+     - ThickGateOx stays at least 0.43 um inside each side and 0.27 um from tie Activ, so
+       sg13_hv Activ sits at least 0.70 um from a side.
+     - ``spec/template.tcl`` holds the insets, and ``tests/template.test`` holds them to TGO.a,
+       TGO.b and TGO.e of the kit's rule deck. The abutment check names sg13g2_and2_1 and
+       sg13g2_fill_1, but no thick-oxide cell is drawn yet (``brief:review:R4``).
+   * - R5
+     - high
+     - LS_STK_1 on rows 0 and 1 with its VDDH island up to y = 7.17 um, and LS_UP_HV_1 flipped on
+       rows 2 and 3 with its VDDIO island from y = 7.95 um, leave 0.78 um of PWell between
+       islands of different supplies, under NW.b1 (1.80 um).
+     - Every island lies inside y = 0.90 to 6.66 um, half of NW.b1 from each outer edge.
+     - ``tests/island.test`` reads the upper NWell of every ``mag/*.mag`` (test
+       ``island-drawn-cells``) and has a case just past each bound. The routed block that
+       places a VDDH cell over a VDDIO cell is not built yet (``brief:review:R5``).
+   * - R6
+     - high
+     - ``make`` and ``make test`` of the first plan took 65 minutes on 8 cores before
+       installation, over the 60-minute CI limit.
+     - CI ends within 60 minutes on this machine, installation included, and each stage prints
+       its time. Liberty runs one ngspice session a cell and corner.
+     - ``.ci/run`` prints each stage's time. The Liberty stage is not built yet, so the budget
+       is not yet measured with it (``brief:review:R6``).
+   * - R7
+     - medium
+     - Each fault with ``build = "make views"`` rebuilt Liberty, and under the N2A fault the
+       Liberty measures fail, so the build crashes and the fault counts as not caught.
+     - Faults have no build. ``make views`` makes GDS, ext2spice and LEF only, and Liberty is
+       ``make lib``.
+     - ``make views`` builds GDS, ext2spice and LEF only. No fault is planted yet
+       (``brief:review:R7``).
+   * - R8
+     - medium
+     - ORFS run from the project root writes results, objects, logs and reports beside the
+       sources, so routed results can be committed and fault copies carry them.
+     - ``WORK_HOME=build/block``, and ``.gitignore`` holds ``*.odb``.
+     - ``.gitignore`` holds ``build/`` and ``*.odb``. The block is not built yet
+       (``brief:review:R8``).
+   * - R9
+     - medium
+     - An issue of about three hours cannot hold several whole runs of ``make`` and
+       ``make test``.
+     - Per-cell targets (``CELLS=``), ``signoff extract``, ``signoff sim`` and
+       ``signoff run --only`` while working. The whole run is left to CI.
+     - ``make views CELLS=...`` and every other Makefile target take ``CELLS``.
+   * - R10
+     - medium
+     - With VDDIO off, A of LS_DN_HV_1 floats, and its thick-oxide input inverter on VDD draws
+       about 134 nA at typ with A at 0.6 V, which the first plan measured nowhere.
+     - LS_DN_HV_1 prints ``float_vdd_na`` as a stretch row, its datasheet states it, and the
+       block keeps its A driven.
+     - ``leak_LS_DN_HV_1``, not built yet (``brief:review:R10``).
+
+Second review
+-------------
+
+Every case below held for the plan as it stood. S1 to S3 were simulated on the schematic of
+LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, which is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - Stress was judged only at the nominal supplies, and the plan stated no maximum. A design
+       with the planned margin passes 1.32 V a few percent above nominal, and fast models were
+       not run.
+     - The stacked cells are rated up to VDD = 1.24 V with VDDH = 2 x VDD (see "Supplies and
+       power-up"). At 1.26 V the specification's runs stay at or under 1.316 V with mos_ff at
+       -40 C and 125 C and with mos_tt, but 2.5 ns edges reach 1.331 V (MCKB, mos_ff, -40 C).
+       At 1.24 V those decks reach 1.310 V.
+     - The study's corners ff_cold, ff_hot and tt_high (report "LS_STK_1 topology study",
+       section "Review cases"). The rows ``stress_*_vmax_LS_STK_1`` hold the extraction to
+       1.32 V at 1.24 V, -40 C and 125 C once the stress bench exists.
+   * - S2
+     - Stress was run only at 20 fF, so the overshoot of a lightly loaded output could pass
+       unseen within the Liberty range of 1 fF to 0.3 pF and 18.6 ps to 2.5 ns.
+     - The stress bench drives every edge at 1 fF and 0.3 pF and at 18.6 ps and 2.5 ns besides
+       the specification's 50 ps and 1 ns at 20 fF, and prints the largest value over all. On
+       LS_STK_1 the range does not set the worst case (1.258 V at typ, 1.144 V at slow), and the
+       output devices reach 1.234 V at 1 fF. Note that an ideal 18.6 ps ramp into the kit's own
+       sg13g2_inv_1 with 1 fF lifts its output to 1.386 V at typ, and the 31 ps ramp that an
+       18.6 ps transition from 20 to 80 % implies still gives 1.330 V
+       (``bench/kit_inv_overshoot.sp``, ``PDK=ihp-sg13g2 ngspice -b``, 2026-12-20). The input
+       stage of every cell must therefore be small against its own load.
+     - The study's edge cases ``edge_18p6_1f`` to ``edge_2n5_300f``. The stress bench on the
+       extraction is not written yet (``ifstack:spec:*LS_STK_1*``).
+   * - S3
+     - A latch that is kicked through a capacitor can power up in the wrong state with A held,
+       and no check read Y after the supply ramp.
+     - The on stack alone flips the latch (weak MP2A and MP2B against wide MP3A and MP3B). From
+       the wrong state at t = 0, at half supply and at full supply, Y ends equal to A at both
+       corners.
+     - The row ``powerup_LS_STK_1`` (``bench/powerup_LS_STK_1.sp``) gives 0 wrong outputs at
+       both corners in its schematic item of ``signoff run``, and runs on the extraction once
+       LS_STK_1 is drawn. The fault ``p2_latch_strong`` makes the latch too strong to flip and
+       fails that item.
+   * - S4
+     - With VDDIO up and VDD absent, a plain thick-oxide level-up shifter keeps whatever state
+       it started in. The sketch kept Y at 3.293 V and drew 4.47 uA from VDDIO at typ.
+     - LS_UP_HV_1 and LS_UP_HV_2 hold Y low while VDD is absent, by a VDD sense that pulls one
+       latch node low (see "Supplies and power-up"). In the sketch Y is 0 V in every
+       VDD-absent case, and the sense draws 6.41 nA from VDDIO at typ while VDD is up, within
+       the 10 nA leakage row. The slow corner is not part of the sketch's run.
+     - Report "LS_UP_HV_1 supply order". The rows ``order_LS_UP_HV_1`` and
+       ``order_LS_UP_HV_2`` wait for the cells (``ifstack:spec:*LS_UP_HV_1*`` and
+       ``ifstack:spec:*LS_UP_HV_2*``).
