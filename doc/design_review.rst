@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of the library was reviewed twice before any cell was drawn. The first review (R1 to R10)
-looked at ordinary operation, at limits, errors and mode changes, and at the budgets. The second
-(S1 to S4) was made by reading the plan and the specification, and its cases were then simulated
-here where a part exists. Each row names the test or run that covers it. A row whose part is not
-built yet says so, and its item stays on ``signoff/pending``.
+Two design reviews searched the plan of the library for faults before any cell was drawn. The
+first (R1 to R10) worked concrete cases of ordinary operation, of limits, errors and mode changes,
+and of the budgets. The second (S1 to S4) came from reading the plan and the specification, and
+its cases were then simulated here where a part exists. Each row names the test or run that
+covers it. A row whose part is not built yet says so, and its item stays on ``signoff/pending``.
 
 First review
 ------------
