@@ -23,6 +23,7 @@ build/lef/ifstack_site.lef: tcl/site_lef.tcl spec/template.tcl
 
 # rewrite the layouts that a generator paints
 mag:
+	@mkdir -p build/log
 	for gen in $(foreach c,$(CELLS),$(wildcard mag/gen/$(c).tcl)); do \
 	    $(MAGIC) $$gen > build/log/gen_$$(basename $$gen .tcl).log 2>&1 || exit 1; \
 	done

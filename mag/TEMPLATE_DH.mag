@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797730109
+timestamp 1797738804
 << checkpaint >>
 rect -1000 -1022 1528 1778
 << nwell >>
