@@ -44,38 +44,38 @@ test deck-limits {typ keeps the margin, slow takes the limit} -body {
 # log parsing
 
 test parse-over {one pair just over the typ limit is the only one reported} -body {
-    set values [study::parse_log [case over_limit.log] $names]
+    set values [study::parse_log [case over_limit.out] $names]
     study::over_limit $values [study::limit_for typ]
 } -result {{mn2a_vgd 1.270100e+00}}
 
 test parse-worst-first {the larger value wins when it comes first} -body {
-    set values [study::parse_log [case first_worst.log] $pair_names]
+    set values [study::parse_log [case first_worst.out] $pair_names]
     study::worst $values
 } -result {{mn2a vgs 1.250000e+00} {mp3a vgb 2.400000e+00}}
 
 test parse-worst-second {the larger value wins when it comes second} -body {
-    set values [study::parse_log [case second_worst.log] $pair_names]
+    set values [study::parse_log [case second_worst.out] $pair_names]
     study::worst $values
 } -result {{mp3a vgs 1.250000e+00} {mn2a vgb 2.400000e+00}}
 
 test parse-missing-value {a measure absent from the log fails} -body {
-    study::parse_log [case missing.log] $names
+    study::parse_log [case missing.out] $names
 } -returnCodes error -match glob -result {*no value for mn2a_vds}
 
 test parse-garbled {a value that is not a number fails} -body {
-    study::parse_log [case garbled.log] $names
+    study::parse_log [case garbled.out] $names
 } -returnCodes error -match glob -result {*is not a number}
 
 test parse-failed-measure {a failed measure fails} -body {
-    study::parse_log [case failed_measure.log] $names
+    study::parse_log [case failed_measure.out] $names
 } -returnCodes error -match glob -result {*ngspice reports: Error: measure*}
 
 test parse-aborted {an aborted run fails} -body {
-    study::parse_log [case aborted.log] $names
+    study::parse_log [case aborted.out] $names
 } -returnCodes error -match glob -result {*singular matrix*}
 
 test parse-no-log {a missing log fails} -body {
-    study::parse_log [case no_such.log] $names
+    study::parse_log [case no_such.out] $names
 } -returnCodes error -match glob -result {*no ngspice log}
 
 # output levels
