@@ -48,6 +48,18 @@ test parse-over {one pair just over the typ limit is the only one reported} -bod
     study::over_limit $values [study::limit_for typ]
 } -result {{mn2a_vgd 1.270100e+00}}
 
+test limit-at-typ {a pair exactly at the typ limit passes and one 0.1 mV over fails} -body {
+    study::over_limit {mn2a_vds 1.270000e+00 mp3a_vgs 1.2701} [study::limit_for typ]
+} -result {{mp3a_vgs 1.2701}}
+
+test limit-at-slow {a pair exactly at the slow limit passes and one 0.1 mV over fails} -body {
+    study::over_limit {mn2a_vds 1.3201 mp3a_vgs 1.320000e+00} [study::limit_for slow]
+} -result {{mn2a_vds 1.3201}}
+
+test limit-vgb-not-gating {vgb over the limit is not reported} -body {
+    study::over_limit {mn2a_vgb 2.4 mn2a_vds 1.2} [study::limit_for slow]
+} -result {}
+
 test parse-worst-first {the larger value wins when it comes first} -body {
     set values [study::parse_log [case first_worst.out] $pair_names]
     study::worst $values
