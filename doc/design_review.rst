@@ -161,3 +161,31 @@ LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, which is not 
      - Report "LS_UP_HV_1 supply order". The rows ``order_LS_UP_HV_1`` and
        ``order_LS_UP_HV_2`` wait for the cells (``ifstack:spec:*LS_UP_HV_1*`` and
        ``ifstack:spec:*LS_UP_HV_2*``).
+
+Later findings
+--------------
+
+R13 came from abutting TEMPLATE_DH with kit cells beyond the first list of neighbours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R13
+     - high
+     - TEMPLATE_DH beside sg13g2_dlhq_1 or sg13g2_slgcp_1 fails NW.b1 at 8 places, because only
+       1.74 um of PWell is left between their NWell and the VDDH island. The template took the
+       neighbour's NWell overhang from sg13g2_inv_1 alone (0.24 um), and both cells reach
+       0.30 um past a side.
+     - The kit geometry is measured over every cell of sg13g2_stdcell, and the island side margin
+       is the widest NWell overhang plus NW.b1 (2.10 um). TEMPLATE_DH is widened from 11 to 12
+       sites, because an island of 1.08 um leaves its ntap contacts under Cnt.c.
+     - ``tests/template.test`` holds the margin to the whole-library fixture
+       ``tests/fixtures/kit_geometry.tcl``, with a case 1 nm under. The abutment check with the
+       nine locked neighbours passes on 39 side-by-side junctions in 9 rows (``signoff run
+       signoff/ifstack.toml --only drc,abutment,lvs,lef,pex``, 2026-12-20).

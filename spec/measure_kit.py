@@ -13,6 +13,7 @@ METAL1_TEXT = (8, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
 RULES = ("NW_b1", "NW_e", "TGO_a", "TGO_b", "TGO_e")
+EXTREMES = (("nwell_overhang", max), ("nwell_bottom", min), ("nwell_top", max), ("psd_overhang", max))
 
 
 class MeasureError(Exception):
@@ -140,6 +141,61 @@ def measure_cell(layout, name):
     }
 
 
+def outline(width, nwell, psd):
+    # boxes as (left, bottom, right, top) in nm, None where the cell has no such layer
+    result = {}
+    if nwell is not None:
+        left, bottom, right, top = nwell
+        result["nwell_overhang"] = max(-left, right - width)
+        result["nwell_bottom"] = bottom
+        result["nwell_top"] = top
+    if psd is not None:
+        left, bottom, right, top = psd
+        result["psd_overhang"] = max(-left, right - width)
+    return result
+
+
+def extremes(outlines):
+    # ties go to the first cell by name, so the fixture does not depend on the GDS order
+    names = sorted(outlines)
+    if not names:
+        raise MeasureError("no cell to measure")
+    result = {}
+    for key, pick in EXTREMES:
+        having = [name for name in names if key in outlines[name]]
+        if not having:
+            raise MeasureError("no cell has a %s" % key)
+        name = pick(having, key=lambda n: outlines[n][key])
+        result[key] = (outlines[name][key], name)
+    return result
+
+
+def bbox_or_none(layout, cell, layer):
+    shapes = region(layout, cell, layer)
+    if shapes.is_empty():
+        return None
+    box = shapes.bbox()
+    return (box.left, box.bottom, box.right, box.top)
+
+
+def measure_library(layout):
+    outlines = {}
+    heights = set()
+    for cell in sorted(layout.top_cells(), key=lambda c: c.name):
+        boundary = region(layout, cell, BOUNDARY).bbox()
+        if boundary.empty():
+            raise MeasureError("%s: no prBoundary" % cell.name)
+        if boundary.left != 0 or boundary.bottom != 0:
+            raise MeasureError("%s: prBoundary does not start at 0, 0" % cell.name)
+        heights.add(boundary.height())
+        if len(heights) > 1:
+            raise MeasureError("%s: prBoundary height differs from the cells before it" % cell.name)
+        outlines[cell.name] = outline(boundary.width(),
+                                      bbox_or_none(layout, cell, NWELL),
+                                      bbox_or_none(layout, cell, PSD))
+    return extremes(outlines)
+
+
 def microns(value):
     if isinstance(value, tuple):
         return "{%s}" % " ".join(microns(v) for v in value)
@@ -159,6 +215,7 @@ def main(argv):
     if abs(layout.dbu - 0.001) > 1e-9:
         raise MeasureError("kit GDS database unit is %g um, not 0.001" % layout.dbu)
 
+    library = measure_library(layout)
     inverter = measure_cell(layout, "sg13g2_inv_1")
     filler = measure_cell(layout, "sg13g2_fill_1")
 
@@ -169,12 +226,17 @@ def main(argv):
 
     rules = kit_rules()
 
-    lines = ["# written by spec/measure_kit.py from the kit's sg13g2_stdcell.gds (%s)"
-             " and its KLayout DRC rule values" % ", ".join(CELLS)]
+    lines = ["# written by spec/measure_kit.py from the kit's sg13g2_stdcell.gds (row numbers of %s,"
+             " NWell and pSD extremes over all of its %d cells) and its KLayout DRC rule values"
+             % (" and ".join(CELLS), len(layout.top_cells()))]
     lines.append("site_width %s" % microns(filler["width"]))
     for key in inverter:
         if key != "width":
             lines.append("%s %s" % (key, microns(inverter[key])))
+    for key, _ in EXTREMES:
+        value, cell = library[key]
+        lines.append("library_%s %s" % (key, microns(value)))
+        lines.append("library_%s_cell %s" % (key, cell))
     for name in RULES:
         lines.append("rule_%s %s" % (name, microns(rules[name])))
 

@@ -16,12 +16,14 @@ namespace eval template {
     variable psd_tie_half 0.18
     variable psd_bands {{1.76 3.60} {3.96 5.80}}
     variable psd_overhang 0.07
-    variable kit_nwell_y {1.75 5.81}
-    variable kit_nwell_overhang 0.24
+
+    # farthest reach of any kit cell NWell, both rows
+    variable kit_nwell_y {1.595 5.965}
+    variable kit_nwell_overhang 0.30
 
     # upper-supply island (NW.b1 from the kit neighbour's NWell and from the cell's own)
     variable nwell_space_b1 1.80
-    variable island_side_margin 2.04
+    variable island_side_margin 2.10
     variable island_band {0.90 6.66}
     variable island_ntap_enclosure 0.24
 

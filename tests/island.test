@@ -50,19 +50,19 @@ test island-top-at {top at 6.66 um} {
 } {1 0 {}}
 
 # sides
-test island-left-past {2.03 um from the left side} {
+test island-left-past {2.09 um from the left side} {
     outcome left_past
-} {1 1 {island 1 (2.030 1.500 3.630 6.000) 2.030 from the left side, under 2.040}}
+} {1 1 {island 1 (2.090 1.500 3.690 6.000) 2.090 from the left side, under 2.100}}
 
-test island-left-at {2.04 um from the left side} {
+test island-left-at {2.10 um from the left side} {
     outcome left_at
 } {1 0 {}}
 
-test island-right-past {2.03 um from the right side} {
+test island-right-past {2.09 um from the right side} {
     outcome right_past
-} {1 1 {island 1 (3.090 1.500 4.690 6.000) 2.030 from the right side, under 2.040}}
+} {1 1 {island 1 (3.030 1.500 4.630 6.000) 2.090 from the right side, under 2.100}}
 
-test island-right-at {2.04 um from the right side} {
+test island-right-at {2.10 um from the right side} {
     outcome right_at
 } {1 0 {}}
 
@@ -77,7 +77,7 @@ test island-vdd-at {1.80 um from the VDD NWell} {
 
 test island-vdd-corner-past {1.27 um apart in x and in y, 1.796 um across the corner} {
     outcome vdd_corner_past
-} {1 1 {island 1 (2.070 5.270 3.670 6.500) 1.796 from the VDD NWell, under 1.800}}
+} {1 1 {island 1 (2.170 5.270 3.770 6.500) 1.796 from the VDD NWell, under 1.800}}
 
 test island-vdd-corner-clear {1.28 um apart in x and in y} {
     outcome vdd_corner_clear

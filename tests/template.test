@@ -148,27 +148,28 @@ test template-psd-overhang {pSD overhang past both sides} {
         [near $::template::psd_overhang [kit psd_overhang_right]]
 } {ok ok}
 
-test template-kit-nwell {kit NWell of both rows forms one band} {
-    set lower [kit nwell_y]
-    set upper [mirror $lower]
-    if {[lindex $upper 0] > [lindex $lower 1]} {
-        return "kit NWell bands $lower and $upper do not meet"
-    }
-    near $::template::kit_nwell_y [list [lindex $lower 0] [lindex $upper 1]]
+test template-kit-nwell {kit NWell reach over both rows, from the lowest and highest library edges} {
+    set low [kit library_nwell_bottom]
+    set high [kit library_nwell_top]
+    set height [expr {2 * [kit row_height]}]
+    near $::template::kit_nwell_y [list [expr {min($low, $height - $high)}] [expr {max($high, $height - $low)}]]
 } ok
 
-test template-nwell-overhang {kit NWell overhang past both sides} {
-    list [near $::template::kit_nwell_overhang [kit nwell_overhang_left]] \
-        [near $::template::kit_nwell_overhang [kit nwell_overhang_right]]
-} {ok ok}
+test template-nwell-overhang {kit NWell overhang is the widest of the library} {
+    near $::template::kit_nwell_overhang [kit library_nwell_overhang]
+} ok
 
 test template-nwell-space {NW.b1 as in the kit rules} {
     near $::template::nwell_space_b1 [kit rule_NW_b1]
 } ok
 
-test template-island-side-margin {island side margin is the kit NWell overhang plus NW.b1} {
-    near $::template::island_side_margin [expr {[kit nwell_overhang_left] + [kit rule_NW_b1]}]
+test template-island-side-margin {island side margin is the widest kit NWell overhang plus NW.b1} {
+    near $::template::island_side_margin [expr {[kit library_nwell_overhang] + [kit rule_NW_b1]}]
 } ok
+
+test template-island-side-margin-past {a margin 1 nm under fails} {
+    near [expr {$::template::island_side_margin - 0.001}] [expr {[kit library_nwell_overhang] + [kit rule_NW_b1]}]
+} {2.099 against 2.1}
 
 test template-island-band {island band keeps half of NW.b1 from each outer edge} {
     set edge [expr {[kit rule_NW_b1] / 2.0}]
@@ -251,6 +252,56 @@ proc measure {pdk_root out} {
     return [list $status [string trim $output]]
 }
 
+# library extremes on made-up cells
+proc measure_python {code args} {
+    global env root
+    set script "import sys\nsys.path.insert(0, sys.argv\[1\])\nimport measure_kit\n$code"
+    set status [catch {exec $env(PYTHON_EXE) -c $script [file join $root spec] {*}$args 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    if {$status} {
+        error [lindex [split [string trim $output] \n] end]
+    }
+    return [split [string trim $output] \n]
+}
+
+proc pick {outlines} {
+    measure_python {
+import json
+for key, (value, cell) in measure_kit.extremes(json.loads(sys.argv[2])).items():
+    print(key, value, cell)
+} $outlines
+}
+
+test template-pick-first {greatest and least picked, worst cell listed first} {
+    pick {{"cell_a": {"nwell_overhang": 300, "nwell_bottom": 1595, "nwell_top": 4170, "psd_overhang": 70},
+           "cell_b": {"nwell_overhang": 240, "nwell_bottom": 1750, "nwell_top": 4160, "psd_overhang": 300}}}
+} {{nwell_overhang 300 cell_a} {nwell_bottom 1595 cell_a} {nwell_top 4170 cell_a} {psd_overhang 300 cell_b}}
+
+test template-pick-last {greatest and least picked, worst cell listed last} {
+    pick {{"cell_a": {"nwell_overhang": 240, "nwell_bottom": 1750, "nwell_top": 4160, "psd_overhang": 300},
+           "cell_b": {"nwell_overhang": 300, "nwell_bottom": 1595, "nwell_top": 4170, "psd_overhang": 70}}}
+} {{nwell_overhang 300 cell_b} {nwell_bottom 1595 cell_b} {nwell_top 4170 cell_b} {psd_overhang 300 cell_a}}
+
+test template-pick-tie {a tie goes to the first cell by name} {
+    pick {{"cell_b": {"nwell_overhang": 300, "nwell_bottom": 1595, "nwell_top": 4170, "psd_overhang": 300},
+           "cell_a": {"nwell_overhang": 300, "nwell_bottom": 1595, "nwell_top": 4170, "psd_overhang": 300}}}
+} {{nwell_overhang 300 cell_a} {nwell_bottom 1595 cell_a} {nwell_top 4170 cell_a} {psd_overhang 300 cell_a}}
+
+test template-pick-side {overhang is the wider of the two sides, either way round} {
+    measure_python {
+print(measure_kit.outline(480, (-300, 1750, 720, 4170), (-70, -180, 550, 3600)))
+print(measure_kit.outline(480, (-240, 1750, 780, 4170), (-300, -180, 550, 3600)))
+}
+} {{{'nwell_overhang': 300, 'nwell_bottom': 1750, 'nwell_top': 4170, 'psd_overhang': 70}} {{'nwell_overhang': 300, 'nwell_bottom': 1750, 'nwell_top': 4170, 'psd_overhang': 300}}}
+
+test template-pick-none {no cell to pick from is an error} -body {
+    pick {{}}
+} -returnCodes error -result {measure_kit.MeasureError: no cell to measure}
+
+test template-pick-no-nwell {no cell with NWell is an error} -body {
+    pick {{"cell_a": {"psd_overhang": 70}}}
+} -returnCodes error -result {measure_kit.MeasureError: no cell has a nwell_overhang}
+
 test template-measure-again {measuring the kit again gives the committed fixture} -setup {
     close [file tempfile out kit.tcl]
 } -body {
@@ -288,5 +339,23 @@ test template-measure-garbled-gds {kit GDS that is not a GDS} -setup {
 } -cleanup {
     file delete -force $fake $out
 } -match glob -result {1 {measure_kit: cannot read the kit GDS:*}}
+
+test template-measure-no-boundary {kit cell without a prBoundary} -setup {
+    set fake [file join [file dirname [file tempfile out kit.tcl]] nokit_[pid]]
+    set gds [file join $fake ihp-sg13g2 libs.ref sg13g2_stdcell gds]
+    file mkdir $gds
+    exec $env(PYTHON_EXE) -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+cell = layout.create_cell("nokit_cell")
+cell.shapes(layout.layer(31, 0)).insert(db.Box(-240, 1750, 720, 4170))
+layout.write(sys.argv[1])
+} [file join $gds sg13g2_stdcell.gds]
+} -body {
+    measure $fake $out
+} -cleanup {
+    file delete -force $fake $out
+} -result {1 {measure_kit: nokit_cell: no prBoundary}}
 
 cleanupTests

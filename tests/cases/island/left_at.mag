@@ -2,10 +2,10 @@ magic
 tech ihp-sg13g2
 timestamp 1797700000
 << nwell >>
-rect 204 150 364 600
+rect 210 150 370 600
 rect 592 175 672 581
 << nsubdiff >>
-rect 224 500 344 530
+rect 230 500 350 530
 << ntapdiff >>
 rect 602 363 662 393
 << properties >>

@@ -2,10 +2,10 @@ magic
 tech ihp-sg13g2
 timestamp 1797700000
 << nwell >>
-rect 203 150 363 600
+rect 209 150 369 600
 rect 592 175 672 581
 << nsubdiff >>
-rect 223 500 343 530
+rect 229 500 349 530
 << ntapdiff >>
 rect 602 363 662 393
 << properties >>

@@ -3,9 +3,9 @@ tech ihp-sg13g2
 timestamp 1797700000
 << nwell >>
 rect 0 175 80 581
-rect 308 150 468 600
+rect 302 150 462 600
 << nsubdiff >>
-rect 300 500 420 530
+rect 322 500 442 530
 << ntapdiff >>
 rect 10 363 70 393
 << properties >>

@@ -3,9 +3,9 @@ tech ihp-sg13g2
 timestamp 1797700000
 << nwell >>
 rect 0 175 80 581
-rect 309 150 469 600
+rect 303 150 463 600
 << nsubdiff >>
-rect 300 500 420 530
+rect 323 500 443 530
 << ntapdiff >>
 rect 10 363 70 393
 << properties >>

@@ -2,10 +2,10 @@ magic
 tech ihp-sg13g2
 timestamp 1797700000
 << nwell >>
-rect 0 175 80 400
-rect 208 528 368 650
+rect 0 175 90 400
+rect 218 528 378 650
 << nsubdiff >>
-rect 228 550 348 580
+rect 238 550 358 580
 << ntapdiff >>
 rect 10 363 70 393
 << properties >>

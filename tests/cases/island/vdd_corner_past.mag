@@ -2,10 +2,10 @@ magic
 tech ihp-sg13g2
 timestamp 1797700000
 << nwell >>
-rect 0 175 80 400
-rect 207 527 367 650
+rect 0 175 90 400
+rect 217 527 377 650
 << nsubdiff >>
-rect 227 550 347 580
+rect 237 550 357 580
 << ntapdiff >>
 rect 10 363 70 393
 << properties >>
