@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS ?= $(basename $(notdir $(wildcard mag/*.mag)))
 CONFIG := signoff/ifstack.toml
 
-.PHONY: all views mag install study test tests signoff clean
+.PHONY: all views mag install study study-extracted test tests signoff clean
 
 all: views install
 
@@ -31,6 +31,11 @@ mag:
 # schematic stress study of the stacked converter, both specification corners
 study:
 	tclsh tcl/study.tcl -corners "typ slow" -cases all cdl/LS_STK_1.cdl
+
+# the same study on the netlist that signoff extracts from the layout
+study-extracted:
+	signoff extract $(CONFIG) LS_STK_1
+	tclsh tcl/study.tcl -netlist build/extracted/LS_STK_1.spice -corners "typ slow" -cases all cdl/LS_STK_1.cdl
 
 # committed copies of the built abstracts
 install: views

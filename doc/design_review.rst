@@ -28,8 +28,10 @@ First review
        schematic stress study at both corners before layout. The limit stays.
      - The schematic study chose a 24-device topology (``cdl/LS_STK_1.cdl``, report "LS_STK_1
        topology study") whose worst pair is 1.258 V at typ and 1.171 V at slow over every edge,
-       load, slew and supply ramp (``make study``). The stress bench on the extraction is not
-       written yet (``brief:review:R1``).
+       load, slew and supply ramp (``make study``). The same decks on the netlist that
+       ``signoff extract`` writes from the layout stay under 1.32 V at both corners, the worst
+       pair being 1.310 V at typ (``make study-extracted``). The stress bench that signoff runs
+       is not written yet (``brief:review:R1``).
    * - R2
      - high
      - A clean sketch reached 1.3195 V of Vgd at typ through the Cgd coupling of a 50 ps edge, so
@@ -37,16 +39,19 @@ First review
      - Every thin device keeps 50 mV of margin at typ on the clean design, and the row runs clean
        before the fault is planted.
      - On the schematic every pair keeps at least 12 mV under the 1.27 V that the margin leaves
-       at typ (``make study``). The margin on the extraction and the planted N2A fault wait for
-       the layout (``brief:review:R2``).
+       at typ (``make study``). The extraction does not keep it: MCKB vgs reaches 1.310 V and
+       MP3B vds 1.309 V with 2.5 ns edges, 40 mV past 1.27 V (``make study-extracted``). The
+       planted N2A fault is not planted yet (``brief:review:R2``).
    * - R3
      - high
      - Signing off on the project's own extraction makes signoff refuse a patched layout as not an
        extraction of the cell, so both LS_STK_1 faults end as errors.
      - ``signoff/ifstack.toml`` has no ``extracted`` key. Benches read ``$SIGNOFF_NETLIST`` and
        characterisation uses ``signoff extract``.
-     - The configuration has no ``extracted`` key now. The faults check with both LS_STK_1
-       faults is not run yet, because LS_STK_1 is not drawn (``brief:review:R3``).
+     - The configuration has no ``extracted`` key. The project's fault ``p2_latch_strong``, a
+       patch of ``mag/LS_STK_1.mag``, is caught by ``spec:powerup_LS_STK_1`` on signoff's own
+       extraction of the patched layout (``signoff run signoff/ifstack.toml --only faults``,
+       2026-12-20). The plan's two LS_STK_1 faults are not planted yet (``brief:review:R3``).
    * - R4
      - high
      - ThickGateOx carried to the side of LS_UP_HV_1 or LS_DN_HV_1 crosses the kit's tie Activ
@@ -63,8 +68,9 @@ First review
        islands of different supplies, under NW.b1 (1.80 um).
      - Every island lies inside y = 0.90 to 6.66 um, half of NW.b1 from each outer edge.
      - ``tests/island.test`` reads the upper NWell of every ``mag/*.mag`` (test
-       ``island-drawn-cells``) and has a case just past each bound. The routed block that
-       places a VDDH cell over a VDDIO cell is not built yet (``brief:review:R5``).
+       ``island-drawn-cells``, which now holds TEMPLATE_DH and LS_STK_1) and has a case just
+       past each bound. The routed block that places a VDDH cell over a VDDIO cell is not built
+       yet (``brief:review:R5``).
    * - R6
      - high
      - ``make`` and ``make test`` of the first plan took 65 minutes on 8 cores before
@@ -148,9 +154,9 @@ LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, which is not 
        the wrong state at t = 0, at half supply and at full supply, Y ends equal to A at both
        corners.
      - The row ``powerup_LS_STK_1`` (``bench/powerup_LS_STK_1.sp``) gives 0 wrong outputs at
-       both corners in its schematic item of ``signoff run``, and runs on the extraction once
-       LS_STK_1 is drawn. The fault ``p2_latch_strong`` makes the latch too strong to flip and
-       fails that item.
+       both corners on the extraction of the drawn cell in ``signoff run``. The fault
+       ``p2_latch_strong`` draws MP2A and MP2B 0.50/0.13 um in place of 0.15/1.00 um, which
+       makes the latch too strong to flip, and fails that row with 2 wrong outputs.
    * - S4
      - With VDDIO up and VDD absent, a plain thick-oxide level-up shifter keeps whatever state
        it started in. The sketch kept Y at 3.293 V and drew 4.47 uA from VDDIO at typ.
@@ -188,4 +194,6 @@ R13 came from abutting TEMPLATE_DH with kit cells beyond the first list of neigh
      - ``tests/template.test`` holds the margin to the whole-library fixture
        ``tests/fixtures/kit_geometry.tcl``, with a case 1 nm under. The abutment check with the
        nine locked neighbours passes on 39 side-by-side junctions in 9 rows (``signoff run
-       signoff/ifstack.toml --only drc,abutment,lvs,lef,pex``, 2026-12-20).
+       signoff/ifstack.toml --only drc,abutment,lvs,lef,pex``, 2026-12-20), and on 82 junctions
+       in 13 rows once LS_STK_1 is drawn on the same margin (``--only drc,abutment``,
+       2026-12-20).

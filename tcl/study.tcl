@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tcl/study.tcl ?-corners LIST? ?-cases LIST? ?-vdd V? ?-out DIR? ?-deck FILE? CDL
+# usage: tclsh tcl/study.tcl ?-corners LIST? ?-cases LIST? ?-vdd V? ?-out DIR? ?-deck FILE? ?-netlist FILE? ?-jobs N? CDL
 
 namespace eval study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -55,11 +55,9 @@ namespace eval study {
         return $limit
     }
 
-    # cdl reading
+    # netlist reading
 
-    proc read_cdl {path} {
-        variable cell
-        variable ports
+    proc logical_lines {path} {
         set handle [open $path r]
         set text [read $handle]
         close $handle
@@ -73,6 +71,13 @@ namespace eval study {
                 lappend lines $line
             }
         }
+        return $lines
+    }
+
+    proc read_cdl {path} {
+        variable cell
+        variable ports
+        set lines [logical_lines $path]
 
         set inside 0
         set found 0
@@ -104,8 +109,9 @@ namespace eval study {
             if {$model ni {sg13_lv_nmos sg13_lv_pmos}} {
                 error "$path: $name is $model, only sg13_lv_nmos and sg13_lv_pmos are judged"
             }
-            lappend devices [dict create name $name model $model \
-                nets [list $drain $gate $source $bulk] params [lrange $words 6 end]]
+            set nets [list $drain $gate $source $bulk]
+            lappend devices [dict create name $name owner $name model $model \
+                nets $nets nodes $nets params [lrange $words 6 end]]
         }
         if {!$found} {
             error "$path: no .SUBCKT $cell"
@@ -117,6 +123,231 @@ namespace eval study {
             error "$path: $cell has no devices"
         }
         return $devices
+    }
+
+    proc number {text} {
+        set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+        if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+            error "'$text' is not a number"
+        }
+        set value [expr {double($mantissa)}]
+        if {$suffix ne ""} {
+            set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+        }
+        return $value
+    }
+
+    # drawn width (w times m) and length of a device's parameter words
+    proc size {params} {
+        set values {m 1}
+        foreach word $params {
+            if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                error "parameter '$word' is not key=value"
+            }
+            dict set values [string tolower $key] $value
+        }
+        foreach key {w l} {
+            if {![dict exists $values $key]} {
+                error "no $key= in '$params'"
+            }
+        }
+        set width [expr {[number [dict get $values w]] * [number [dict get $values m]]}]
+        return [list $width [number [dict get $values l]]]
+    }
+
+    proc within {value reference} {
+        expr {abs($value - $reference) <= 0.01 * abs($reference) * (1 + 1e-9)}
+    }
+
+    # split node of a resistive extraction (NET__label0xt3) to its schematic net
+    proc base_net {node} {
+        if {[regexp {^(.+?)__.+$} $node -> base]} {
+            return $base
+        }
+        return $node
+    }
+
+    proc read_extracted {path schematic} {
+        variable cell
+        variable ports
+        set lines [logical_lines $path]
+
+        set known {}
+        foreach net $ports {
+            dict set known [string toupper $net] $net
+        }
+        foreach device $schematic {
+            foreach net [dict get $device nets] {
+                dict set known [string toupper $net] $net
+            }
+        }
+
+        set inside 0
+        set found 0
+        set body {}
+        set found_devices {}
+        set resistors {}
+        foreach line $lines {
+            if {$line eq "" || [string index $line 0] eq "*"} continue
+            set words [regexp -all -inline {\S+} $line]
+            set head [string toupper [lindex $words 0]]
+            if {$head eq ".SUBCKT"} {
+                if {$inside} {
+                    error "$path: .SUBCKT inside $cell: $line"
+                }
+                if {[string equal -nocase [lindex $words 1] $cell]} {
+                    set pins [lrange $words 2 end]
+                    if {[string toupper $pins] ne [string toupper $ports]} {
+                        error "$path: $cell has pins '$pins', expected '$ports'"
+                    }
+                    set inside 1
+                    set found 1
+                    lappend body $line
+                }
+                continue
+            }
+            if {!$inside} continue
+            lappend body $line
+            if {$head eq ".ENDS"} {
+                set inside 0
+                continue
+            }
+            switch -- [string index $head 0] {
+                X {
+                    if {[llength $words] < 6 || ![regexp {^sg13_(lv|hv)_(nmos|pmos)$} [lindex $words 5]]} {
+                        error "$path: unsupported line in $cell: $line"
+                    }
+                    lassign $words name drain gate source bulk model
+                    if {[catch {size [lrange $words 6 end]} dimensions]} {
+                        error "$path: $name: $dimensions"
+                    }
+                    lassign $dimensions width length
+                    lappend found_devices [dict create source $name model $model \
+                        nodes [list $drain $gate $source $bulk] width $width length $length]
+                }
+                R - C {
+                    if {[llength $words] != 4 || [catch {number [lindex $words 3]}]} {
+                        error "$path: unsupported line in $cell: $line"
+                    }
+                    if {[string index $head 0] eq "R"} {
+                        lappend resistors [lrange $words 1 2]
+                    }
+                }
+                default {
+                    error "$path: unsupported line in $cell: $line"
+                }
+            }
+        }
+        if {!$found} {
+            error "$path: no .SUBCKT $cell"
+        }
+        if {$inside} {
+            error "$path: .SUBCKT $cell has no .ENDS"
+        }
+        if {![llength $found_devices]} {
+            error "$path: $cell has no devices"
+        }
+
+        # resistor groups, so that a split node is accepted only on its own net
+        set group {}
+        foreach pair $resistors {
+            foreach node $pair {
+                set node [string toupper $node]
+                if {![dict exists $group $node]} {
+                    dict set group $node $node
+                }
+            }
+        }
+        foreach pair $resistors {
+            lassign [string toupper $pair] one two
+            while {[dict get $group $one] ne $one} {set one [dict get $group $one]}
+            while {[dict get $group $two] ne $two} {set two [dict get $group $two]}
+            if {$one ne $two} {
+                if {[base_net $one] ne [base_net $two]} {
+                    error "$path: a resistor joins nets [base_net $one] and [base_net $two]"
+                }
+                dict set group $two $one
+            }
+        }
+
+        set fingers {}
+        foreach device $found_devices {
+            set name [dict get $device source]
+            set nets {}
+            foreach node [dict get $device nodes] terminal {d g s b} {
+                set upper [string toupper $node]
+                set base [base_net $upper]
+                if {![dict exists $known $base] || ($base ne $upper && ![dict exists $group $upper])} {
+                    error "$path: $name terminal $terminal on $node, which is not a net of the schematic"
+                }
+                lappend nets [dict get $known $base]
+            }
+            lassign $nets drain gate source bulk
+
+            set matches {}
+            foreach candidate $schematic {
+                lassign [dict get $candidate nets] cdrain cgate csource cbulk
+                lassign [size [dict get $candidate params]] cwidth clength
+                if {![string equal -nocase [dict get $candidate model] [dict get $device model]]
+                    || ![string equal -nocase $gate $cgate] || ![string equal -nocase $bulk $cbulk]
+                    || ![within [dict get $device length] $clength]} continue
+                if {[string equal -nocase $drain $cdrain] && [string equal -nocase $source $csource]} {
+                    lappend matches [list [dict get $candidate name] 0]
+                } elseif {[string equal -nocase $drain $csource] && [string equal -nocase $source $cdrain]} {
+                    lappend matches [list [dict get $candidate name] 1]
+                }
+            }
+            if {[llength $matches] == 0} {
+                set drawn [format %.4g/%.4g [expr {1e6 * [dict get $device width]}] [expr {1e6 * [dict get $device length]}]]
+                error "$path: $name ([dict get $device model] d $drain g $gate s $source b $bulk, $drawn um) matches no schematic device"
+            }
+            if {[llength $matches] > 1} {
+                error "$path: $name matches [llength $matches] schematic devices ([join [lmap match $matches {lindex $match 0}] {, }])"
+            }
+            lassign [lindex $matches 0] owner swapped
+
+            # terminals in the schematic's order, so that vgs and vgd keep their schematic meaning
+            set nodes [dict get $device nodes]
+            if {$swapped} {
+                set nodes [lreplace $nodes 0 2 [lindex $nodes 2] [lindex $nodes 1] [lindex $nodes 0]]
+                set nets [list $source $gate $drain $bulk]
+            }
+            dict set device owner $owner
+            dict set device nets $nets
+            dict set device nodes $nodes
+            dict lappend fingers $owner $device
+        }
+
+        set missing {}
+        set devices {}
+        foreach candidate $schematic {
+            if {![dict exists $fingers [dict get $candidate name]]} {
+                lappend missing [dict get $candidate name]
+            }
+        }
+        if {[llength $missing]} {
+            error "$path: follows [dict size $fingers] of the schematic's [llength $schematic] thin devices, none found for [join $missing {, }]"
+        }
+
+        foreach candidate $schematic {
+            set owner [dict get $candidate name]
+            set group_devices [dict get $fingers $owner]
+            lassign [size [dict get $candidate params]] cwidth
+            set total 0.0
+            foreach device $group_devices {
+                set total [expr {$total + [dict get $device width]}]
+            }
+            if {![within $total $cwidth]} {
+                error "$path: $owner is [format %.4g [expr {1e6 * $total}]] um wide in [llength $group_devices] devices, the schematic has [format %.4g [expr {1e6 * $cwidth}]] um"
+            }
+            set index 0
+            foreach device $group_devices {
+                incr index
+                set name [expr {[llength $group_devices] == 1 ? $owner : "${owner}_F$index"}]
+                lappend devices [dict replace $device name $name]
+            }
+        }
+        return [list $devices [join $body \n]]
     }
 
     # deck writing
@@ -139,12 +370,12 @@ namespace eval study {
         set names {}
         set zero {}
         foreach device $devices {
-            set nets [dict get $device nets]
+            set nodes [dict get $device nodes]
             foreach {pair terminals} $pairs {
                 set name [string tolower "[dict get $device name]_$pair"]
                 lassign $terminals first second
-                set one [lindex $nets $first]
-                set two [lindex $nets $second]
+                set one [lindex $nodes $first]
+                set two [lindex $nodes $second]
                 if {[string equal -nocase $one $two]} {
                     lappend zero $name
                     continue
@@ -179,11 +410,12 @@ namespace eval study {
 
     proc latch_node {devices thesis} {
         foreach device $devices {
-            if {[string match -nocase "*$thesis" [dict get $device name]]} {
+            if {[string match -nocase "*$thesis" [dict get $device owner]]} {
                 set nets [dict get $device nets]
-                foreach net [list [lindex $nets 0] [lindex $nets 2]] {
-                    if {![string equal -nocase $net VDDH]} {
-                        return [node $net]
+                set nodes [dict get $device nodes]
+                foreach terminal {0 2} {
+                    if {![string equal -nocase [lindex $nets $terminal] VDDH]} {
+                        return [node [lindex $nodes $terminal]]
                     }
                 }
             }
@@ -192,7 +424,8 @@ namespace eval study {
     }
 
     # returns deck text and the names the log must hold
-    proc deck {devices corner case {vdd_override ""}} {
+    # subckt is the extracted cell's text, empty for the schematic
+    proc deck {devices corner case {vdd_override ""} {subckt ""}} {
         variable corners
         variable cases
         variable edge_times
@@ -214,7 +447,10 @@ namespace eval study {
         lappend text ".lib cornerMOSlv.lib $lib"
         lappend text ".options method=gear"
         lappend text ".temp $temp"
-        lappend text [subckt_text $devices]
+        if {$subckt eq ""} {
+            set subckt [subckt_text $devices]
+        }
+        lappend text $subckt
         lappend text "x1 a y vdd vddh vss $cell"
         lappend text "vvss vss 0 0"
 
@@ -381,6 +617,19 @@ namespace eval study {
         return $result
     }
 
+    # fingers of one schematic device under its name, largest value kept
+    proc fold {values owners} {
+        set result {}
+        dict for {name value} $values {
+            if {[regexp {^(.+)_(vgs|vgd|vds|vgb)$} $name -> device pair] && [dict exists $owners $device]} {
+                set name "[dict get $owners $device]_$pair"
+                if {[dict exists $result $name] && [dict get $result $name] >= $value} continue
+            }
+            dict set result $name $value
+        }
+        return $result
+    }
+
     # worst gating pair (vgs, vgd, vds) and worst vgb
     proc worst {values} {
         set best {}
@@ -503,7 +752,9 @@ namespace eval study {
         variable cases
         variable base_cases
 
-        set options [dict create -corners {typ slow} -cases $base_cases -vdd "" -out "" -deck ""]
+        variable jobs
+        set options [dict create -corners {typ slow} -cases $base_cases -vdd "" -out "" -deck "" \
+            -netlist "" -jobs $jobs]
         while {[llength $argv] > 1} {
             set argv [lassign $argv key value]
             if {![dict exists $options $key]} {
@@ -512,10 +763,26 @@ namespace eval study {
             dict set options $key $value
         }
         if {[llength $argv] != 1} {
-            error "usage: study.tcl ?-corners LIST? ?-cases LIST? ?-vdd V? ?-out DIR? ?-deck FILE? CDL"
+            error "usage: study.tcl ?-corners LIST? ?-cases LIST? ?-vdd V? ?-out DIR? ?-deck FILE? ?-netlist FILE? ?-jobs N? CDL"
+        }
+        set jobs [dict get $options -jobs]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "-jobs takes a count, not '$jobs'"
         }
         set cdl [lindex $argv 0]
         set devices [read_cdl $cdl]
+        set schematic_count [llength $devices]
+        set netlist [dict get $options -netlist]
+        set subckt ""
+        set source $cdl
+        if {$netlist ne ""} {
+            lassign [read_extracted $netlist $devices] devices subckt
+            set source $netlist
+        }
+        set owners {}
+        foreach device $devices {
+            dict set owners [string tolower [dict get $device name]] [string tolower [dict get $device owner]]
+        }
         set cases_run [dict get $options -cases]
         if {$cases_run eq "all"} {
             set cases_run [dict keys $cases]
@@ -524,8 +791,8 @@ namespace eval study {
 
         # plain deck only
         if {[dict get $options -deck] ne ""} {
-            lassign [deck $devices typ edge_50p_20f] text
-            set header "* LS_STK_1 stress study, typ_1p20V_25C, 50 ps edges and 20 fF, generated by tcl/study.tcl -deck from [file tail $cdl]"
+            lassign [deck $devices typ edge_50p_20f "" $subckt] text
+            set header "* LS_STK_1 stress study, typ_1p20V_25C, 50 ps edges and 20 fF, generated by tcl/study.tcl -deck from [file tail $source]"
             set handle [open [dict get $options -deck] w]
             puts -nonewline $handle "$header\n[join [lrange [split $text \n] 1 end] \n]"
             close $handle
@@ -534,7 +801,8 @@ namespace eval study {
 
         set out [dict get $options -out]
         if {$out eq ""} {
-            set out [file join $root build study [file rootname [file tail $cdl]]]
+            set parent [expr {$netlist eq "" ? "study" : "study_extracted"}]
+            set out [file join $root build $parent [file rootname [file tail $source]]]
         }
 
         set plan {}
@@ -551,9 +819,9 @@ namespace eval study {
                     append tag _[string map {. p} $vdd]
                 }
                 set folder [file join $out $tag $case]
-                lassign [deck $devices $corner $case $vdd] text names zero
+                lassign [deck $devices $corner $case $vdd $subckt] text names zero
                 prepare $folder $text
-                dict set plan $folder [list $corner $case $names $zero]
+                dict set plan $folder [list $corner $case $names $zero $tag]
             }
         }
 
@@ -562,8 +830,9 @@ namespace eval study {
         set errors 0
         set misses 0
         set summary {}
+        set maxima {}
         dict for {folder entry} $plan {
-            lassign $entry corner case names zero
+            lassign $entry corner case names zero tag
             if {[dict get $status $folder] ne "ok"} {
                 puts stderr "$folder: [dict get $status $folder]"
                 incr errors
@@ -574,6 +843,7 @@ namespace eval study {
                 incr errors
                 continue
             }
+            set values [fold $values $owners]
             set handle [open [file join $folder values.txt] w]
             foreach {name value} [lsort -stride 2 -index 1 -real -decreasing $values] {
                 puts $handle [format "%-20s %.4f" $name $value]
@@ -613,12 +883,32 @@ namespace eval study {
             puts $line
             if {$judged} {
                 dict lappend summary $corner $top
+                dict for {name value} $values {
+                    if {![regexp {_(vgs|vgd|vds|vgb)$} $name]} continue
+                    if {![dict exists $maxima $tag $name] || $value > [lindex [dict get $maxima $tag $name] 0]} {
+                        dict set maxima $tag $name [list $value $case]
+                    }
+                }
             }
+        }
+
+        # each device's largest pairs over the judged runs of a corner
+        dict for {tag pairs} $maxima {
+            set handle [open [file join $out $tag maxima.txt] w]
+            foreach {name entry} [lsort -stride 2 -index {1 0} -real -decreasing $pairs] {
+                regexp {^(.+)_(vgs|vgd|vds|vgb)$} $name -> device pair
+                puts $handle [format "%-8s %-4s %.4f %s" [string toupper $device] $pair {*}$entry]
+            }
+            close $handle
         }
 
         dict for {corner tops} $summary {
             set top [lindex [lsort -real -decreasing -index 2 $tops] 0]
-            puts [format "%-8s devices %d worst %s limit %.2f" $corner [llength $devices] [format_worst $top] [limit_for $corner]]
+            set line [format "%-8s devices %d worst %s limit %.2f" $corner $schematic_count [format_worst $top] [limit_for $corner]]
+            if {$netlist ne ""} {
+                append line " extracted [llength $devices]"
+            }
+            puts $line
         }
         if {$errors} {
             puts stderr "$errors runs failed"

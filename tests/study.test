@@ -90,6 +90,96 @@ test parse-no-log {a missing log fails} -body {
     study::parse_log [case no_such.out] $names
 } -returnCodes error -match glob -result {*no ngspice log}
 
+# extracted netlist
+
+proc extracted {name} {
+    study::read_extracted [case $name] [study::read_cdl [case four_devices.cdl]]
+}
+
+test extracted-names {fingers are named after their schematic device in schematic order} -body {
+    lassign [extracted four_devices_rc.spice] devices
+    lmap device $devices {list [dict get $device name] [dict get $device source]}
+} -result {{MN2A X0} {MCKA_F1 X1} {MCKA_F2 X4} {MP2A X2} {MP2B X3}}
+
+test extracted-swapped {a device drawn with source and drain swapped keeps the schematic order} -body {
+    lassign [extracted four_devices_rc.spice] devices
+    set device [lindex $devices 0]
+    list [dict get $device nets] [dict get $device nodes]
+} -result {{JA VDD MA VSS} {JA__a_62_118t0 VDD MA__label5xt1 VSS__label4xt0}}
+
+test extracted-measures {pairs are taken at the device's own split nodes} -body {
+    lassign [extracted four_devices_rc.spice] devices
+    lassign [study::measures $devices] lines measured zero
+    list [lindex $lines 0] [lsearch -inline $measured mcka_f2_vds] $zero [llength $measured]
+} -result {{bmn2a_vgs s_mn2a_vgs 0 v=abs(v(vdd)-v(x1.ma__label5xt1))} mcka_f2_vds {} 20}
+
+test extracted-latch {the forced state is set on the latch device's own node} -body {
+    lassign [extracted four_devices_rc.spice] devices
+    list [study::latch_node $devices P2A] [study::latch_node $devices P2B]
+} -result {x1.xa__a_180_40t0 x1.xb}
+
+test extracted-deck {the deck holds the extracted subcircuit as written} -body {
+    lassign [extracted four_devices_rc.spice] devices subckt
+    lassign [study::deck $devices typ edge_50p_20f "" $subckt] text
+    list [regexp -line {^Rw9 XA__a_180_40t0 XA__a_180_40t2 22.8$} $text] \
+        [regexp -all -line {^\.subckt } $text] [regexp -line {^x1 a y vdd vddh vss LS_STK_1$} $text]
+} -result {1 1 1}
+
+test extracted-plain-nets {a netlist without resistors is read} -body {
+    extracted narrow.spice
+} -returnCodes error -match glob -result {*MCKA is 6.9 um wide in 1 devices, the schematic has 7 um}
+
+test extracted-width-limit {widths within 1 % match and just past it do not} -body {
+    list [study::within 0.5049e-6 0.5e-6] [study::within 0.5051e-6 0.5e-6] \
+        [study::within 0.4951e-6 0.5e-6] [study::within 0.4949e-6 0.5e-6]
+} -result {1 0 1 0}
+
+test extracted-numbers {spice suffixes are scaled} -body {
+    lmap text {0.74u 130.00n 1.2e-16 2meg 5} {study::number $text}
+} -result {7.4e-7 1.3e-7 1.2e-16 2000000.0 5.0}
+
+test extracted-unnamed-net {a terminal on a net that the schematic lacks fails} -body {
+    extracted unnamed_net.spice
+} -returnCodes error -match glob -result {*X0 terminal s on a_40_12#, which is not a net of the schematic}
+
+test extracted-loose-split {a split node tied to no resistor fails} -body {
+    extracted loose_split.spice
+} -returnCodes error -match glob -result {*X0 terminal s on MA__label5xt9, which is not a net of the schematic}
+
+test extracted-shorted {a resistor between two nets fails} -body {
+    extracted shorted.spice
+} -returnCodes error -match glob -result {*a resistor joins nets MA and JA}
+
+test extracted-unmatched {a device unlike every schematic device fails} -body {
+    extracted unmatched.spice
+} -returnCodes error -match glob -result {*X0 (sg13_lv_nmos d JA g XA s MA b VSS, 0.5/0.13 um) matches no schematic device}
+
+test extracted-count {a schematic device absent from the extraction fails} -body {
+    extracted no_mp2b.spice
+} -returnCodes error -match glob -result {*follows 3 of the schematic's 4 thin devices, none found for MP2B}
+
+test extracted-missing {a missing netlist fails} -body {
+    extracted no_such.spice
+} -returnCodes error -match glob -result {*no such file*}
+
+test extracted-garbled {a size that is not a number fails} -body {
+    extracted garbled.spice
+} -returnCodes error -match glob -result {*X0: '0.5#u' is not a number}
+
+test extracted-truncated {a netlist cut short fails} -body {
+    extracted truncated.spice
+} -returnCodes error -match glob -result {*.SUBCKT LS_STK_1 has no .ENDS}
+
+set owners {mcka_f1 mcka mcka_f2 mcka mn2a mn2a}
+
+test fold-first {the larger finger wins when it comes first} -body {
+    study::fold {mcka_f1_vgs 1.2610 mcka_f2_vgs 1.2590 mn2a_vds 1.1 delay_rise 6.2e-10} $owners
+} -result {mcka_vgs 1.2610 mn2a_vds 1.1 delay_rise 6.2e-10}
+
+test fold-second {the larger finger wins when it comes second} -body {
+    study::fold {mcka_f1_vgs 1.2590 mcka_f2_vgs 1.2610 mn2a_vds 1.1 delay_rise 6.2e-10} $owners
+} -result {mcka_vgs 1.2610 mn2a_vds 1.1 delay_rise 6.2e-10}
+
 # output levels
 
 test levels-high {a high level just under VDDH - 0.1 VDD fails} -body {

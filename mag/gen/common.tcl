@@ -6,7 +6,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # port numbers follow the cell's .subckt line, given as ::ports
-proc pin {name layer use x1 y1 x2 y2} {
+proc pin {name layer use x1 y1 x2 y2 {class inout}} {
     set index [lsearch -exact $::ports $name]
     if {$index < 0} {
         error "pin $name is not in the port list $::ports"
@@ -15,7 +15,7 @@ proc pin {name layer use x1 y1 x2 y2} {
     label $name c $layer
     port make [expr {$index + 1}]
     port use $use
-    port class inout
+    port class $class
 }
 
 proc cell_frame {width} {
@@ -82,4 +82,181 @@ proc island {name x1 x2} {
     set top [expr {[lindex $::template::vss_rail_y 1] - $clear}]
     rect metal2 [expr {$xc - $w}] $bottom [expr {$xc + $w}] $top
     pin $name metal2 power [expr {$xc - $w}] $bottom [expr {$xc + $w}] $top
+}
+
+# devices and wiring for drawn cells
+
+proc ordered {a b} {
+    if {$a > $b} {
+        return [list $b $a]
+    }
+    return [list $a $b]
+}
+
+# a box in chain coordinates: u runs along the chain, v across it
+proc chain_box {orient u1 v1 u2 v2} {
+    lassign [ordered $u1 $u2] u1 u2
+    lassign [ordered $v1 $v2] v1 v2
+    if {$orient eq "h"} {
+        return [list $u1 $v1 $u2 $v2]
+    }
+    return [list $v1 $u1 $v2 $u2]
+}
+
+proc chain_rect {orient layer u1 v1 u2 v2} {
+    rect $layer {*}[chain_box $orient $u1 $v1 $u2 $v2]
+}
+
+# contact cuts of one source or drain, spread across the diffusion width
+proc cut_positions {low high} {
+    set room [expr {$high - $low}]
+    set count [expr {max(1, int(($room + 0.18 + 1e-6) / 0.34))}]
+    set used [expr {$count * 0.16 + ($count - 1) * 0.18}]
+    set first [expr {$low + ($room - $used) / 2.0}]
+    set first [expr {round($first * 200) / 200.0}]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {$first + $i * 0.34}]
+    }
+    return $result
+}
+
+# a row of transistors sharing one diffusion strip
+#   type n or p, orient h (gates vertical) or v (gates horizontal)
+#   u0 where the strip starts, v0 the edge it grows from, direction +1 or -1
+#   items {c NET ?LENGTH?} contacted, {s ?LENGTH?} shared without contact, {g NET W L}
+# a contact between a wide gate and a narrow one keeps 0.07 um of the narrow width
+# next to the narrow gate, so that its poly end cap keeps Gat.d from the wide part
+proc chain {type orient u0 v0 direction items} {
+    set diffusion [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cut [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set count [llength $items]
+    set u $u0
+    set result [dict create]
+    set across [expr {$direction > 0 ? 1 : -1}]
+
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        set kind [lindex $item 0]
+        set left ""
+        set right ""
+        if {$i > 0 && [lindex $items $i-1 0] eq "g"} {
+            set left [lindex $items $i-1 2]
+        }
+        if {$i < $count - 1 && [lindex $items $i+1 0] eq "g"} {
+            set right [lindex $items $i+1 2]
+        }
+
+        switch -- $kind {
+            g {
+                lassign $item kind net width length
+                set v1 $v0
+                set v2 [expr {$v0 + $across * $width}]
+                chain_rect $orient $diffusion $u $v1 [expr {$u + $length}] $v2
+                set p1 [expr {$v0 - $across * 0.18}]
+                set p2 [expr {$v2 + $across * 0.18}]
+                chain_rect $orient poly $u $p1 [expr {$u + $length}] $p2
+                dict lappend result gates [list $net {*}[chain_box $orient $u $p1 [expr {$u + $length}] $p2]]
+                set u [expr {$u + $length}]
+            }
+            s {
+                set length [expr {[llength $item] > 1 ? [lindex $item 1] : 0.25}]
+                if {$left eq "" || $right eq "" || $left != $right} {
+                    error "shared diffusion $i needs equal gates on both sides"
+                }
+                chain_rect $orient $diffusion $u $v0 [expr {$u + $length}] [expr {$v0 + $across * $left}]
+                set u [expr {$u + $length}]
+            }
+            c {
+                set net [lindex $item 1]
+                set height 0.30
+                foreach width [list $left $right] {
+                    if {$width ne "" && $width > $height} {
+                        set height $width
+                    }
+                }
+                set notch_left [expr {$left ne "" && $left < $height}]
+                set notch_right [expr {$right ne "" && $right < $height}]
+                set space_left [expr {$left eq "" ? 0.07 : ($notch_left ? 0.14 : 0.11)}]
+                set space_right [expr {$right eq "" ? 0.07 : ($notch_right ? 0.14 : 0.11)}]
+                set length [expr {$space_left + 0.16 + $space_right}]
+                if {[llength $item] > 2} {
+                    set length [expr {max($length, [lindex $item 2])}]
+                }
+                set end [expr {$u + $length}]
+                set main_start [expr {$notch_left ? $u + 0.07 : $u}]
+                set main_end [expr {$notch_right ? $end - 0.07 : $end}]
+                chain_rect $orient $diffusion $main_start $v0 $main_end [expr {$v0 + $across * $height}]
+                if {$notch_left} {
+                    chain_rect $orient $diffusion $u $v0 $main_start [expr {$v0 + $across * $left}]
+                }
+                if {$notch_right} {
+                    chain_rect $orient $diffusion $main_end $v0 $end [expr {$v0 + $across * $right}]
+                }
+
+                # cuts centred between the gates, across the full width
+                set centre [expr {$u + $space_left + 0.08 + ($length - $space_left - $space_right - 0.16) / 2.0}]
+                set c1 [expr {$centre - 0.08}]
+                set c2 [expr {$centre + 0.08}]
+                lassign [ordered $v0 [expr {$v0 + $across * $height}]] low high
+                set cuts [cut_positions [expr {$low + 0.07}] [expr {$high - 0.07}]]
+                foreach position $cuts {
+                    chain_rect $orient $cut $c1 $position $c2 [expr {$position + 0.16}]
+                }
+                set m1 [chain_box $orient $c1 [expr {[lindex $cuts 0] - 0.05}] $c2 [expr {[lindex $cuts end] + 0.21}]]
+                rect metal1 {*}$m1
+                dict lappend result contacts [list $net {*}$m1]
+                set u $end
+            }
+            default {
+                error "unknown chain item $item"
+            }
+        }
+    }
+    dict set result end $u
+    return $result
+}
+
+# poly contact centred on x y, with its poly pad and metal1
+proc poly_contact {x y {metal horizontal}} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    if {$metal eq "horizontal"} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+    } else {
+        rect metal1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+    }
+}
+
+# via1 centred on x y, with metal1 and metal2 end caps along the given directions
+proc via {x y {metal1 horizontal} {metal2 ""}} {
+    if {$metal2 eq ""} {
+        set metal2 $metal1
+    }
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    foreach layer {metal1 metal2} direction [list $metal1 $metal2] {
+        if {$direction eq "horizontal"} {
+            rect $layer [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+        } else {
+            rect $layer [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+        }
+    }
+}
+
+# wire of the given width along a path of x y points, each leg horizontal or vertical
+proc wire {layer width args} {
+    set half [expr {$width / 2.0}]
+    set points $args
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i $i+3] x1 y1 x2 y2
+        lassign [ordered $x1 $x2] xa xb
+        lassign [ordered $y1 $y2] ya yb
+        rect $layer [expr {$xa - $half}] [expr {$ya - $half}] [expr {$xb + $half}] [expr {$yb + $half}]
+    }
+}
+
+# a net label on metal1 at a point, for probes and fault patches
+proc tag {name layer x y} {
+    box $x $y $x $y
+    label $name c $layer
 }
