@@ -74,9 +74,22 @@ namespace eval study {
         return $lines
     }
 
-    proc read_cdl {path} {
+    # the cell's own .SUBCKT line, with its pins in the expected order
+    proc our_subckt {path words} {
         variable cell
         variable ports
+        if {![string equal -nocase [lindex $words 1] $cell]} {
+            return 0
+        }
+        set pins [lrange $words 2 end]
+        if {[string toupper $pins] ne [string toupper $ports]} {
+            error "$path: $cell has pins '$pins', expected '$ports'"
+        }
+        return 1
+    }
+
+    proc read_cdl {path} {
+        variable cell
         set lines [logical_lines $path]
 
         set inside 0
@@ -87,11 +100,7 @@ namespace eval study {
             set words [regexp -all -inline {\S+} $line]
             set head [string toupper [lindex $words 0]]
             if {$head eq ".SUBCKT"} {
-                if {[string equal -nocase [lindex $words 1] $cell]} {
-                    set pins [lrange $words 2 end]
-                    if {[string toupper $pins] ne [string toupper $ports]} {
-                        error "$path: $cell has pins '$pins', expected '$ports'"
-                    }
+                if {[our_subckt $path $words]} {
                     set inside 1
                     set found 1
                 }
@@ -113,16 +122,21 @@ namespace eval study {
             lappend devices [dict create name $name owner $name model $model \
                 nets $nets nodes $nets params [lrange $words 6 end]]
         }
+        parsed $path $found $inside [llength $devices]
+        return $devices
+    }
+
+    proc parsed {path found inside count} {
+        variable cell
         if {!$found} {
             error "$path: no .SUBCKT $cell"
         }
         if {$inside} {
             error "$path: .SUBCKT $cell has no .ENDS"
         }
-        if {![llength $devices]} {
+        if {!$count} {
             error "$path: $cell has no devices"
         }
-        return $devices
     }
 
     proc number {text} {
@@ -195,11 +209,7 @@ namespace eval study {
                 if {$inside} {
                     error "$path: .SUBCKT inside $cell: $line"
                 }
-                if {[string equal -nocase [lindex $words 1] $cell]} {
-                    set pins [lrange $words 2 end]
-                    if {[string toupper $pins] ne [string toupper $ports]} {
-                        error "$path: $cell has pins '$pins', expected '$ports'"
-                    }
+                if {[our_subckt $path $words]} {
                     set inside 1
                     set found 1
                     lappend body $line
@@ -238,15 +248,7 @@ namespace eval study {
                 }
             }
         }
-        if {!$found} {
-            error "$path: no .SUBCKT $cell"
-        }
-        if {$inside} {
-            error "$path: .SUBCKT $cell has no .ENDS"
-        }
-        if {![llength $found_devices]} {
-            error "$path: $cell has no devices"
-        }
+        parsed $path $found $inside [llength $found_devices]
 
         # resistor groups, so that a split node is accepted only on its own net
         set group {}

@@ -4,6 +4,23 @@ set ports {A Y VDD VDDH VSS}
 set sites 34
 set width [expr {$sites * $::template::site_width}]
 
+# two fingers of 3.50/1.00 um in the upper row pair, the rows joined by a spine at x spine.
+# The bottom row keeps cuts near the spine only, so that its metal runs under 1 um beside the rail.
+proc kick_capacitor {source gate x spine poly_from poly_to rows_to} {
+    chain n v 4.11 $x 1 [list [list c $source] [list g $gate 3.5 1.0] [list c $source] [list g $gate 3.5 1.0] [list c $source]]
+    foreach y {4.45 5.83} {
+        rect poly $poly_from $y $poly_to [expr {$y + 1.0}]
+    }
+    rect metal1 $spine 4.18 [expr {$spine + 0.16}] 7.06
+    foreach y {4.18 5.56 6.90} {
+        rect metal1 $spine $y $rows_to [expr {$y + 0.16}]
+    }
+    box [expr {$x + 0.74}] 4.11 [expr {$x + 3.5}] 4.45
+    erase ndc
+    erase metal1
+    paint ndiff
+}
+
 load LS_STK_1 -silent
 snap internal
 
@@ -19,7 +36,6 @@ rect poly 1.76 0.80 1.89 2.60
 rect poly 2.78 0.80 2.91 2.60
 rect poly 3.51 0.80 3.64 2.20
 rect poly 0.68 0.96 1.35 1.35
-
 
 # supplies
 foreach x {1.03 3.83} {
@@ -172,35 +188,11 @@ rect poly 7.89 3.05 8.89 6.83
 rect poly 9.33 3.05 10.33 6.83
 
 # kick capacitor MCKB: MB to XB
-chain n v 4.11 3.56 1 {{c MB} {g XB 3.5 1.0} {c MB} {g XB 3.5 1.0} {c MB}}
-foreach y {4.45 5.83} {
-    rect poly 7.06 $y 7.89 [expr {$y + 1.0}]
-}
+kick_capacitor MB XB 3.56 3.31 7.06 7.89 3.80
 rect metal1 1.795 4.22 3.47 4.38
-rect metal1 3.31 4.18 3.47 7.06
-foreach y {4.18 5.56 6.90} {
-    rect metal1 3.31 $y 3.80 [expr {$y + 0.16}]
-}
-
-# the bottom row keeps cuts near the spine only, so that its metal runs under 1 um beside the rail
-box 4.30 4.11 7.06 4.45
-erase ndc
-erase metal1
-paint ndiff
 
 # kick capacitor MCKA: MA to XA
-chain n v 4.11 10.50 1 {{c MA} {g XA 3.5 1.0} {c MA} {g XA 3.5 1.0} {c MA}}
-foreach y {4.45 5.83} {
-    rect poly 10.20 $y 10.50 [expr {$y + 1.0}]
-}
-rect metal1 10.32 4.18 10.48 7.06
-foreach y {4.18 5.56 6.90} {
-    rect metal1 10.32 $y 10.80 [expr {$y + 0.16}]
-}
-box 11.24 4.11 14.00 4.45
-erase ndc
-erase metal1
-paint ndiff
+kick_capacitor MA XA 10.50 10.32 10.20 10.50 10.80
 rect metal1 2.865 4.77 3.025 5.35
 via 2.945 5.20 vertical horizontal
 wire metal2 0.20 2.945 5.20 10.40 5.20
