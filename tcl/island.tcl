@@ -4,6 +4,7 @@ namespace eval island {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable nwell_types {nwell nw}
     variable tie_types {ntapdiff ntapdiffcont nsubdiff nsubdiffcont ntap ntapc nsd nsc}
+    variable pin_names {VDDH VDDIO}
     variable max_depth 16
 }
 
@@ -23,7 +24,7 @@ proc island::slurp {path} {
     return $text
 }
 
-# nwell and tie rects of a .mag file and its subcells, in nm of the file's own frame
+# nwell and tie rects of a .mag file and its subcells, and the file's own labels, in nm of its frame
 proc island::read_mag {path {depth 0}} {
     variable nwell_types
     variable tie_types
@@ -42,6 +43,7 @@ proc island::read_mag {path {depth 0}} {
     set bbox {}
     set nwell {}
     set ties {}
+    set labels {}
     set uses {}
     set use {}
     set number 1
@@ -108,6 +110,21 @@ proc island::read_mag {path {depth 0}} {
                     error "$where: unparsed line in a use: $line"
                 }
             }
+            labels {
+                if {[regexp {^port\s+(\d+)(\s.*)?$} $line -> port]} {
+                    if {[llength $labels] == 0} {
+                        error "$where: port line with no label before it"
+                    }
+                    if {[dict get [lindex $labels end] port] ne ""} {
+                        error "$where: second port line for one label"
+                    }
+                    lset labels end [dict replace [lindex $labels end] port $port]
+                } else {
+                    set label [parse_label $line $where]
+                    dict set label rect [lmap value [dict get $label rect] {expr {$value * $scale}}]
+                    lappend labels $label
+                }
+            }
             properties {
                 if {[regexp {^string\s+FIXED_BBOX(\s.*)?$} $line -> values]} {
                     if {![regexp {^\s*(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s*$} $values -> x1 y1 x2 y2]
@@ -123,7 +140,7 @@ proc island::read_mag {path {depth 0}} {
         lappend uses $use
     }
 
-    # subcells
+    # subcells, whose labels are not ports of this cell
     foreach use $uses {
         set child [subcell_path $path [dict get $use cell] [dict get $use location]]
         set transform [dict get $use transform]
@@ -152,7 +169,7 @@ proc island::read_mag {path {depth 0}} {
         }
     }
 
-    return [dict create bbox $bbox nwell $nwell ties $ties]
+    return [dict create bbox $bbox nwell $nwell ties $ties labels $labels]
 }
 
 proc island::parse_rect {line where} {
@@ -166,6 +183,26 @@ proc island::parse_rect {line where} {
         error "$where: garbled rect, empty or reversed: $line"
     }
     return [list $x1 $y1 $x2 $y2]
+}
+
+# rlabel and flabel lines of Magic 8.3
+proc island::parse_label {line where} {
+    set placement {\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+\d+}
+    set rlabel {^rlabel\s+(\S+)(?:\s+s)?}
+    append rlabel $placement {\s+(\S.*)$}
+    set flabel {^flabel\s+(\S+)(?:\s+s)?}
+    append flabel $placement {\s+\S+(?:\s+-?\d+){4}\s+(\S.*)$}
+    if {![regexp $rlabel $line -> layer x1 y1 x2 y2 text]
+            && ![regexp $flabel $line -> layer x1 y1 x2 y2 text]} {
+        if {[regexp {^(rlabel|flabel)\s} $line -> kind]} {
+            error "$where: garbled $kind: $line"
+        }
+        error "$where: unparsed line in the labels: $line"
+    }
+    if {$x1 > $x2 || $y1 > $y2} {
+        error "$where: garbled label, reversed corners: $line"
+    }
+    return [dict create layer $layer rect [list $x1 $y1 $x2 $y2] text $text port {}]
 }
 
 proc island::subcell_path {parent cell location} {
@@ -288,7 +325,7 @@ proc island::box_um {rect} {
     return [join [lmap value $rect {um $value}]]
 }
 
-# dict of islands (count) and violations (one message each)
+# dict of islands and pins (counts) and violations (one message each)
 proc island::check {path} {
     set tolerance 1e-6
     set cell [read_mag $path]
@@ -350,7 +387,74 @@ proc island::check {path} {
             lappend violations "$name [um $nearest] from the VDD NWell, under [um $space]"
         }
     }
-    return [dict create islands [llength $islands] violations $violations]
+
+    set pins [upper_pins [dict get $cell labels]]
+    if {[llength $islands] > 0 && [llength $pins] == 0} {
+        lappend violations "no VDDH or VDDIO pin for the upper-supply island"
+    }
+    lappend violations {*}[check_pins $pins]
+    return [dict create islands [llength $islands] pins [llength $pins] violations $violations]
+}
+
+proc island::upper_pins {labels} {
+    variable pin_names
+    set pins {}
+    foreach label $labels {
+        if {[dict get $label port] ne "" && [dict get $label text] in $pin_names} {
+            lappend pins $label
+        }
+    }
+    return $pins
+}
+
+# one message for each broken rule of each pin piece, pieces in file order
+proc island::check_pins {pins} {
+    set tolerance 1e-6
+    set width [nm $::template::upper_pin_width]
+    set pitch [nm $::template::upper_pin_pitch]
+    set clearance [nm $::template::upper_pin_rail_clearance]
+    set rails [lmap value [concat $::template::vss_rail_y $::template::vdd_rail_y] {nm $value}]
+
+    set violations {}
+    set index 0
+    foreach pin $pins {
+        incr index
+        set rect [dict get $pin rect]
+        lassign $rect x1 y1 x2 y2
+        set name "[dict get $pin text] pin $index ([box_um $rect])"
+
+        set layer [dict get $pin layer]
+        if {$layer ne "metal2"} {
+            lappend violations "$name on $layer, not metal2"
+        }
+
+        set across [expr {$x2 - $x1}]
+        set along [expr {$y2 - $y1}]
+        if {$along <= $across + $tolerance} {
+            lappend violations "$name [um $across] wide and [um $along] tall, not vertical"
+        }
+        if {abs($across - $width) > $tolerance} {
+            lappend violations "$name [um $across] wide, not [um $width]"
+        }
+
+        set centre [expr {($x1 + $x2) / 2.0}]
+        set track [expr {$pitch * round($centre / $pitch)}]
+        if {abs($centre - $track) > $tolerance} {
+            lappend violations "$name centred at x = [um $centre], off the Metal2 track at [um $track]"
+        }
+
+        foreach rail $rails {
+            if {$y1 <= $rail + $tolerance && $y2 >= $rail - $tolerance} {
+                lappend violations "$name crosses the rail line y = [um $rail]"
+                continue
+            }
+            set distance [expr {max($y1 - $rail, $rail - $y2)}]
+            if {$distance < $clearance - $tolerance} {
+                lappend violations "$name [um $distance] from the rail line y = [um $rail], under [um $clearance]"
+            }
+        }
+    }
+    return $violations
 }
 
 proc island::main {paths} {
@@ -372,7 +476,9 @@ proc island::main {paths} {
             puts "$cell fail: [join $violations {; }]"
             set status 1
         } else {
-            puts "$cell ok: $count island[expr {$count == 1 ? {} : {s}}]"
+            set pins [dict get $result pins]
+            puts "$cell ok: $count island[expr {$count == 1 ? {} : {s}}],\
+                $pins upper-supply pin piece[expr {$pins == 1 ? {} : {s}}]"
         }
     }
     return $status

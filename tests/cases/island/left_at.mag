@@ -8,6 +8,11 @@ rect 592 175 672 581
 rect 230 500 350 530
 << ntapdiff >>
 rect 602 363 662 393
+<< metal2 >>
+rect 321 458 351 676
+<< labels >>
+rlabel metal2 321 458 351 676 0 VDDH
+port 1 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 672 756
 << end >>

@@ -9,6 +9,11 @@ rect 560 180 880 1200
 rect 600 1000 840 1060
 << ntapdiff >>
 rect 20 726 140 786
+<< metal2 >>
+rect 642 916 702 1352
+<< labels >>
+rlabel metal2 642 916 702 1352 0 VDDH
+port 1 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 1344 1512
 << end >>

@@ -1,0 +1,19 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797700000
+<< nwell >>
+rect 0 350 160 1162
+rect 560 300 880 1200
+<< nsubdiff >>
+rect 600 1000 840 1060
+<< ntapdiff >>
+rect 20 726 140 786
+<< metal2 >>
+rect 641 916 703 1352
+<< labels >>
+rlabel metal2 641 916 703 1352 0 VDDH
+port 1 nsew power bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 1344 1512
+<< end >>
