@@ -34,4 +34,16 @@ foreach gen [glob -nocomplain -directory [file join $root mag gen] *.tcl] {
     } -result 1
 }
 
+# the planted strong latch follows the committed layout
+test mag-fault-p2-latch-strong {tests/faults/p2_latch_strong.patch is what its script writes} -body {
+    set here [pwd]
+    cd $root
+    set status [catch {exec bash tests/faults/p2_latch_strong.sh < /dev/null} output]
+    cd $here
+    set in [open [file join $root tests faults p2_latch_strong.patch]]
+    set committed [read $in]
+    close $in
+    list $status [expr {[string trimright $output] eq [string trimright $committed]}]
+} -result {0 1}
+
 cleanupTests
