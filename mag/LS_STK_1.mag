@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797755519
+timestamp 1797756568
 << checkpaint >>
 rect -2000 2834 5264 3556
 rect -2048 -1650 5264 2834
@@ -1353,5 +1353,5 @@ string FIXED_BBOX 0 0 3264 1512
 string LEFclass CORE
 string LEFsite DoubleHeightSite
 string LEFsymmetry Y
-string MASKHINTS_PSD -14 352 840 720
+string MASKHINTS_PSD -14 792 60 1160 3116 792 3278 1160 -14 352 840 720 3092 352 3278 720
 << end >>

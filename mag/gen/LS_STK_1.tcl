@@ -81,7 +81,7 @@ select area
 move e 0.10
 select clear
 cell_frame $width
-property MASKHINTS_PSD -0.07 1.76 4.20 3.60
+property MASKHINTS_PSD -0.07 1.76 4.20 3.60 -0.07 3.96 0.30 5.80 15.46 1.76 16.39 3.60 15.58 3.96 16.39 5.80
 
 # vdd nwell, with a tie under the rail at the left side as the kit cells have it
 rect nwell -0.24 1.75 4.39 3.73
