@@ -126,6 +126,11 @@ test extracted-deck {the deck holds the extracted subcircuit as written} -body {
 } -result {1 1 1}
 
 test extracted-plain-nets {a netlist without resistors is read} -body {
+    lassign [extracted plain.spice] devices
+    lmap device $devices {list [dict get $device name] [dict get $device nodes]}
+} -result {{MN2A {JA VDD MA VSS}} {MCKA {MA XA MA VSS}} {MP2A {XA XB VDDH VDDH}} {MP2B {XB XA VDDH VDDH}}}
+
+test extracted-narrow {a device 1.4 % narrower than the schematic fails} -body {
     extracted narrow.spice
 } -returnCodes error -match glob -result {*MCKA is 6.9 um wide in 1 devices, the schematic has 7 um}
 

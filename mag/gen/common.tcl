@@ -132,7 +132,6 @@ proc chain {type orient u0 v0 direction items} {
     set cut [expr {$type eq "n" ? "ndc" : "pdc"}]
     set count [llength $items]
     set u $u0
-    set result [dict create]
     set across [expr {$direction > 0 ? 1 : -1}]
 
     for {set i 0} {$i < $count} {incr i} {
@@ -149,14 +148,13 @@ proc chain {type orient u0 v0 direction items} {
 
         switch -- $kind {
             g {
-                lassign $item kind net width length
+                lassign [lrange $item 2 3] width length
                 set v1 $v0
                 set v2 [expr {$v0 + $across * $width}]
                 chain_rect $orient $diffusion $u $v1 [expr {$u + $length}] $v2
                 set p1 [expr {$v0 - $across * 0.18}]
                 set p2 [expr {$v2 + $across * 0.18}]
                 chain_rect $orient poly $u $p1 [expr {$u + $length}] $p2
-                dict lappend result gates [list $net {*}[chain_box $orient $u $p1 [expr {$u + $length}] $p2]]
                 set u [expr {$u + $length}]
             }
             s {
@@ -168,7 +166,6 @@ proc chain {type orient u0 v0 direction items} {
                 set u [expr {$u + $length}]
             }
             c {
-                set net [lindex $item 1]
                 set height 0.30
                 foreach width [list $left $right] {
                     if {$width ne "" && $width > $height} {
@@ -205,7 +202,6 @@ proc chain {type orient u0 v0 direction items} {
                 }
                 set m1 [chain_box $orient $c1 [expr {[lindex $cuts 0] - 0.05}] $c2 [expr {[lindex $cuts end] + 0.21}]]
                 rect metal1 {*}$m1
-                dict lappend result contacts [list $net {*}$m1]
                 set u $end
             }
             default {
@@ -213,8 +209,7 @@ proc chain {type orient u0 v0 direction items} {
             }
         }
     }
-    dict set result end $u
-    return $result
+    return $u
 }
 
 # poly contact centred on x y, with its poly pad and metal1
