@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS ?= $(basename $(notdir $(wildcard mag/*.mag)))
 CONFIG := signoff/ifstack.toml
 
-.PHONY: all views mag install study study-extracted test tests signoff clean
+.PHONY: all views mag install study study-extracted study-models study-models-extracted test tests signoff clean
 
 all: views install
 
@@ -36,6 +36,14 @@ study:
 study-extracted:
 	signoff extract $(CONFIG) LS_STK_1
 	tclsh tcl/study.tcl -netlist build/extracted/LS_STK_1.spice -corners "typ slow" -cases all cdl/LS_STK_1.cdl
+
+# every model corner at -40 C and 125 C, at the stated maximum supply
+study-models:
+	tclsh tcl/study.tcl -corners models -cases all cdl/LS_STK_1.cdl
+
+study-models-extracted:
+	signoff extract $(CONFIG) LS_STK_1
+	tclsh tcl/study.tcl -netlist build/extracted/LS_STK_1.spice -corners models -cases all cdl/LS_STK_1.cdl
 
 # committed copies of the built abstracts
 install: views

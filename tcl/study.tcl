@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tcl/study.tcl ?-corners LIST? ?-cases LIST? ?-vdd V? ?-out DIR? ?-deck FILE? ?-netlist FILE? ?-jobs N? CDL
+# usage: tclsh tcl/study.tcl ?-corners LIST? ?-cases LIST? ?-vdd V? ?-temp C? ?-out DIR? ?-deck FILE? ?-netlist FILE? ?-jobs N? CDL
 
 namespace eval study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -7,13 +7,21 @@ namespace eval study {
     variable ports {A Y VDD VDDH VSS}
     variable jobs 2
 
-    # corner: models, VDD, temperature, stress limit
+    # corner: models, VDD, temperature, stress margin. The specification's two corners, then every
+    # model corner at both temperature ends, at the stated maximum supply unless -vdd is given.
+    variable vmax 1.22
     variable corners {
         typ     {lib mos_tt vdd 1.20 temp 25  margin 1}
         slow    {lib mos_ss vdd 1.08 temp 125 margin 0}
-        ff_cold {lib mos_ff vdd 1.26 temp -40 margin 0}
-        ff_hot  {lib mos_ff vdd 1.26 temp 125 margin 0}
-        tt_high {lib mos_tt vdd 1.26 temp 25  margin 0}
+    }
+    foreach model {tt ss ff sf fs} {
+        foreach {end temp} {cold -40 hot 125} {
+            dict set corners ${model}_$end [list lib mos_$model vdd $vmax temp $temp margin 0]
+        }
+    }
+    variable groups {
+        spec   {typ slow}
+        models {tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot}
     }
 
     # case: kind, input transition (0 to 100 %), load
@@ -181,20 +189,10 @@ namespace eval study {
         return $node
     }
 
-    proc read_extracted {path schematic} {
+    # the cell's own subcircuit of an extraction: its lines, transistors and resistors
+    proc read_subckt {path} {
         variable cell
-        variable ports
         set lines [logical_lines $path]
-
-        set known {}
-        foreach net $ports {
-            dict set known [string toupper $net] $net
-        }
-        foreach device $schematic {
-            foreach net [dict get $device nets] {
-                dict set known [string toupper $net] $net
-            }
-        }
 
         set inside 0
         set found 0
@@ -224,8 +222,12 @@ namespace eval study {
             }
             switch -- [string index $head 0] {
                 X {
-                    if {[llength $words] < 6 || ![regexp {^sg13_(lv|hv)_(nmos|pmos)$} [lindex $words 5]]} {
+                    set at [lsearch -regexp $words {^sg13_(lv|hv)_(nmos|pmos)$}]
+                    if {$at < 0} {
                         error "$path: unsupported line in $cell: $line"
+                    }
+                    if {$at != 5} {
+                        error "$path: [lindex $words 0]: nets not found, [lindex $words $at] is word [expr {$at + 1}] of the line, not word 6"
                     }
                     lassign $words name drain gate source bulk model
                     if {[catch {size [lrange $words 6 end]} dimensions]} {
@@ -249,6 +251,22 @@ namespace eval study {
             }
         }
         parsed $path $found $inside [llength $found_devices]
+        return [list $body $found_devices $resistors]
+    }
+
+    proc read_extracted {path schematic} {
+        variable ports
+        lassign [read_subckt $path] body found_devices resistors
+
+        set known {}
+        foreach net $ports {
+            dict set known [string toupper $net] $net
+        }
+        foreach device $schematic {
+            foreach net [dict get $device nets] {
+                dict set known [string toupper $net] $net
+            }
+        }
 
         # resistor groups, so that a split node is accepted only on its own net
         set group {}
@@ -425,30 +443,46 @@ namespace eval study {
         error "no $thesis device with a drain off VDDH"
     }
 
-    # returns deck text and the names the log must hold
-    # subckt is the extracted cell's text, empty for the schematic
-    proc deck {devices corner case {vdd_override ""} {subckt ""}} {
+    # models, temperature and supplies of a study corner
+    proc conditions {corner {vdd ""} {temp ""}} {
         variable corners
+        if {![dict exists $corners $corner]} {
+            error "unknown corner $corner"
+        }
+        if {$vdd eq ""} {
+            set vdd [dict get $corners $corner vdd]
+        }
+        if {$temp eq ""} {
+            set temp [dict get $corners $corner temp]
+        } elseif {![string is double -strict $temp]} {
+            error "-temp takes degrees C, not '$temp'"
+        }
+        set header [list ".lib cornerMOSlv.lib [dict get $corners $corner lib]" ".temp $temp"]
+        return [dict create label $corner vdd $vdd vddh [expr {2.0 * $vdd}] header $header]
+    }
+
+    # returns deck text and the names the log must hold
+    # conditions: label, vdd, vddh, header lines, and optionally latch nodes and checks 0
+    # subckt is the extracted cell's text, empty for the schematic
+    proc deck {devices case conditions {subckt ""}} {
         variable cases
         variable edge_times
         variable edge_stop
         variable cell
 
-        set lib [dict get $corners $corner lib]
-        set vdd [dict get $corners $corner vdd]
-        if {$vdd_override ne ""} {
-            set vdd $vdd_override
+        set vdd [dict get $conditions vdd]
+        set vddh [dict get $conditions vddh]
+        set checks [expr {![dict exists $conditions checks] || [dict get $conditions checks]}]
+        if {![dict exists $cases $case]} {
+            error "unknown case $case"
         }
-        set vddh [expr {2.0 * $vdd}]
-        set temp [dict get $corners $corner temp]
         set spec [dict get $cases $case]
         set kind [dict get $spec kind]
 
         set text {}
-        lappend text "* $case at $corner, VDD $vdd V"
-        lappend text ".lib cornerMOSlv.lib $lib"
+        lappend text "* $case at [dict get $conditions label], VDD $vdd V"
+        lappend text {*}[dict get $conditions header]
         lappend text ".options method=gear"
-        lappend text ".temp $temp"
         if {$subckt eq ""} {
             set subckt [subckt_text $devices]
         }
@@ -487,7 +521,6 @@ namespace eval study {
                     set level [expr {1 - $level}]
                     incr index
                 }
-                set meas [concat $meas $extra]
             }
             ramp - start - wake - hold {
                 set a [dict get $spec a]
@@ -529,18 +562,21 @@ namespace eval study {
                 set name [expr {$a ? "level_high_end" : "level_low_end"}]
                 lappend extra ".meas tran $name find v(y) at=$check"
                 if {$kind ne "ramp"} {
-                    set high [latch_node $devices [dict get $spec high]]
                     set other [dict get {P2A P2B P2B P2A} [dict get $spec high]]
-                    set low [latch_node $devices $other]
+                    if {[dict exists $conditions latch]} {
+                        set high [dict get $conditions latch [dict get $spec high]]
+                        set low [dict get $conditions latch $other]
+                    } else {
+                        set high [latch_node $devices [dict get $spec high]]
+                        set low [latch_node $devices $other]
+                    }
                     # from zero supply the wrong state is a small offset on the wrong-high node
                     if {$kind eq "start"} {
                         lappend text ".ic v($high)=0.3 v($low)=0"
                     } else {
-                        set start [expr {$start * $vdd}]
-                        lappend text ".ic v($high)=[expr {2.0 * $start}] v($low)=$start"
+                        lappend text ".ic v($high)=[expr {$start * $vddh}] v($low)=[expr {$start * $vdd}]"
                     }
                 }
-                set meas [concat $meas $extra]
             }
             leak {
                 lappend text "vvdd vdd 0 $vdd"
@@ -555,16 +591,18 @@ namespace eval study {
                     lappend extra ".meas dc leak_vdd_a$name find i(vvdd) at=$at"
                     lappend extra ".meas dc leak_vddh_a$name find i(vvddh) at=$at"
                 }
-                set meas $extra
             }
             default {
                 error "unknown case kind $kind"
             }
         }
+        if {!$checks} {
+            set extra {}
+        }
         foreach line $extra {
             lappend names [lindex $line 2]
         }
-        lappend text {*}$meas
+        lappend text {*}$meas {*}$extra
         lappend text ".end"
         return [list [join $text \n]\n $names $zero]
     }
@@ -751,11 +789,12 @@ namespace eval study {
     proc main {argv} {
         variable root
         variable corners
+        variable groups
         variable cases
         variable base_cases
 
         variable jobs
-        set options [dict create -corners {typ slow} -cases $base_cases -vdd "" -out "" -deck "" \
+        set options [dict create -corners {typ slow} -cases $base_cases -vdd "" -temp "" -out "" -deck "" \
             -netlist "" -jobs $jobs]
         while {[llength $argv] > 1} {
             set argv [lassign $argv key value]
@@ -765,7 +804,7 @@ namespace eval study {
             dict set options $key $value
         }
         if {[llength $argv] != 1} {
-            error "usage: study.tcl ?-corners LIST? ?-cases LIST? ?-vdd V? ?-out DIR? ?-deck FILE? ?-netlist FILE? ?-jobs N? CDL"
+            error "usage: study.tcl ?-corners LIST? ?-cases LIST? ?-vdd V? ?-temp C? ?-out DIR? ?-deck FILE? ?-netlist FILE? ?-jobs N? CDL"
         }
         set jobs [dict get $options -jobs]
         if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -790,10 +829,11 @@ namespace eval study {
             set cases_run [dict keys $cases]
         }
         set vdd [dict get $options -vdd]
+        set temp [dict get $options -temp]
 
         # plain deck only
         if {[dict get $options -deck] ne ""} {
-            lassign [deck $devices typ edge_50p_20f "" $subckt] text
+            lassign [deck $devices edge_50p_20f [conditions typ] $subckt] text
             set header "* LS_STK_1 stress study, typ_1p20V_25C, 50 ps edges and 20 fF, generated by tcl/study.tcl -deck from [file tail $source]"
             set handle [open [dict get $options -deck] w]
             puts -nonewline $handle "$header\n[join [lrange [split $text \n] 1 end] \n]"
@@ -808,7 +848,15 @@ namespace eval study {
         }
 
         set plan {}
-        foreach corner [dict get $options -corners] {
+        set chosen {}
+        foreach name [dict get $options -corners] {
+            if {[dict exists $groups $name]} {
+                lappend chosen {*}[dict get $groups $name]
+            } else {
+                lappend chosen $name
+            }
+        }
+        foreach corner $chosen {
             if {![dict exists $corners $corner]} {
                 error "unknown corner $corner"
             }
@@ -820,8 +868,11 @@ namespace eval study {
                 if {$vdd ne ""} {
                     append tag _[string map {. p} $vdd]
                 }
+                if {$temp ne ""} {
+                    append tag _[string map {- m . p} $temp]C
+                }
                 set folder [file join $out $tag $case]
-                lassign [deck $devices $corner $case $vdd $subckt] text names zero
+                lassign [deck $devices $case [conditions $corner $vdd $temp] $subckt] text names zero
                 prepare $folder $text
                 dict set plan $folder [list $corner $case $names $zero $tag]
             }

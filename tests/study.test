@@ -37,6 +37,58 @@ test deck-drain {vgd uses the drain net} -body {
     lindex $lines 2
 } -result {bmn2a_vgd s_mn2a_vgd 0 v=abs(v(vdd)-v(x1.ja))}
 
+test deck-conditions {a header and both supplies given as conditions replace the corner's} -body {
+    set devices [study::read_cdl [case one_device.cdl]]
+    set conditions [dict create label probe vdd 1.24 vddh 2.6 header {{.include /tmp/header.spice}}]
+    lassign [study::deck $devices ramp_a0 $conditions] text
+    list [regexp -all -line {^\.(lib|temp) } $text] [regexp -line {^\.include /tmp/header.spice$} $text] \
+        [regexp -line {^vvddh vddh 0 pwl\(0 0 1e-07 0 1.1e-06 2.6 } $text] [regexp -line {^va a 0 pwl\(0 0 1e-07 0 } $text]
+} -result {0 1 1 1}
+
+test deck-corner {a study corner gives its models, temperature and twice VDD} -body {
+    study::conditions slow
+} -result {label slow vdd 1.08 vddh 2.16 header {{.lib cornerMOSlv.lib mos_ss} {.temp 125}}}
+
+test deck-temperature {a temperature given for the run replaces the corner's} -body {
+    study::conditions ss_cold 1.20 10
+} -result {label ss_cold vdd 1.20 vddh 2.4 header {{.lib cornerMOSlv.lib mos_ss} {.temp 10}}}
+
+test deck-temperature-garbled {a temperature that is not a number fails} -body {
+    study::conditions typ "" 10C
+} -returnCodes error -result {-temp takes degrees C, not '10C'}
+
+test deck-models {every model corner is run cold and hot at the maximum supply} -body {
+    lmap corner [dict get $study::groups models] {
+        list $corner {*}[dict get $study::corners $corner lib] {*}[dict get $study::corners $corner temp] \
+            [dict get $study::corners $corner vdd]
+    }
+} -result {{tt_cold mos_tt -40 1.22} {tt_hot mos_tt 125 1.22} {ss_cold mos_ss -40 1.22} {ss_hot mos_ss 125 1.22} {ff_cold mos_ff -40 1.22} {ff_hot mos_ff 125 1.22} {sf_cold mos_sf -40 1.22} {sf_hot mos_sf 125 1.22} {fs_cold mos_fs -40 1.22} {fs_hot mos_fs 125 1.22}}
+
+test deck-no-checks {checks 0 leaves out the delay and level measures} -body {
+    set devices [study::read_cdl [case one_device.cdl]]
+    lassign [study::deck $devices edge_50p_20f [dict replace [study::conditions typ] checks 0]] text measured
+    list [regexp -all -line {^\.meas tran (delay|level)_} $text] [lsearch -all -inline -regexp $measured {^(delay|level)_}] [llength $measured]
+} -result {0 {} 7}
+
+test deck-committed {the committed plain deck is what the study writes from the committed schematic} -body {
+    set path [file join [tcltest::temporaryDirectory] ls_stk_1_study.sp]
+    study::main [list -deck $path [file join $root cdl LS_STK_1.cdl]]
+    set handle [open $path r]
+    set written [read $handle]
+    close $handle
+    set handle [open [file join $root bench ls_stk_1_study.sp] r]
+    set committed [read $handle]
+    close $handle
+    file delete $path
+    expr {$written eq $committed}
+} -result 1
+
+test deck-checks {the study deck holds the delay and level measures} -body {
+    set devices [study::read_cdl [case one_device.cdl]]
+    lassign [study::deck $devices edge_50p_20f [study::conditions typ]] text measured
+    llength [lsearch -all -regexp $measured {^(delay|level)_}]
+} -result 7
+
 test deck-limits {typ keeps the margin, slow takes the limit} -body {
     list [study::limit_for typ] [study::limit_for slow]
 } -result {1.27 1.32}
@@ -120,10 +172,17 @@ test extracted-latch {the forced state is set on the latch device's own node} -b
 
 test extracted-deck {the deck holds the extracted subcircuit as written} -body {
     lassign [extracted four_devices_rc.spice] devices subckt
-    lassign [study::deck $devices typ edge_50p_20f "" $subckt] text
+    lassign [study::deck $devices edge_50p_20f [study::conditions typ] $subckt] text
     list [regexp -line {^Rw9 XA__a_180_40t0 XA__a_180_40t2 22.8$} $text] \
         [regexp -all -line {^\.subckt } $text] [regexp -line {^x1 a y vdd vddh vss LS_STK_1$} $text]
 } -result {1 1 1}
+
+test extracted-latch-given {latch nodes given as conditions replace the devices' own} -body {
+    lassign [extracted four_devices_rc.spice] devices subckt
+    set conditions [dict replace [study::conditions typ] latch {P2A x1.xa P2B x1.xb}]
+    lassign [study::deck $devices wake_a1_xb $conditions $subckt] text
+    regexp -line -inline {^\.ic .*$} $text
+} -result {{.ic v(x1.xb)=1.2 v(x1.xa)=0.6}}
 
 test extracted-plain-nets {a netlist without resistors is read} -body {
     lassign [extracted plain.spice] devices
