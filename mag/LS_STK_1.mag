@@ -1,22 +1,22 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797756568
+timestamp 1797758070
 << checkpaint >>
-rect -2000 2834 5264 3556
-rect -2048 -1650 5264 2834
-rect -2000 -2044 5264 -1650
+rect -2000 2834 5456 3556
+rect -2048 -1650 5456 2834
+rect -2000 -2044 5456 -1650
 << nwell >>
 rect -48 746 130 834
 rect -48 350 878 746
 rect 1238 180 2718 746
 << nmos >>
-rect 712 1166 1412 1366
-rect 712 890 1412 1090
-rect 2100 1166 2800 1366
-rect 2100 890 2800 1090
-rect 2880 896 2910 922
-rect 3020 896 3050 922
+rect 712 1166 1678 1366
+rect 712 890 1678 1090
+rect 2106 1166 2992 1366
+rect 2106 890 2992 1090
+rect 3072 896 3102 922
+rect 3212 896 3242 922
 rect 940 456 1040 482
 rect 2848 476 2874 676
 rect 2956 646 2982 676
@@ -41,88 +41,102 @@ rect 2250 326 2276 676
 rect 2454 616 2480 676
 rect 2562 276 2588 676
 << ndiff >>
-rect 712 1420 1412 1434
-rect 712 1388 740 1420
-rect 772 1388 808 1420
-rect 840 1388 876 1420
-rect 908 1388 944 1420
-rect 976 1388 1012 1420
-rect 1044 1388 1080 1420
-rect 1112 1388 1148 1420
-rect 1180 1388 1216 1420
-rect 1248 1388 1284 1420
-rect 1316 1388 1352 1420
-rect 1384 1388 1412 1420
-rect 712 1366 1412 1388
-rect 2100 1420 2800 1434
-rect 2100 1388 2128 1420
-rect 2160 1388 2196 1420
-rect 2228 1388 2264 1420
-rect 2296 1388 2332 1420
-rect 2364 1388 2400 1420
-rect 2432 1388 2468 1420
-rect 2500 1388 2536 1420
-rect 2568 1388 2604 1420
-rect 2636 1388 2672 1420
-rect 2704 1388 2740 1420
-rect 2772 1388 2800 1420
-rect 2100 1366 2800 1388
-rect 712 1144 1412 1166
-rect 712 1112 740 1144
-rect 772 1112 808 1144
-rect 840 1112 876 1144
-rect 908 1112 944 1144
-rect 976 1112 1012 1144
-rect 1044 1112 1080 1144
-rect 1112 1112 1148 1144
-rect 1180 1112 1216 1144
-rect 1248 1112 1284 1144
-rect 1316 1112 1352 1144
-rect 1384 1112 1412 1144
-rect 712 1090 1412 1112
-rect 712 868 1412 890
-rect 712 836 740 868
-rect 772 836 808 868
-rect 840 836 1412 868
-rect 712 822 1412 836
-rect 2100 1144 2800 1166
-rect 2100 1112 2128 1144
-rect 2160 1112 2196 1144
-rect 2228 1112 2264 1144
-rect 2296 1112 2332 1144
-rect 2364 1112 2400 1144
-rect 2432 1112 2468 1144
-rect 2500 1112 2536 1144
-rect 2568 1112 2604 1144
-rect 2636 1112 2672 1144
-rect 2704 1112 2740 1144
-rect 2772 1112 2800 1144
-rect 2100 1090 2800 1112
-rect 2880 982 2940 996
-rect 2880 950 2894 982
-rect 2926 950 2940 982
-rect 2880 936 2940 950
-rect 3020 982 3080 996
-rect 3020 950 3034 982
-rect 3066 950 3080 982
-rect 3020 936 3080 950
-rect 2880 922 2910 936
-rect 3020 922 3050 936
-rect 2100 868 2800 890
-rect 2100 836 2128 868
-rect 2160 836 2196 868
-rect 2228 836 2800 868
-rect 2100 822 2800 836
-rect 2880 882 2910 896
-rect 3020 882 3050 896
-rect 2880 868 2940 882
-rect 2880 836 2894 868
-rect 2926 836 2940 868
-rect 2880 822 2940 836
-rect 3020 868 3080 882
-rect 3020 836 3034 868
-rect 3066 836 3080 868
-rect 3020 822 3080 836
+rect 712 1420 1678 1434
+rect 712 1388 737 1420
+rect 769 1388 805 1420
+rect 837 1388 873 1420
+rect 905 1388 941 1420
+rect 973 1388 1009 1420
+rect 1041 1388 1077 1420
+rect 1109 1388 1145 1420
+rect 1177 1388 1213 1420
+rect 1245 1388 1281 1420
+rect 1313 1388 1349 1420
+rect 1381 1388 1417 1420
+rect 1449 1388 1485 1420
+rect 1517 1388 1553 1420
+rect 1585 1388 1621 1420
+rect 1653 1388 1678 1420
+rect 712 1366 1678 1388
+rect 2106 1420 2992 1434
+rect 2106 1388 2125 1420
+rect 2157 1388 2193 1420
+rect 2225 1388 2261 1420
+rect 2293 1388 2329 1420
+rect 2361 1388 2397 1420
+rect 2429 1388 2465 1420
+rect 2497 1388 2533 1420
+rect 2565 1388 2601 1420
+rect 2633 1388 2669 1420
+rect 2701 1388 2737 1420
+rect 2769 1388 2805 1420
+rect 2837 1388 2873 1420
+rect 2905 1388 2941 1420
+rect 2973 1388 2992 1420
+rect 2106 1366 2992 1388
+rect 712 1144 1678 1166
+rect 712 1112 737 1144
+rect 769 1112 805 1144
+rect 837 1112 873 1144
+rect 905 1112 941 1144
+rect 973 1112 1009 1144
+rect 1041 1112 1077 1144
+rect 1109 1112 1145 1144
+rect 1177 1112 1213 1144
+rect 1245 1112 1281 1144
+rect 1313 1112 1349 1144
+rect 1381 1112 1417 1144
+rect 1449 1112 1485 1144
+rect 1517 1112 1553 1144
+rect 1585 1112 1621 1144
+rect 1653 1112 1678 1144
+rect 712 1090 1678 1112
+rect 712 868 1678 890
+rect 712 836 737 868
+rect 769 836 805 868
+rect 837 836 1678 868
+rect 712 822 1678 836
+rect 2106 1144 2992 1166
+rect 2106 1112 2125 1144
+rect 2157 1112 2193 1144
+rect 2225 1112 2261 1144
+rect 2293 1112 2329 1144
+rect 2361 1112 2397 1144
+rect 2429 1112 2465 1144
+rect 2497 1112 2533 1144
+rect 2565 1112 2601 1144
+rect 2633 1112 2669 1144
+rect 2701 1112 2737 1144
+rect 2769 1112 2805 1144
+rect 2837 1112 2873 1144
+rect 2905 1112 2941 1144
+rect 2973 1112 2992 1144
+rect 2106 1090 2992 1112
+rect 3072 982 3132 996
+rect 3072 950 3086 982
+rect 3118 950 3132 982
+rect 3072 936 3132 950
+rect 3212 982 3272 996
+rect 3212 950 3226 982
+rect 3258 950 3272 982
+rect 3212 936 3272 950
+rect 3072 922 3102 936
+rect 3212 922 3242 936
+rect 2106 868 2992 890
+rect 2106 836 2125 868
+rect 2157 836 2193 868
+rect 2225 836 2992 868
+rect 2106 822 2992 836
+rect 3072 882 3102 896
+rect 3212 882 3242 896
+rect 3072 868 3132 882
+rect 3072 836 3086 868
+rect 3118 836 3132 868
+rect 3072 822 3132 836
+rect 3212 868 3272 882
+rect 3212 836 3226 868
+rect 3258 836 3272 868
+rect 3212 822 3272 836
 rect 940 536 1040 550
 rect 940 504 974 536
 rect 1006 504 1040 536
@@ -390,54 +404,68 @@ rect 2588 290 2610 322
 rect 2642 290 2656 322
 rect 2588 276 2656 290
 << ndiffc >>
-rect 740 1388 772 1420
-rect 808 1388 840 1420
-rect 876 1388 908 1420
-rect 944 1388 976 1420
-rect 1012 1388 1044 1420
-rect 1080 1388 1112 1420
-rect 1148 1388 1180 1420
-rect 1216 1388 1248 1420
-rect 1284 1388 1316 1420
-rect 1352 1388 1384 1420
-rect 2128 1388 2160 1420
-rect 2196 1388 2228 1420
-rect 2264 1388 2296 1420
-rect 2332 1388 2364 1420
-rect 2400 1388 2432 1420
-rect 2468 1388 2500 1420
-rect 2536 1388 2568 1420
-rect 2604 1388 2636 1420
-rect 2672 1388 2704 1420
-rect 2740 1388 2772 1420
-rect 740 1112 772 1144
-rect 808 1112 840 1144
-rect 876 1112 908 1144
-rect 944 1112 976 1144
-rect 1012 1112 1044 1144
-rect 1080 1112 1112 1144
-rect 1148 1112 1180 1144
-rect 1216 1112 1248 1144
-rect 1284 1112 1316 1144
-rect 1352 1112 1384 1144
-rect 740 836 772 868
-rect 808 836 840 868
-rect 2128 1112 2160 1144
-rect 2196 1112 2228 1144
-rect 2264 1112 2296 1144
-rect 2332 1112 2364 1144
-rect 2400 1112 2432 1144
-rect 2468 1112 2500 1144
-rect 2536 1112 2568 1144
-rect 2604 1112 2636 1144
-rect 2672 1112 2704 1144
-rect 2740 1112 2772 1144
-rect 2894 950 2926 982
-rect 3034 950 3066 982
-rect 2128 836 2160 868
-rect 2196 836 2228 868
-rect 2894 836 2926 868
-rect 3034 836 3066 868
+rect 737 1388 769 1420
+rect 805 1388 837 1420
+rect 873 1388 905 1420
+rect 941 1388 973 1420
+rect 1009 1388 1041 1420
+rect 1077 1388 1109 1420
+rect 1145 1388 1177 1420
+rect 1213 1388 1245 1420
+rect 1281 1388 1313 1420
+rect 1349 1388 1381 1420
+rect 1417 1388 1449 1420
+rect 1485 1388 1517 1420
+rect 1553 1388 1585 1420
+rect 1621 1388 1653 1420
+rect 2125 1388 2157 1420
+rect 2193 1388 2225 1420
+rect 2261 1388 2293 1420
+rect 2329 1388 2361 1420
+rect 2397 1388 2429 1420
+rect 2465 1388 2497 1420
+rect 2533 1388 2565 1420
+rect 2601 1388 2633 1420
+rect 2669 1388 2701 1420
+rect 2737 1388 2769 1420
+rect 2805 1388 2837 1420
+rect 2873 1388 2905 1420
+rect 2941 1388 2973 1420
+rect 737 1112 769 1144
+rect 805 1112 837 1144
+rect 873 1112 905 1144
+rect 941 1112 973 1144
+rect 1009 1112 1041 1144
+rect 1077 1112 1109 1144
+rect 1145 1112 1177 1144
+rect 1213 1112 1245 1144
+rect 1281 1112 1313 1144
+rect 1349 1112 1381 1144
+rect 1417 1112 1449 1144
+rect 1485 1112 1517 1144
+rect 1553 1112 1585 1144
+rect 1621 1112 1653 1144
+rect 737 836 769 868
+rect 805 836 837 868
+rect 2125 1112 2157 1144
+rect 2193 1112 2225 1144
+rect 2261 1112 2293 1144
+rect 2329 1112 2361 1144
+rect 2397 1112 2429 1144
+rect 2465 1112 2497 1144
+rect 2533 1112 2565 1144
+rect 2601 1112 2633 1144
+rect 2669 1112 2701 1144
+rect 2737 1112 2769 1144
+rect 2805 1112 2837 1144
+rect 2873 1112 2905 1144
+rect 2941 1112 2973 1144
+rect 3086 950 3118 982
+rect 3226 950 3258 982
+rect 2125 836 2157 868
+rect 2193 836 2225 868
+rect 3086 836 3118 868
+rect 3226 836 3258 868
 rect 974 504 1006 536
 rect 96 110 128 142
 rect 974 402 1006 434
@@ -514,7 +542,7 @@ rect 2610 426 2642 458
 rect 2610 358 2642 390
 rect 2610 290 2642 322
 << psubdiff >>
-rect 0 1528 3264 1542
+rect 0 1528 3456 1542
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -549,9 +577,11 @@ rect 2848 1496 2912 1528
 rect 2944 1496 3008 1528
 rect 3040 1496 3104 1528
 rect 3136 1496 3200 1528
-rect 3232 1496 3264 1528
-rect 0 1482 3264 1496
-rect 0 16 3264 30
+rect 3232 1496 3296 1528
+rect 3328 1496 3392 1528
+rect 3424 1496 3456 1528
+rect 0 1482 3456 1496
+rect 0 16 3456 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -586,8 +616,10 @@ rect 2848 -16 2912 16
 rect 2944 -16 3008 16
 rect 3040 -16 3104 16
 rect 3136 -16 3200 16
-rect 3232 -16 3264 16
-rect 0 -30 3264 -16
+rect 3232 -16 3296 16
+rect 3328 -16 3392 16
+rect 3424 -16 3456 16
+rect 0 -30 3456 -16
 << nsubdiff >>
 rect 0 772 82 786
 rect 0 740 25 772
@@ -632,6 +664,8 @@ rect 2912 1496 2944 1528
 rect 3008 1496 3040 1528
 rect 3104 1496 3136 1528
 rect 3200 1496 3232 1528
+rect 3296 1496 3328 1528
+rect 3392 1496 3424 1528
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -666,16 +700,20 @@ rect 2912 -16 2944 16
 rect 3008 -16 3040 16
 rect 3104 -16 3136 16
 rect 3200 -16 3232 16
+rect 3296 -16 3328 16
+rect 3392 -16 3424 16
 << nsubdiffcont >>
 rect 25 740 57 772
 rect 1832 242 1864 274
 << poly >>
 rect 676 1166 712 1366
-rect 1412 1276 1778 1366
-rect 1412 1244 1662 1276
-rect 1694 1244 1778 1276
-rect 1412 1166 1778 1244
-rect 1578 1090 1778 1166
+rect 1678 1290 1778 1366
+rect 1678 1276 1870 1290
+rect 1678 1244 1824 1276
+rect 1856 1244 1870 1276
+rect 1678 1230 1870 1244
+rect 1678 1166 1778 1230
+rect 1718 1090 1778 1166
 rect 559 996 619 1010
 rect 559 964 573 996
 rect 605 964 619 996
@@ -689,37 +727,39 @@ rect 264 676 290 712
 rect 372 676 398 830
 rect 576 676 602 950
 rect 676 890 712 1090
-rect 1412 890 1778 1090
+rect 1678 890 1778 1090
 rect 1368 752 1496 766
 rect 1368 720 1416 752
 rect 1448 720 1496 752
 rect 722 676 748 712
 rect 1368 706 1496 720
+rect 1718 712 1778 890
+rect 2006 1166 2106 1366
+rect 2992 1200 3028 1366
+rect 3212 1200 3272 1213
+rect 2992 1199 3272 1200
+rect 2992 1167 3226 1199
+rect 3258 1167 3272 1199
+rect 2992 1166 3272 1167
+rect 2006 1090 2066 1166
+rect 3212 1153 3272 1166
+rect 2006 890 2106 1090
+rect 2992 922 3028 1090
+rect 3290 925 3350 939
+rect 3290 922 3304 925
+rect 2992 896 3072 922
+rect 3102 896 3138 922
+rect 3176 896 3212 922
+rect 3242 896 3304 922
+rect 2992 890 3028 896
+rect 2006 712 2066 890
+rect 3290 893 3304 896
+rect 3336 893 3350 925
+rect 3290 879 3350 893
 rect 1368 676 1394 706
 rect 1470 676 1496 706
-rect 1578 676 1778 890
-rect 1866 1166 2100 1366
-rect 2800 1200 2836 1366
-rect 3020 1200 3080 1213
-rect 2800 1199 3080 1200
-rect 2800 1167 3034 1199
-rect 3066 1167 3080 1199
-rect 2800 1166 3080 1167
-rect 1866 1090 2066 1166
-rect 3020 1153 3080 1166
-rect 1866 890 2100 1090
-rect 2800 922 2836 1090
-rect 3098 925 3158 939
-rect 3098 922 3112 925
-rect 2800 896 2880 922
-rect 2910 896 2946 922
-rect 2984 896 3020 922
-rect 3050 896 3112 922
-rect 2800 890 2836 896
-rect 1866 676 2066 890
-rect 3098 893 3112 896
-rect 3144 893 3158 925
-rect 3098 879 3158 893
+rect 1578 676 1778 712
+rect 1866 676 2066 712
 rect 2148 752 2276 766
 rect 2148 720 2196 752
 rect 2228 720 2276 752
@@ -804,12 +844,12 @@ rect 372 60 398 96
 rect 576 60 602 96
 rect 722 60 748 96
 << polycont >>
-rect 1662 1244 1694 1276
+rect 1824 1244 1856 1276
 rect 573 964 605 996
 rect 369 844 401 876
 rect 1416 720 1448 752
-rect 3034 1167 3066 1199
-rect 3112 893 3144 925
+rect 3226 1167 3258 1199
+rect 3304 893 3336 925
 rect 2196 720 2228 752
 rect 874 554 906 586
 rect 573 384 605 416
@@ -823,7 +863,7 @@ rect 2298 204 2330 236
 rect 2894 254 2926 286
 rect 2559 180 2591 212
 << metal1 >>
-rect 0 1528 3264 1556
+rect 0 1528 3456 1556
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -858,72 +898,88 @@ rect 2848 1496 2912 1528
 rect 2944 1496 3008 1528
 rect 3040 1496 3104 1528
 rect 3136 1496 3200 1528
-rect 3232 1496 3264 1528
-rect 0 1468 3264 1496
-rect 730 1412 740 1420
-rect 662 1388 740 1412
-rect 772 1388 808 1420
-rect 840 1388 876 1420
-rect 908 1388 944 1420
-rect 976 1388 1012 1420
-rect 1044 1388 1080 1420
-rect 1112 1388 1148 1420
-rect 1180 1388 1216 1420
-rect 1248 1388 1284 1420
-rect 1316 1388 1352 1420
-rect 1384 1388 1394 1420
-rect 2118 1412 2128 1420
-rect 2064 1388 2128 1412
-rect 2160 1388 2196 1420
-rect 2228 1388 2264 1420
-rect 2296 1388 2332 1420
-rect 2364 1388 2400 1420
-rect 2432 1388 2468 1420
-rect 2500 1388 2536 1420
-rect 2568 1388 2604 1420
-rect 2636 1388 2672 1420
-rect 2704 1388 2740 1420
-rect 2772 1388 2782 1420
+rect 3232 1496 3296 1528
+rect 3328 1496 3392 1528
+rect 3424 1496 3456 1528
+rect 0 1468 3456 1496
+rect 727 1412 737 1420
+rect 662 1388 737 1412
+rect 769 1388 805 1420
+rect 837 1388 873 1420
+rect 905 1388 941 1420
+rect 973 1388 1009 1420
+rect 1041 1388 1077 1420
+rect 1109 1388 1145 1420
+rect 1177 1388 1213 1420
+rect 1245 1388 1281 1420
+rect 1313 1388 1349 1420
+rect 1381 1388 1417 1420
+rect 1449 1388 1485 1420
+rect 1517 1388 1553 1420
+rect 1585 1388 1621 1420
+rect 1653 1388 1663 1420
+rect 2115 1412 2125 1420
+rect 2070 1388 2125 1412
+rect 2157 1388 2193 1420
+rect 2225 1388 2261 1420
+rect 2293 1388 2329 1420
+rect 2361 1388 2397 1420
+rect 2429 1388 2465 1420
+rect 2497 1388 2533 1420
+rect 2565 1388 2601 1420
+rect 2633 1388 2669 1420
+rect 2701 1388 2737 1420
+rect 2769 1388 2805 1420
+rect 2837 1388 2873 1420
+rect 2905 1388 2941 1420
+rect 2973 1388 2983 1420
 rect 662 1380 760 1388
-rect 2064 1380 2160 1388
+rect 2070 1380 2166 1388
 rect 662 1144 694 1380
-rect 1656 1330 1700 1340
-rect 1656 1290 1658 1330
-rect 1698 1290 1700 1330
-rect 1656 1280 1700 1290
-rect 1662 1276 1694 1280
-rect 1662 1234 1694 1244
-rect 2064 1144 2096 1380
-rect 2888 1330 2932 1340
-rect 2888 1290 2890 1330
-rect 2930 1290 2932 1330
-rect 2888 1280 2932 1290
-rect 3106 1330 3150 1340
-rect 3106 1290 3108 1330
-rect 3148 1290 3150 1330
-rect 3106 1280 3150 1290
-rect 662 1112 740 1144
-rect 772 1112 808 1144
-rect 840 1112 876 1144
-rect 908 1112 944 1144
-rect 976 1112 1012 1144
-rect 1044 1112 1080 1144
-rect 1112 1112 1148 1144
-rect 1180 1112 1216 1144
-rect 1248 1112 1284 1144
-rect 1316 1112 1352 1144
-rect 1384 1112 1394 1144
-rect 2064 1112 2128 1144
-rect 2160 1112 2196 1144
-rect 2228 1112 2264 1144
-rect 2296 1112 2332 1144
-rect 2364 1112 2400 1144
-rect 2432 1112 2468 1144
-rect 2500 1112 2536 1144
-rect 2568 1112 2604 1144
-rect 2636 1112 2672 1144
-rect 2704 1112 2740 1144
-rect 2772 1112 2782 1144
+rect 1818 1330 1862 1340
+rect 1818 1290 1820 1330
+rect 1860 1290 1862 1330
+rect 1818 1280 1862 1290
+rect 1824 1276 1856 1280
+rect 1824 1234 1856 1244
+rect 2070 1144 2102 1380
+rect 3080 1330 3124 1340
+rect 3080 1290 3082 1330
+rect 3122 1290 3124 1330
+rect 3080 1280 3124 1290
+rect 3298 1330 3342 1340
+rect 3298 1290 3300 1330
+rect 3340 1290 3342 1330
+rect 3298 1280 3342 1290
+rect 662 1112 737 1144
+rect 769 1112 805 1144
+rect 837 1112 873 1144
+rect 905 1112 941 1144
+rect 973 1112 1009 1144
+rect 1041 1112 1077 1144
+rect 1109 1112 1145 1144
+rect 1177 1112 1213 1144
+rect 1245 1112 1281 1144
+rect 1313 1112 1349 1144
+rect 1381 1112 1417 1144
+rect 1449 1112 1485 1144
+rect 1517 1112 1553 1144
+rect 1585 1112 1621 1144
+rect 1653 1112 1663 1144
+rect 2070 1112 2125 1144
+rect 2157 1112 2193 1144
+rect 2225 1112 2261 1144
+rect 2293 1112 2329 1144
+rect 2361 1112 2397 1144
+rect 2429 1112 2465 1144
+rect 2497 1112 2533 1144
+rect 2565 1112 2601 1144
+rect 2633 1112 2669 1144
+rect 2701 1112 2737 1144
+rect 2769 1112 2805 1144
+rect 2837 1112 2873 1144
+rect 2905 1112 2941 1144
+rect 2973 1112 2983 1144
 rect 567 1060 611 1070
 rect 567 1020 569 1060
 rect 609 1020 611 1060
@@ -931,44 +987,44 @@ rect 567 1010 611 1020
 rect 573 996 605 1010
 rect 573 954 605 964
 rect 662 876 694 1112
-rect 2064 1070 2096 1112
-rect 2058 1060 2102 1070
-rect 2058 1020 2060 1060
-rect 2100 1020 2102 1060
-rect 2058 1010 2102 1020
+rect 2070 1070 2102 1112
+rect 2064 1060 2108 1070
+rect 2064 1020 2066 1060
+rect 2106 1020 2108 1060
+rect 2064 1010 2108 1020
 rect 359 844 369 876
 rect 401 868 694 876
-rect 2064 868 2096 1010
-rect 2894 982 2926 1280
-rect 3034 1199 3066 1209
-rect 3034 982 3066 1167
-rect 2884 950 2894 982
-rect 2926 950 2936 982
-rect 3024 950 3034 982
-rect 3066 950 3076 982
-rect 3112 925 3144 1280
-rect 3112 883 3144 893
-rect 401 844 740 868
-rect 662 836 740 844
-rect 772 836 808 868
-rect 840 836 860 868
-rect 2064 836 2128 868
-rect 2160 836 2196 868
-rect 2228 836 2248 868
-rect 2884 836 2894 868
-rect 2926 836 2936 868
-rect 3024 836 3034 868
-rect 3066 836 3076 868
-rect 2894 800 2926 836
-rect 3034 800 3066 836
-rect 0 772 3264 800
+rect 2070 868 2102 1010
+rect 3086 982 3118 1280
+rect 3226 1199 3258 1209
+rect 3226 982 3258 1167
+rect 3076 950 3086 982
+rect 3118 950 3128 982
+rect 3216 950 3226 982
+rect 3258 950 3268 982
+rect 3304 925 3336 1280
+rect 3304 883 3336 893
+rect 401 844 737 868
+rect 662 836 737 844
+rect 769 836 805 868
+rect 837 836 860 868
+rect 2070 836 2125 868
+rect 2157 836 2193 868
+rect 2225 836 2254 868
+rect 3076 836 3086 868
+rect 3118 836 3128 868
+rect 3216 836 3226 868
+rect 3258 836 3268 868
+rect 3086 800 3118 836
+rect 3226 800 3258 836
+rect 0 772 3456 800
 rect 0 740 25 772
-rect 57 752 3264 772
+rect 57 752 3456 772
 rect 57 740 1416 752
 rect 0 720 1416 740
 rect 1448 720 2196 752
-rect 2228 720 3264 752
-rect 0 712 3264 720
+rect 2228 720 3456 752
+rect 0 712 3456 720
 rect 96 662 128 672
 rect 96 350 128 630
 rect 210 660 242 712
@@ -1160,7 +1216,7 @@ rect 2591 180 3042 212
 rect 964 112 974 144
 rect 1006 112 2228 144
 rect 770 44 802 110
-rect 0 16 3264 44
+rect 0 16 3456 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -1195,14 +1251,16 @@ rect 2848 -16 2912 16
 rect 2944 -16 3008 16
 rect 3040 -16 3104 16
 rect 3136 -16 3200 16
-rect 3232 -16 3264 16
-rect 0 -44 3264 -16
+rect 3232 -16 3296 16
+rect 3328 -16 3392 16
+rect 3424 -16 3456 16
+rect 0 -44 3456 -16
 << via1 >>
-rect 1658 1290 1698 1330
-rect 2890 1290 2930 1330
-rect 3108 1290 3148 1330
+rect 1820 1290 1860 1330
+rect 3082 1290 3122 1330
+rect 3300 1290 3340 1330
 rect 569 1020 609 1060
-rect 2060 1020 2100 1060
+rect 2066 1020 2106 1060
 rect 308 398 348 438
 rect 92 300 132 340
 rect 336 210 376 250
@@ -1257,23 +1315,23 @@ rect 2935 354 2967 386
 rect 2967 354 2971 386
 rect 2931 350 2971 354
 << metal2 >>
-rect 1648 1330 1708 1332
-rect 2880 1330 2940 1332
-rect 3098 1330 3158 1332
-rect 1648 1290 1658 1330
-rect 1698 1290 2890 1330
-rect 2930 1290 3108 1330
-rect 3148 1290 3158 1330
-rect 1648 1288 1708 1290
-rect 2880 1288 2940 1290
-rect 3098 1288 3158 1290
+rect 1810 1330 1870 1332
+rect 3072 1330 3132 1332
+rect 3290 1330 3350 1332
+rect 1810 1290 1820 1330
+rect 1860 1290 3082 1330
+rect 3122 1290 3300 1330
+rect 3340 1290 3350 1330
+rect 1810 1288 1870 1290
+rect 3072 1288 3132 1290
+rect 3290 1288 3350 1290
 rect 559 1060 619 1062
-rect 2050 1060 2110 1062
+rect 2056 1060 2116 1062
 rect 559 1020 569 1060
-rect 609 1020 2060 1060
-rect 2100 1020 2110 1060
+rect 609 1020 2066 1060
+rect 2106 1020 2116 1060
 rect 559 1018 619 1020
-rect 2050 1018 2110 1020
+rect 2056 1018 2116 1020
 rect 1818 590 1878 596
 rect 2494 590 2554 592
 rect 1818 550 1828 590
@@ -1328,11 +1386,11 @@ rect 1818 238 1828 278
 rect 1868 238 1878 278
 rect 1818 160 1878 238
 << labels >>
-rlabel metal1 0 -44 3264 44 0 VSS
+rlabel metal1 0 -44 3456 44 0 VSS
 port 5 nsew ground bidirectional
-rlabel metal1 0 1468 3264 1556 0 VSS
+rlabel metal1 0 1468 3456 1556 0 VSS
 port 5 nsew ground bidirectional
-rlabel metal1 0 712 3264 800 0 VDD
+rlabel metal1 0 712 3456 800 0 VDD
 port 3 nsew power bidirectional
 rlabel metal1 170 220 280 260 0 A
 port 1 nsew signal input
@@ -1349,9 +1407,9 @@ rlabel pdiffc 2110 500 2110 500 0 XB
 rlabel pdiffc 2212 440 2212 440 0 JB
 rlabel metal1 2416 400 2416 400 0 XBN
 << properties >>
-string FIXED_BBOX 0 0 3264 1512
+string FIXED_BBOX 0 0 3456 1512
 string LEFclass CORE
 string LEFsite DoubleHeightSite
 string LEFsymmetry Y
-string MASKHINTS_PSD -14 792 60 1160 3116 792 3278 1160 -14 352 840 720 3092 352 3278 720
+string MASKHINTS_PSD -14 792 60 1160 3308 792 3470 1160 -14 352 840 720 3284 352 3470 720
 << end >>

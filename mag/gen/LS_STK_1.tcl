@@ -1,13 +1,13 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set ports {A Y VDD VDDH VSS}
-set sites 34
+set sites 36
 set width [expr {$sites * $::template::site_width}]
 
-# two fingers of 3.50/1.00 um in the upper row pair, the rows joined by a spine at x spine.
+# two fingers of 1.00 um length in the upper row pair, the rows joined by a spine at x spine.
 # The bottom row keeps cuts near the spine only, so that its metal runs under 1 um beside the rail.
-proc kick_capacitor {source gate x spine poly_from poly_to rows_to} {
-    chain n v 4.11 $x 1 [list [list c $source] [list g $gate 3.5 1.0] [list c $source] [list g $gate 3.5 1.0] [list c $source]]
+proc kick_capacitor {source gate x width spine poly_from poly_to rows_to} {
+    chain n v 4.11 $x 1 [list [list c $source] [list g $gate $width 1.0] [list c $source] [list g $gate $width 1.0] [list c $source]]
     foreach y {4.45 5.83} {
         rect poly $poly_from $y $poly_to [expr {$y + 1.0}]
     }
@@ -15,7 +15,7 @@ proc kick_capacitor {source gate x spine poly_from poly_to rows_to} {
     foreach y {4.18 5.56 6.90} {
         rect metal1 $spine $y $rows_to [expr {$y + 0.16}]
     }
-    box [expr {$x + 0.74}] 4.11 [expr {$x + 3.5}] 4.45
+    box [expr {$x + 0.74}] 4.11 [expr {$x + $width}] 4.45
     erase ndc
     erase metal1
     paint ndiff
@@ -81,7 +81,7 @@ select area
 move e 0.10
 select clear
 cell_frame $width
-property MASKHINTS_PSD -0.07 1.76 4.20 3.60 -0.07 3.96 0.30 5.80 15.46 1.76 16.39 3.60 15.58 3.96 16.39 5.80
+property MASKHINTS_PSD -0.07 1.76 4.20 3.60 -0.07 3.96 0.30 5.80 16.42 1.76 17.35 3.60 16.54 3.96 17.35 5.80
 
 # vdd nwell, with a tie under the rail at the left side as the kit cells have it
 rect nwell -0.24 1.75 4.39 3.73
@@ -184,43 +184,44 @@ rect poly 1.86 3.56 1.99 4.45
 poly_contact 1.925 4.30 horizontal
 rect poly 2.88 3.56 3.01 5.05
 poly_contact 2.945 4.90 vertical
-rect poly 7.89 3.05 8.89 6.83
-rect poly 9.33 3.05 10.33 6.83
+rect poly 8.59 3.05 8.89 6.83
+rect poly 10.03 3.05 10.33 6.83
 
 # kick capacitor MCKB: MB to XB
-kick_capacitor MB XB 3.56 3.31 7.06 7.89 3.80
+kick_capacitor MB XB 3.56 4.83 3.31 8.39 8.89 3.80
 rect metal1 1.795 4.22 3.47 4.38
 
 # kick capacitor MCKA: MA to XA
-kick_capacitor MA XA 10.50 10.32 10.20 10.50 10.80
+kick_capacitor MA XA 10.53 4.43 10.35 10.20 10.53 10.83
 rect metal1 2.865 4.77 3.025 5.35
 via 2.945 5.20 vertical horizontal
-wire metal2 0.20 2.945 5.20 10.40 5.20
-via 10.40 5.20 vertical horizontal
+wire metal2 0.20 2.945 5.20 10.43 5.20
+via 10.43 5.20 vertical horizontal
 
 # keepers MNKB and MNKA beside MCKA
-chain n v 4.11 14.40 1 {{c VDD} {g XA 0.15 0.13} {c XB}}
-chain n v 4.11 15.10 1 {{c VDD} {g XB 0.15 0.13} {c XA}}
-rect poly 14.00 4.48 14.40 4.61
-rect poly 15.25 4.48 15.79 4.61
-poly_contact 15.64 4.545 vertical
-foreach x {14.55 15.25} {
+chain n v 4.11 15.36 1 {{c VDD} {g XA 0.15 0.13} {c XB}}
+chain n v 4.11 16.06 1 {{c VDD} {g XB 0.15 0.13} {c XA}}
+rect poly 14.96 4.48 15.36 4.61
+rect poly 16.21 4.48 16.75 4.61
+poly_contact 16.60 4.545 vertical
+foreach x {15.51 16.21} {
     rect metal1 [expr {$x - 0.08}] 3.78 [expr {$x + 0.08}] 4.34
 }
 
 # XB over to the keepers
-poly_contact 8.39 6.30 vertical
-via 8.39 6.55 vertical horizontal
-wire metal2 0.20 8.39 6.55 15.64 6.55
-via 14.55 6.55 vertical horizontal
-via 15.64 6.55 vertical horizontal
-rect metal1 14.47 4.75 14.63 6.70
-rect metal1 15.56 4.42 15.72 6.70
+rect poly 8.89 6.15 9.35 6.45
+poly_contact 9.20 6.30 vertical
+via 9.20 6.55 vertical horizontal
+wire metal2 0.20 9.20 6.55 16.60 6.55
+via 15.51 6.55 vertical horizontal
+via 16.60 6.55 vertical horizontal
+rect metal1 15.43 4.75 15.59 6.70
+rect metal1 16.52 4.42 16.68 6.70
 
 # XA over to the MNKA drain
-rect poly 14.00 5.83 15.40 6.00
-poly_contact 15.25 5.915 vertical
-rect metal1 15.17 4.75 15.33 6.04
+rect poly 14.96 5.83 16.36 6.00
+poly_contact 16.21 5.915 vertical
+rect metal1 16.13 4.75 16.29 6.04
 
 # pins
 pin A metal1 signal 0.85 1.10 1.40 1.30 input

@@ -12,7 +12,7 @@ python3 - "$work/mag/gen/LS_STK_1.tcl" <<'PY'
 import sys
 path = sys.argv[1]
 text = open(path).read()
-bug = """foreach {x1 x2} {7.89 8.76 9.46 10.33} {
+bug = """foreach {x1 x2} {7.89 8.76 9.33 10.20} {
     box $x1 2.70 $x2 3.56
     erase poly
 }
