@@ -46,4 +46,16 @@ test mag-fault-p2-latch-strong {tests/faults/p2_latch_strong.patch is what its s
     list $status [expr {[string trimright $output] eq [string trimright $committed]}]
 } -result {0 1}
 
+# the planted n2a gate on vss follows the committed layout
+test mag-fault-n2a-gate-vss {tests/faults/n2a_gate_vss.patch is what its script writes} -body {
+    set here [pwd]
+    cd $root
+    set status [catch {exec bash tests/faults/n2a_gate_vss.sh < /dev/null} output]
+    cd $here
+    set in [open [file join $root tests faults n2a_gate_vss.patch]]
+    set committed [read $in]
+    close $in
+    list $status [expr {[string trimright $output] eq [string trimright $committed]}]
+} -result {0 1}
+
 cleanupTests
