@@ -27,21 +27,25 @@ First review
      - The stack's inner nodes are held near VDD while off, and the topology is chosen on a
        schematic stress study at both corners before layout. The limit stays.
      - The schematic study chose a 24-device topology (``cdl/LS_STK_1.cdl``, report "LS_STK_1
-       topology study") whose worst pair is 1.258 V at typ and 1.171 V at slow over every edge,
-       load, slew and supply ramp (``make study``). The same decks on the netlist that
-       ``signoff extract`` writes from the layout stay under 1.32 V at both corners, the worst
-       pair being 1.310 V at typ (``make study-extracted``). The stress bench that signoff runs
-       is not written yet (``brief:review:R1``).
+       topology study"). The signoff bench ``stress_LS_STK_1`` runs every edge, load, slew and
+       supply ramp on the extraction of the drawn cell, and the rows ``stress_vgs``, ``_vgd``,
+       ``_vds`` and ``_devices_LS_STK_1`` pass at both corners: 1.305 V at typ and 1.242 V at
+       slow (MCKA vgs), 24 devices (``signoff run signoff/ifstack.toml --only spec,faults``,
+       2026-12-20).
    * - R2
      - high
      - A clean sketch reached 1.3195 V of Vgd at typ through the Cgd coupling of a 50 ps edge, so
        the clean stress row could already fail and the planted N2A fault would prove nothing.
      - Every thin device keeps 50 mV of margin at typ on the clean design, and the row runs clean
        before the fault is planted.
-     - On the schematic every pair keeps at least 12 mV under the 1.27 V that the margin leaves
-       at typ (``make study``). The extraction does not keep it: MCKB vgs reaches 1.310 V and
-       MP3B vds 1.309 V with 2.5 ns edges, 40 mV past 1.27 V (``make study-extracted``). The
-       planted N2A fault is not planted yet (``brief:review:R2``).
+     - On the extraction of the re-sized layout every edge deck keeps the margin at typ (at most
+       1.250 V), but the wake and start decks that flip the latch from a wrong state reach
+       1.305 V (MCKA vgs), 35 mV past 1.27 V and 15 mV under the limit (``make
+       study-extracted``, 2026-12-20). Larger capacitors help the edges and hurt the flip, and no
+       size was found that keeps both (report "LS_STK_1 topology study", section "Re-sized
+       layout"). The row ``stress_vgd_LS_STK_1`` passes clean, and the fault ``n2a_gate_vss``
+       fails it with 2.446 V at typ and 2.202 V at slow (``signoff run --only spec,faults``,
+       2026-12-20), so the fault is caught despite the missed margin (``brief:review:R2``).
    * - R3
      - high
      - Signing off on the project's own extraction makes signoff refuse a patched layout as not an
@@ -50,8 +54,9 @@ First review
        characterisation uses ``signoff extract``.
      - The configuration has no ``extracted`` key. The project's fault ``p2_latch_strong``, a
        patch of ``mag/LS_STK_1.mag``, is caught by ``spec:powerup_LS_STK_1`` on signoff's own
-       extraction of the patched layout (``signoff run signoff/ifstack.toml --only faults``,
-       2026-12-20). The plan's two LS_STK_1 faults are not planted yet (``brief:review:R3``).
+       extraction of the patched layout, and ``n2a_gate_vss`` by ``spec:stress_vgd_LS_STK_1``
+       (``signoff run signoff/ifstack.toml --only spec,faults``, 2026-12-20). The fault
+       ``p2a_n2a_cut`` is not planted yet (``brief:review:R3``).
    * - R4
      - high
      - ThickGateOx carried to the side of LS_UP_HV_1 or LS_DN_HV_1 crosses the kit's tie Activ
@@ -85,7 +90,8 @@ First review
        Liberty measures fail, so the build crashes and the fault counts as not caught.
      - Faults have no build. ``make views`` makes GDS, ext2spice and LEF only, and Liberty is
        ``make lib``.
-     - ``make views`` builds GDS, ext2spice and LEF only. No fault is planted yet
+     - ``make views`` builds GDS, ext2spice and LEF only, and the planted faults
+       ``p2_latch_strong`` and ``n2a_gate_vss`` have no build. ``make lib`` does not exist yet
        (``brief:review:R7``).
    * - R8
      - medium
@@ -127,13 +133,13 @@ LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, which is not 
      - Stress was judged only at the nominal supplies, and the plan stated no maximum. A design
        with the planned margin passes 1.32 V a few percent above nominal, and fast models were
        not run.
-     - The stacked cells are rated up to VDD = 1.24 V with VDDH = 2 x VDD (see "Supplies and
-       power-up"). At 1.26 V the specification's runs stay at or under 1.316 V with mos_ff at
-       -40 C and 125 C and with mos_tt, but 2.5 ns edges reach 1.331 V (MCKB, mos_ff, -40 C).
-       At 1.24 V those decks reach 1.310 V.
-     - The study's corners ff_cold, ff_hot and tt_high (report "LS_STK_1 topology study",
-       section "Review cases"). The rows ``stress_*_vmax_LS_STK_1`` hold the extraction to
-       1.32 V at 1.24 V, -40 C and 125 C once the stress bench exists.
+     - The stacked cells are rated up to VDD = 1.22 V with VDDH = 2 x VDD (see "Supplies and
+       power-up"), the highest supply at which every edge holds with every model at -40 C and
+       125 C (R14).
+     - The study's model corners (``make study-models`` and ``make study-models-extracted``) and
+       the rows ``stress_*_vmax_LS_STK_1``, which run the bench at 1.22 V, -40 C and 125 C at
+       both corners of the specification. They pass at 125 C and fail at -40 C, where the flip
+       from a wrong latch state exceeds the limit (R14, ``ifstack:spec:*vmax_LS_STK_1``).
    * - S2
      - Stress was run only at 20 fF, so the overshoot of a lightly loaded output could pass
        unseen within the Liberty range of 1 fF to 0.3 pF and 18.6 ps to 2.5 ns.
@@ -156,7 +162,8 @@ LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, which is not 
      - The row ``powerup_LS_STK_1`` (``bench/powerup_LS_STK_1.sp``) gives 0 wrong outputs at
        both corners on the extraction of the drawn cell in ``signoff run``. The fault
        ``p2_latch_strong`` draws MP2A and MP2B 0.50/0.13 um in place of 0.15/1.00 um, which
-       makes the latch too strong to flip, and fails that row with 2 wrong outputs.
+       makes the latch too strong to flip, and fails that row with 2 wrong outputs. Below
+       25 C the flip itself takes thin devices past 1.32 V (R14).
    * - S4
      - With VDDIO up and VDD absent, a plain thick-oxide level-up shifter keeps whatever state
        it started in. The sketch kept Y at 3.293 V and drew 4.47 uA from VDDIO at typ.
@@ -171,7 +178,8 @@ LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, which is not 
 Later findings
 --------------
 
-R13 came from abutting TEMPLATE_DH with kit cells beyond the first list of neighbours.
+R13 came from abutting TEMPLATE_DH with kit cells beyond the first list of neighbours, and R14
+from running the stated maximum supply over every model corner.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +205,21 @@ R13 came from abutting TEMPLATE_DH with kit cells beyond the first list of neigh
        signoff/ifstack.toml --only drc,abutment,lvs,lef,pex``, 2026-12-20), and on 82 junctions
        in 13 rows once LS_STK_1 is drawn on the same margin (``--only drc,abutment``,
        2026-12-20).
+   * - R14
+     - high
+     - The maximum supply of 1.24 V was stated for the fast and typical models at -40 C and
+       125 C, but the study ran the typical models at 25 C only and, at 1.24 V, only two ff
+       decks at -40 C. Run through the study at 1.24 V, the schematic of that time (MCKA and
+       MCKB at 7.00/1.00 um) reaches 1.321 V with mos_tt, 1.327 V with mos_sf and 1.341 V with
+       mos_ss at -40 C, and the rows at the maximum supply ran at typ only.
+     - The study's corners hold the five model corners at -40 C and 125 C (``-corners models``),
+       the maximum is the highest VDD at which every edge holds at all of them on the schematic
+       and on the extraction, and the rows at the maximum run at both corners of the
+       specification with temp -40 C and 125 C. The limit stays at 1.32 V.
+     - Edges hold up to 1.22 V on the schematic and 1.23 V on the extraction (report "LS_STK_1
+       topology study", section "Maximum supply and temperature"), so ``doc/supplies.rst``
+       states 1.22 V. The supply ramps and the flips from a wrong latch state do not hold at
+       -40 C with mos_tt, mos_ss, mos_sf and mos_fs, at any supply from nominal up: the
+       extraction reaches 1.459 V at typ and 1.679 V at slow at 1.22 V and -40 C
+       (``signoff run --only spec,faults``, 2026-12-20). The rows ``stress_*_vmax_LS_STK_1``
+       stay on ``signoff/pending`` with these values.

@@ -8,8 +8,8 @@ and LS_STK_PREDRV_1) also take VDDH at twice VDD, and the thick-oxide level-up s
 =========================  =======  =======  =======
 supply                     typ      slow     maximum
 =========================  =======  =======  =======
-VDD                        1.20 V   1.08 V   1.24 V
-VDDH, stacked cells        2.40 V   2.16 V   2.48 V
+VDD                        1.20 V   1.08 V   1.22 V
+VDDH, stacked cells        2.40 V   2.16 V   2.44 V
 VDDIO, thick-oxide cells   3.30 V   3.00 V
 =========================  =======  =======  =======
 
@@ -20,14 +20,37 @@ VDD must be present whenever VDDH is, and VDDH follows twice VDD while both rise
 cell whose VDDH is up without VDD is outside its rating, because its thin-oxide devices then see
 VDDH across a single gate oxide. This case is stated in each datasheet and is not claimed.
 
-The maximum of 1.24 V is the highest VDD at which every thin-oxide device of LS_STK_1 stays
-within 1.32 V over the whole range of input transition and load, with the fast and typical models
-at -40 C and 125 C. The kit's own 1.2 V cells are characterised up to 1.32 V, so a block that
-runs its core above 1.24 V must not use the stacked cells.
+The maximum of 1.22 V is the highest VDD at which every thin-oxide device of LS_STK_1 stays
+within 1.32 V on every input edge over the whole range of input transition and load, with the tt,
+ss, ff, sf and fs models at -40 C and at 125 C, on the schematic and on the extraction of the
+layout. At 1.23 V the schematic goes over with the ss models at -40 C. The kit's own 1.2 V cells
+are characterised up to 1.32 V, so a block that runs its core above 1.22 V must not use the
+stacked cells.
 
-With A held at either level, Y must equal A once both supplies have settled, whatever state the
-latch held before. The on stack alone must flip the latch, so a supply ramp without an input edge
-still gives the right output.
+With A held at either level, Y equals A once both supplies have settled, whatever state the latch
+held before. The on stack alone flips the latch, so a supply ramp without an input edge still
+gives the right output. The flip does not keep the stress limit over the whole temperature range.
+While the latch is opposite to A, the stack holds the high latch node about VDD plus a PMOS
+threshold above its low M node, and the latch gives way only once VDD exceeds about two PMOS
+thresholds. A supply ramp that leaves the latch opposite to A therefore takes the kick capacitor
+and P3 of that side past 1.32 V at low temperature and with slow PMOS devices. On the extraction,
+run at -40, -20, 0, 10, 25, 50, 75 and 125 C, the ramps and flips stay within the limit in these
+ranges:
+
+==========  ==========================================
+models      ramps and flips within 1.32 V
+==========  ==========================================
+mos_tt      from 25 C
+mos_ss      at 125 C only
+mos_ff      from -40 C
+mos_sf      from -20 C
+mos_fs      from 75 C
+==========  ==========================================
+
+The specification's corners (typ at 25 C, slow at 125 C) lie in these ranges, so the stress rows
+of LS_STK_1 hold there. The rows at the maximum supply fail at -40 C and stay on
+``signoff/pending`` with their values. The runs and their values are in the report "LS_STK_1
+topology study", section "Maximum supply and temperature".
 
 Thick-oxide level-up shifters
 -----------------------------
