@@ -1,11 +1,6 @@
 #!/usr/bin/env bash
 # run from the project root: bash tests/faults/n2a_gate_vss.sh > tests/faults/n2a_gate_vss.patch
-set -euo pipefail
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-mkdir -p "$work/mag/gen" "$work/spec" "$work/a/mag" "$work/b/mag"
-cp mag/gen/*.tcl "$work/mag/gen/"
-cp spec/template.tcl "$work/spec/"
+source tests/faults/layout.sh
 
 # the bug: the N2A gate is cut off the shared gate poly and tied to the vss rail
 python3 - "$work/mag/gen/LS_STK_1.tcl" <<'PY'
@@ -39,12 +34,6 @@ rect metal1 3.85 0 4.28 0.76
 open(path, "w").write(text.replace(shared, bug))
 PY
 
-(cd "$work" && magic -dnull -noconsole -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" \
-    mag/gen/LS_STK_1.tcl < /dev/null > /dev/null 2>&1)
-stamp=$(grep '^timestamp' mag/LS_STK_1.mag)
-cp mag/LS_STK_1.mag "$work/a/mag/"
-sed "s/^timestamp.*/$stamp/" "$work/mag/LS_STK_1.mag" > "$work/b/mag/LS_STK_1.mag"
-
 cat <<'HDR'
 Deliberate test bug: the gate of the stacked NMOS MN2A of LS_STK_1 is drawn on VSS in place of
 VDD, while MN2B stays on VDD. MN2A is then always off, stack A no longer pulls XA down, and its
@@ -52,4 +41,4 @@ drain JA follows XA up towards VDDH with the gate at 0 V. Written by tests/fault
 from the committed layout.
 
 HDR
-(cd "$work" && diff -u --label a/mag/LS_STK_1.mag --label b/mag/LS_STK_1.mag a/mag/LS_STK_1.mag b/mag/LS_STK_1.mag) || true
+layout_diff LS_STK_1

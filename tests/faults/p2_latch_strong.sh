@@ -1,11 +1,6 @@
 #!/usr/bin/env bash
 # run from the project root: bash tests/faults/p2_latch_strong.sh > tests/faults/p2_latch_strong.patch
-set -euo pipefail
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-mkdir -p "$work/mag/gen" "$work/spec" "$work/a/mag" "$work/b/mag"
-cp mag/gen/*.tcl "$work/mag/gen/"
-cp spec/template.tcl "$work/spec/"
+source tests/faults/layout.sh
 
 # the bug: both P2 gates cut back to 0.13 um of length and widened to 0.50 um
 python3 - "$work/mag/gen/LS_STK_1.tcl" <<'PY'
@@ -23,16 +18,10 @@ at = text.index("select clear\nsave")
 open(path, "w").write(text[:at] + bug + text[at:])
 PY
 
-(cd "$work" && magic -dnull -noconsole -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" \
-    mag/gen/LS_STK_1.tcl < /dev/null > /dev/null 2>&1)
-stamp=$(grep '^timestamp' mag/LS_STK_1.mag)
-cp mag/LS_STK_1.mag "$work/a/mag/"
-sed "s/^timestamp.*/$stamp/" "$work/mag/LS_STK_1.mag" > "$work/b/mag/LS_STK_1.mag"
-
 cat <<'HDR'
 Deliberate test bug: the latch PMOS MP2A and MP2B of LS_STK_1 are drawn strong, each 0.50 um wide
 and 0.13 um long in place of 0.15 by 1.00 um, so the on stack can no longer flip a latch that
 powers up in the wrong state. Written by tests/faults/p2_latch_strong.sh from the committed layout.
 
 HDR
-(cd "$work" && diff -u --label a/mag/LS_STK_1.mag --label b/mag/LS_STK_1.mag a/mag/LS_STK_1.mag b/mag/LS_STK_1.mag) || true
+layout_diff LS_STK_1
