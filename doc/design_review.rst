@@ -222,4 +222,7 @@ from running the stated maximum supply over every model corner.
        -40 C with mos_tt, mos_ss, mos_sf and mos_fs, at any supply from nominal up: the
        extraction reaches 1.459 V at typ and 1.679 V at slow at 1.22 V and -40 C
        (``signoff run --only spec,faults``, 2026-12-20). The rows ``stress_*_vmax_LS_STK_1``
-       stay on ``signoff/pending`` with these values.
+       stay on ``signoff/pending`` with these values. A PMOS keeper on each latch node, gated by
+       the stack node of its side, keeps every ramp and flip within 1 mV of VDD at all ten
+       corners on the schematic and on the extraction with the two devices added (report
+       "LS_STK_1 topology study", section "Keepers gated by the stack"). It is not drawn yet.

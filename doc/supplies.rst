@@ -50,7 +50,8 @@ mos_fs      from 75 C
 The specification's corners (typ at 25 C, slow at 125 C) lie in these ranges, so the stress rows
 of LS_STK_1 hold there. The rows at the maximum supply fail at -40 C and stay on
 ``signoff/pending`` with their values. The runs and their values are in the report "LS_STK_1
-topology study", section "Maximum supply and temperature".
+topology study", section "Maximum supply and temperature", which also describes a pair of keepers,
+not drawn yet, that keeps the ramps and flips within the limit at every corner.
 
 Thick-oxide level-up shifters
 -----------------------------
