@@ -47,8 +47,7 @@ transition      load            reason
 The ramp cases raise VDD and VDDH together from zero in 1 us with A held low or high. The wake
 cases start both supplies at half their value and raise them in 0.5 us, and the start cases raise
 them from zero in 1 us, with XA or XB (the drains of MP2A and MP2B) started high at either input
-level. The study's hold and leakage cases are not part of
-the bench.
+level. The study's hold and leakage cases are not part of the bench.
 
 Each run keeps its deck, log and ``values.txt`` (every pair of every device) in its own folder
 under ``$SIGNOFF_DIR``. ``devices.txt`` there lists each device with its nets and fingers, and

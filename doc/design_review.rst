@@ -162,8 +162,9 @@ LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, which is not 
      - The row ``powerup_LS_STK_1`` (``bench/powerup_LS_STK_1.sp``) gives 0 wrong outputs at
        both corners on the extraction of the drawn cell in ``signoff run``. The fault
        ``p2_latch_strong`` draws MP2A and MP2B 0.50/0.13 um in place of 0.15/1.00 um, which
-       makes the latch too strong to flip, and fails that row with 2 wrong outputs. Below
-       25 C the flip itself takes thin devices past 1.32 V (R14).
+       makes the latch too strong to flip, and fails that row with 2 wrong outputs. At low
+       temperature, and with the ss and fs models up to 75 C, the flip itself takes thin
+       devices past 1.32 V (R14).
    * - S4
      - With VDDIO up and VDD absent, a plain thick-oxide level-up shifter keeps whatever state
        it started in. The sketch kept Y at 3.293 V and drew 4.47 uA from VDDIO at typ.
@@ -219,8 +220,8 @@ from running the stated maximum supply over every model corner.
      - Edges hold up to 1.22 V on the schematic and 1.23 V on the extraction (report "LS_STK_1
        topology study", section "Maximum supply and temperature"), so ``doc/supplies.rst``
        states 1.22 V. The supply ramps and the flips from a wrong latch state do not hold at
-       -40 C with mos_tt, mos_ss, mos_sf and mos_fs, at any supply from nominal up: the
-       extraction reaches 1.459 V at typ and 1.679 V at slow at 1.22 V and -40 C
+       -40 C with mos_tt, mos_ss, mos_sf and mos_fs, at 1.08 V as at 1.22 V: the extraction
+       reaches 1.459 V at typ and 1.679 V at slow at 1.22 V and -40 C
        (``signoff run --only spec,faults``, 2026-12-20). The rows ``stress_*_vmax_LS_STK_1``
        stay on ``signoff/pending`` with these values. A PMOS keeper on each latch node, gated by
        the stack node of its side, keeps every ramp and flip within 1 mV of VDD at all ten
