@@ -56,7 +56,8 @@ First review
        patch of ``mag/LS_STK_1.mag``, is caught by ``spec:powerup_LS_STK_1`` on signoff's own
        extraction of the patched layout, and ``n2a_gate_vss`` by ``spec:stress_vgd_LS_STK_1``
        (``signoff run signoff/ifstack.toml --only spec,faults``, 2026-12-20). The fault
-       ``p2a_n2a_cut`` is not planted yet (``brief:review:R3``).
+       ``p2a_n2a_cut_powerup`` is caught by ``spec:powerup_LS_STK_1`` the same way (R12), and
+       characterisation runs on the netlists of ``signoff extract`` (``make lib``).
    * - R4
      - high
      - ThickGateOx carried to the side of LS_UP_HV_1 or LS_DN_HV_1 crosses the kit's tie Activ
@@ -82,17 +83,19 @@ First review
        installation, over the 60-minute CI limit.
      - CI ends within 60 minutes on this machine, installation included, and each stage prints
        its time. Liberty runs one ngspice session a cell and corner.
-     - ``.ci/run`` prints each stage's time. The Liberty stage is not built yet, so the budget
-       is not yet measured with it (``brief:review:R6``).
+     - ``.ci/run`` prints each stage's time and ``tcl/char.tcl`` the time of each session.
+       ``make lib`` took 109 s for TEMPLATE_DH and LS_STK_1 at both corners, and the library of
+       ten cells is estimated at about 13 minutes (``doc/characterisation.rst``, section "Run
+       time"). The routed block is not built yet, so the budget is not yet measured with it
+       (``brief:review:R6``).
    * - R7
      - medium
      - Each fault with ``build = "make views"`` rebuilt Liberty, and under the N2A fault the
        Liberty measures fail, so the build crashes and the fault counts as not caught.
      - Faults have no build. ``make views`` makes GDS, ext2spice and LEF only, and Liberty is
        ``make lib``.
-     - ``make views`` builds GDS, ext2spice and LEF only, and the planted faults
-       ``p2_latch_strong`` and ``n2a_gate_vss`` have no build. ``make lib`` does not exist yet
-       (``brief:review:R7``).
+     - ``make views`` builds GDS, ext2spice and LEF only, Liberty is ``make lib``, and none of
+       the planted faults has a build.
    * - R8
      - medium
      - ORFS run from the project root writes results, objects, logs and reports beside the
@@ -179,8 +182,9 @@ LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, which is not 
 Later findings
 --------------
 
-R13 came from abutting TEMPLATE_DH with kit cells beyond the first list of neighbours, and R14
-from running the stated maximum supply over every model corner.
+R12 came from simulating the schematic of LS_STK_1 with the net between N2A and its clamp cut,
+R13 from abutting TEMPLATE_DH with kit cells beyond the first list of neighbours, R14 from running
+the stated maximum supply over every model corner, and R15 from characterising LS_STK_1.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +195,22 @@ from running the stated maximum supply over every model corner.
      - failing case
      - fix
      - covered by
+   * - R12
+     - high
+     - With the net between N2A and its clamp cut (the planted ``p2a_n2a_cut``), the kick
+       capacitor still flips the latch on every 50 ps and 1 ns edge at both corners, with
+       near-normal delays. Only the start from the wrong latch state with A high ends wrong, so a
+       logic check that drives edges can pass the fault.
+     - The fault is run against logic, as its specification asks, and a second entry against
+       ``powerup_LS_STK_1`` shows where it is caught. The kick is never weakened to catch it.
+     - ``tests/faults/p2a_n2a_cut.patch`` opens the Metal2 of JA between x = 5.85 and 6.25 um.
+       Logic passes it at both corners (Y at 1.2, 2.4 and 1.2 V for A at 0, 1 and 0 at typ), and
+       ``spec:powerup_LS_STK_1`` fails with 1 wrong output at both corners (Y stays at VDD with A
+       high). The row ``stress_vgd_LS_STK_1`` fails as well, at 2.385 V at typ and 2.151 V at
+       slow (MCKA, ``signoff run --only logic`` and ``--only spec`` on a patched copy,
+       2026-12-20). The entry ``p2a_n2a_cut`` with ``fails = "logic"`` stays and runs with
+       ``--release`` only, because the locked pending list takes no row for a faults item, and
+       ``p2a_n2a_cut_powerup`` is caught in every run (``brief:fault:p2a_n2a_cut``).
    * - R13
      - high
      - TEMPLATE_DH beside sg13g2_dlhq_1 or sg13g2_slgcp_1 fails NW.b1 at 8 places, because only
@@ -227,3 +247,18 @@ from running the stated maximum supply over every model corner.
        the stack node of its side, keeps every ramp and flip within 1 mV of VDD at all ten
        corners on the schematic and on the extraction with the two devices added (report
        "LS_STK_1 topology study", section "Keepers gated by the stack"). It is not drawn yet.
+   * - R15
+     - medium
+     - After an edge the high latch node of LS_STK_1 is kicked only to about 2.06 V at typ and
+       reaches VDDH through the weak MP2 of its side in about 30 ns, while up to 3.4 uA flows from
+       VDDH to VDD through the PMOS devices that it gates. Energy taken until Y settles misses
+       about half of an edge's energy at small loads, and an edge that follows 4.5 ns later is
+       faster than one from rest (808 against 1127 ps for Y falling at 50 ps and 20 fF at typ, in
+       two decks of signoff's arcs check).
+     - Characterisation integrates the supplies until 40 ns after the input ramp and starts every
+       edge from rest, so the tables hold the whole energy and the slower delay. MP2A and MP2B
+       stay weak, because the on stack must flip the latch (S3).
+     - ``tests/lib.test`` against the plain deck ``bench/char_check_LS_STK_1.sp``, which runs
+       60 ns after each edge (``doc/characterisation.rst``). Signoff's arcs check integrates
+       until Y settles and finds 110 fJ against the Liberty's 212 fJ for rise and fall at
+       18.6 ps and 1 fF at typ, which stays on ``signoff/pending`` as a 'tool:' row.

@@ -58,4 +58,16 @@ test mag-fault-n2a-gate-vss {tests/faults/n2a_gate_vss.patch is what its script 
     list $status [expr {[string trimright $output] eq [string trimright $committed]}]
 } -result {0 1}
 
+# the planted cut in ja follows the committed layout
+test mag-fault-p2a-n2a-cut {tests/faults/p2a_n2a_cut.patch is what its script writes} -body {
+    set here [pwd]
+    cd $root
+    set status [catch {exec bash tests/faults/p2a_n2a_cut.sh < /dev/null} output]
+    cd $here
+    set in [open [file join $root tests faults p2a_n2a_cut.patch]]
+    set committed [read $in]
+    close $in
+    list $status [expr {[string trimright $output] eq [string trimright $committed]}]
+} -result {0 1}
+
 cleanupTests

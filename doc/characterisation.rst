@@ -1,0 +1,130 @@
+Characterisation
+================
+
+``tcl/char.tcl`` writes the Liberty of the library, ``build/lib/ifstack_CORNER.lib``, for the
+specification's corners (``typ_1p20V_25C`` and ``slow_1p08V_125C``, read from
+``signoff/ifstack.limits.toml``). It simulates the netlists that ``signoff extract`` writes
+(``build/extracted/CELL.spice``), which are the netlists that signoff's logic and arcs checks
+simulate again. Each cell and corner is one ngspice session, with every run of that cell inside
+one ``.control`` block, and ``-jobs`` sessions run at a time, one thread each (4 by default).
+``make lib`` runs it, ``make install`` copies both files to ``lib/``, and signoff's rebuilt check
+holds the copies equal to the build. ``make views`` never builds Liberty, so a planted fault
+does not rebuild it (design review R7).
+
+The supplies, pin domains and functions of each cell are in ``spec/cells.tcl``, and pin
+directions come from the cell's ``*.PININFO`` line in ``cdl/``. The area is the LEF's.
+
+Runs
+----
+
+=================  ============================================================================
+run                what is measured
+=================  ============================================================================
+leakage            the operating point in every static input state, and the current of each
+                   supply
+edge, timing       a rail-to-rail input ramp from the operating point with the other inputs at
+                   each state that lets the output follow, 10 ps steps, until 8 ns after the ramp
+edge, energy       the same ramp with coarse steps until 40 ns after the ramp: the energy of each
+                   supply, the charge into the input and the output's final level
+=================  ============================================================================
+
+An edge run whose output does not end within 10 % of the expected rail, or whose measure fails,
+stops the characterisation with the run's log. A delay or transition table takes the slowest of
+the side states that sensitise the arc, and the same holds for energy.
+
+The index grid is the kit's: 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns and
+0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF. The first session also runs the midpoint of
+each pair of neighbouring indices, along the first and the last value of the other index. A
+midpoint at which a delay or transition misses the linear interpolation of its neighbours by
+more than 2 % and 1 ps joins the grid, and a second session fills its row or column. On LS_STK_1
+both corners gain the transition 1.8852 ns and the load 0.0122 pF, so its tables are 8 by 8.
+
+Thresholds
+----------
+
+Delays are taken at half of each pin's own swing and transitions from 20 to 80 % of it. The
+swing of a pin runs from the voltage of its ``related_ground_pin`` to that of its
+``related_power_pin``, as the ``voltage_map`` of the library gives them. Y of LS_STK_1 swings
+from VDD to VDDH, not from VSS:
+
+=====  =================  ==============  ===================
+pin    swing at typ (V)   delay at (V)    transition (V)
+=====  =================  ==============  ===================
+A      0 to 1.2           0.6             0.24 to 0.96
+Y      1.2 to 2.4         1.8             1.44 to 2.16
+=====  =================  ==============  ===================
+
+Signoff's arcs check reads the same thresholds. Its decks drive A between VSS and VDD, hold Y
+between 1.2 and 2.4 V at typ through its pull sources, and take its delays at 1.8 V, and they give
+the table values within 1 % at the points that it chooses. OpenSTA reads the thresholds as shares
+of the swing and the pg pins only for their names and voltages. With table delays it computes no
+voltage from them, so a ground pin at VDD changes none of its timing, and it reads both files
+with no warning (signoff's liberty check, item ``opensta``).
+
+Start state and energy
+----------------------
+
+Each edge starts from rest, as signoff's arcs decks do. After an edge, the latch node that goes
+high (XB on a rising Y) is kicked to about 2.06 V at typ and reaches VDDH only through the weak
+MP2 of its side, in about 30 ns. Until then up to 3.4 uA flows from VDDH to VDD through the PMOS
+devices that the node gates. An edge that follows within a few ns is faster than one from rest
+(808 against 1127 ps for Y falling at 50 ps and 20 fF at typ, in two decks of signoff's arcs
+check), so the tables give the slower delay from rest.
+
+The internal energy of a supply is its energy over the energy run, less its leakage (the mean of
+the states before and after the edge) over the run, and less the load's share. On a rising
+output the related power pin puts C times the swing on the load at its own voltage, which is
+taken off its energy. On a falling output whose related ground pin is not VSS, that pin takes the
+same charge back at its voltage, which is added to its energy. VDD therefore shows a small
+negative internal energy on LS_STK_1, because it takes back current from VDDH. At the smallest
+load the tail of the latch node is about half of the energy of an edge.
+
+Signoff's arcs check integrates the supplies only until Y settles, about 4 ns after the edge, and
+finds 110 fJ for rise and fall together where the Liberty holds 212 fJ. This item stays on
+``signoff/pending`` as a 'tool:' row, and ``tests/lib.test`` holds the Liberty to a plain deck.
+
+Leakage is given for each input state and each supply (``related_pg_pin``), and
+``cell_leakage_power`` is the mean of the states. The leakage of VDD on LS_STK_1 is negative with
+A high, for the same reason. The input capacitance is the charge into the pin over the energy run
+divided by the pin's swing, averaged over the runs of each input edge, and ``capacitance`` is the
+larger of the rising and the falling value.
+
+Check against a plain deck
+--------------------------
+
+``tests/lib.test`` runs ``bench/char_check_LS_STK_1.sp``, a plain deck with ``.meas``
+statements, on the extraction at typ, with A rising at 1 ns and falling at 61 ns, and reads the
+Liberty at 0.0966 ns and 0.0234 pF. The delays must agree within 1 %, the transitions within 2 %,
+the input capacitance within 3 %, and the energy of each supply within 3 % of the edge's whole
+energy. Run on 2026-12-20 with the Liberty of that day's ``make lib``:
+
+=====================  ===========  ===========
+figure                 Liberty      plain deck
+=====================  ===========  ===========
+delay, Y rising        0.8990 ns    0.8993 ns
+delay, Y falling       1.1579 ns    1.1573 ns
+transition, rising     0.1578 ns    0.1574 ns
+transition, falling    0.1141 ns    0.1135 ns
+energy, rising         107.2 fJ     108.9 fJ
+energy, falling        104.7 fJ     105.6 fJ
+capacitance of A       2.831 fF     2.842 fF
+=====================  ===========  ===========
+
+The deck's energy runs to 60 ns after each edge, and the rest of the tail after 40 ns accounts for
+the difference. The rising and falling energies lie within 3 % of each other, so a swap of the two
+tables would pass this check. A swap of the supplies would not.
+
+Run time
+--------
+
+LS_STK_1 takes 170 runs a corner (2 leakage states, 98 grid edges, 48 midpoints and 22 edges of
+the added row and column), and TEMPLATE_DH one leakage run. ``make lib`` took 109 s on this
+8-core machine on 2026-12-20 with both cells and both corners, four sessions at a time. CI prints
+the time of every session.
+
+The library will hold ten cells. TEMPLATE_DH and FILL_DH_1 have no inputs, and LS_STK_1,
+LS_UP_HV_1, LS_DN_HV_1 and LS_UP_HV_2 have one input and one output. ISO_LO_1, ISO_HI_1 and
+LS_STK_EN_1 have two inputs, which doubles their edge runs, and LS_STK_PREDRV_1 has two inputs
+and two outputs, which gives four times as many. At the rate of LS_STK_1, about 110 s a cell and
+corner with one arc and four sessions on eight cores, the library is 14 such units a corner, 28 in
+all, or about 13 minutes of the 60-minute CI budget (design review R6).

@@ -1,0 +1,14 @@
+# per-cell prose of the datasheets, read by tcl/datasheet.tcl
+# stress names the cell's stress bench, or none for a cell without devices
+
+dict set cells TEMPLATE_DH {
+    function {TEMPLATE_DH is the empty double-height cell on which the library is drawn, with the VSS and VDD rails, the VDDH well island and their ties but no transistors.}
+    supplies {Because it contains no transistors, TEMPLATE_DH places no condition on the order in which VDD and VDDH rise and fall.}
+    stress none
+}
+
+dict set cells LS_STK_1 {
+    function {LS_STK_1 shifts A, which swings from VSS to VDD, to Y, which swings from VDD to VDDH at twice VDD, with thin-oxide devices only. After each edge the latch node that goes high settles to VDDH over about 30 ns, and the energy figures include that time (doc/characterisation.rst).}
+    supplies {VDD may lie between 1.08 and 1.22 V with VDDH at twice VDD (doc/supplies.rst). VDD must be present whenever VDDH is, and VDDH must follow twice VDD while both rise and fall, because with VDDH up and VDD absent the thin-oxide devices see VDDH across a single gate oxide.}
+    stress stress_LS_STK_1
+}

@@ -1,0 +1,557 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+package require csv
+
+namespace eval datasheet {
+    variable site_width 0.48
+    variable buffer_area 7.2576
+    variable stress_pairs {vgs vgd vds}
+
+    # numbers and tables
+
+    proc figure {value {digits 4}} {
+        if {$value == 0} {
+            return 0
+        }
+        set places [expr {max(0, $digits - 1 - int(floor(log10(abs($value)))))}]
+        format %.${places}f $value
+    }
+
+    proc table {header rows} {
+        set widths [lmap title $header {string length $title}]
+        foreach row $rows {
+            set index 0
+            foreach cell $row {
+                if {$cell eq ""} {
+                    error "table '[join $header {, }]' has an empty cell"
+                }
+                lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+                incr index
+            }
+        }
+        set rule [join [lmap width $widths {string repeat = $width}] "  "]
+        set lines [list $rule [line $header $widths] $rule]
+        foreach row $rows {
+            lappend lines [line $row $widths]
+        }
+        lappend lines $rule
+        join $lines \n
+    }
+
+    proc line {cells widths} {
+        set parts {}
+        foreach cell $cells width $widths {
+            lappend parts [format %-*s $width $cell]
+        }
+        string trimright [join $parts "  "]
+    }
+
+    proc read_text {path} {
+        if {![file isfile $path]} {
+            error "$path: no such file"
+        }
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        return $text
+    }
+
+    # inputs
+
+    proc prose {path cell} {
+        read_text $path
+        set child [interp create]
+        set status [catch {
+            $child eval [list source $path]
+            $child eval {set cells}
+        } cells]
+        interp delete $child
+        if {$status} {
+            error "$path: $cells"
+        }
+        if {![dict exists $cells $cell]} {
+            error "$path: no entry for $cell"
+        }
+        set entry [dict get $cells $cell]
+        foreach key {function supplies stress} {
+            if {![dict exists $entry $key] || [string trim [dict get $entry $key]] eq ""} {
+                error "$path: $cell has no $key"
+            }
+        }
+        return $entry
+    }
+
+    proc lef_size {path cell} {
+        set text [read_text $path]
+        if {![regexp "\\nMACRO $cell\\s.*?\\n\\s*SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;.*?\\nEND $cell\\M" $text -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height]} {
+            error "$path: no SIZE of MACRO $cell"
+        }
+        list $width $height
+    }
+
+    proc values_csv {path} {
+        set text [read_text $path]
+        set lines [split [string trimright $text \n] \n]
+        set header [lindex $lines 0]
+        if {$header ne "row,where,value,unit,netlist"} {
+            error "$path:1: header '$header' is not row,where,value,unit,netlist"
+        }
+        set rows {}
+        set number 1
+        foreach text [lrange $lines 1 end] {
+            incr number
+            if {[catch {csv::split $text} fields] || [llength $fields] != 5} {
+                error "$path:$number: not five fields: $text"
+            }
+            lassign $fields row where value unit netlist
+            if {$row eq "" || $where eq "" || ![regexp $liberty::number_pattern $value]} {
+                error "$path:$number: unreadable row: $text"
+            }
+            lappend rows [dict create row $row where $where value $value unit $unit netlist $netlist line $path:$number]
+        }
+        return $rows
+    }
+
+    proc maxima {path} {
+        set text [read_text $path]
+        set maxima {}
+        set number 0
+        foreach text [split $text \n] {
+            incr number
+            if {[string trim $text] eq ""} continue
+            if {![regexp {^\s*(\S+)\s+(\w+)\s+(\S+)\s+(\S+)\s*$} $text -> device pair value case]
+                || ![regexp $liberty::number_pattern $value]} {
+                error "$path:$number: unreadable line: $text"
+            }
+            dict lappend maxima $pair [list $device $value $case]
+        }
+        if {[dict size $maxima] == 0} {
+            error "$path: no maxima"
+        }
+        return $maxima
+    }
+
+    # worst pairs of one corner: the value of signoff's rows, and every device and quantity that
+    # reaches it in the bench's maxima
+    proc corner_stress {folders bench cell corner} {
+        variable stress_pairs
+        set found {}
+        foreach folder $folders {
+            set rows {}
+            foreach entry [values_csv [file join $folder values.csv]] {
+                foreach pair $stress_pairs {
+                    if {[dict get $entry row] eq "stress_${pair}_$cell" && [dict get $entry where] eq $corner} {
+                        if {[dict exists $rows $pair]} {
+                            error "[dict get $entry line]: a second row stress_${pair}_$cell at $corner"
+                        }
+                        dict set rows $pair $entry
+                    }
+                }
+            }
+            if {[dict size $rows]} {
+                lappend found $folder $rows
+            }
+        }
+        if {[llength $found] == 0} {
+            error "no stress rows of $cell at $corner in [join $folders {, }]"
+        }
+        if {[llength $found] > 2} {
+            error "stress rows of $cell at $corner in both [lindex $found 0] and [lindex $found 2]"
+        }
+        lassign $found folder rows
+        foreach pair $stress_pairs {
+            if {![dict exists $rows $pair]} {
+                error "[file join $folder values.csv]: no row stress_${pair}_$cell at $corner"
+            }
+            if {[dict get $rows $pair unit] ne "V"} {
+                error "[dict get $rows $pair line]: unit '[dict get $rows $pair unit]', not V"
+            }
+        }
+
+        # the at rows have folders of their own, named after the corner and their settings
+        set path [file join $folder $bench $corner maxima.txt]
+        set maxima [maxima $path]
+        set worst [tcl::mathfunc::max {*}[lmap pair $stress_pairs {dict get $rows $pair value}]]
+        set pairs {}
+        set netlists {}
+        foreach pair $stress_pairs {
+            if {![dict exists $maxima $pair]} {
+                error "$path: no $pair line"
+            }
+            set value [dict get $rows $pair value]
+            set largest [tcl::mathfunc::max {*}[lmap entry [dict get $maxima $pair] {lindex $entry 1}]]
+            if {abs($largest - $value) > 1.5e-4} {
+                error "$path: largest $pair is $largest, but values.csv gives $value"
+            }
+            if {$value == $worst} {
+                foreach entry [dict get $maxima $pair] {
+                    if {[lindex $entry 1] == $largest} {
+                        lappend pairs "[lindex $entry 0] $pair"
+                    }
+                }
+            }
+            lappend netlists [dict get $rows $pair netlist]
+        }
+        return [dict create value $worst pairs $pairs netlist [join [lsort -unique $netlists] {, }] \
+            folder $folder]
+    }
+
+    # pins and arcs
+
+    proc pin_name {pin} {
+        lindex [dict get $pin value] 0
+    }
+
+    proc signal_pins {cell} {
+        liberty::groups $cell pin
+    }
+
+    proc enables {cell} {
+        set names {}
+        foreach pin [signal_pins $cell] {
+            if {[liberty::attribute $pin isolation_cell_enable_pin false] eq "true"
+                || [liberty::attribute $pin level_shifter_enable_pin false] eq "true"} {
+                lappend names [pin_name $pin]
+            }
+            if {[liberty::has $pin three_state]} {
+                lappend names {*}[liberty::function_pins [liberty::function [liberty::attribute $pin three_state]]]
+            }
+        }
+        return $names
+    }
+
+    proc pin_rows {cell} {
+        set enables [enables $cell]
+        set rows {}
+        foreach pin [signal_pins $cell] {
+            set name [pin_name $pin]
+            set direction [liberty::attribute $pin direction]
+            if {[liberty::has $pin function]} {
+                set function "``[liberty::attribute $pin function]``"
+                if {[liberty::has $pin three_state]} {
+                    append function ", high impedance while ``[liberty::attribute $pin three_state]``"
+                }
+            } elseif {$direction eq "input"} {
+                set function [expr {$name in $enables ? "enable" : "data"}]
+            } else {
+                error "[dict get $pin where]: $direction $name has no function"
+            }
+            lappend rows [list $name $direction [liberty::attribute $pin related_power_pin] \
+                [liberty::attribute $pin related_ground_pin] $function]
+        }
+        return $rows
+    }
+
+    proc timing_key {timing} {
+        list [liberty::attribute $timing related_pin] [liberty::attribute $timing timing_type combinational] \
+            [liberty::attribute $timing when ""]
+    }
+
+    proc power_key {power} {
+        list [liberty::attribute $power related_pin ""] [liberty::attribute $power related_pg_pin] \
+            [liberty::attribute $power when ""]
+    }
+
+    # the one group of a kind whose key matches, in the other corner's cell
+    proc matching {pin type keyproc key} {
+        set found {}
+        foreach group [liberty::groups $pin $type] {
+            if {[$keyproc $group] eq $key} {
+                lappend found $group
+            }
+        }
+        if {[llength $found] != 1} {
+            error "[dict get $pin where]: [llength $found] $type groups of [pin_name $pin] for [join $key { }]"
+        }
+        lindex $found 0
+    }
+
+    proc table_at {library group kind scale} {
+        set found [liberty::groups $group $kind]
+        if {[llength $found] != 1} {
+            error "[dict get $group where]: [llength $found] $kind tables"
+        }
+        expr {[liberty::at $library [lindex $found 0] $liberty::transition $liberty::load] * $scale}
+    }
+
+    proc condition {when} {
+        expr {$when eq "" ? "" : " while ``$when``"}
+    }
+
+    # rows of figure, typ and slow for every arc and internal energy
+    proc arc_rows {libraries cells} {
+        lassign $libraries typ slow
+        lassign $cells typ_cell slow_cell
+        set rows {}
+        foreach pin [signal_pins $typ_cell] {
+            set name [pin_name $pin]
+            set other [liberty::group $slow_cell pin $name]
+            foreach timing [liberty::groups $pin timing] {
+                set key [timing_key $timing]
+                lassign $key related type when
+                set pair [list $timing [matching $other timing timing_key $key]]
+                set label "$related to $name"
+                if {$type ne "combinational"} {
+                    append label " ([string map {_ " "} $type])"
+                }
+                append label [condition $when]
+                foreach {kind text} {cell_rise "delay" cell_fall "delay" rise_transition "transition"
+                                     fall_transition "transition"} {
+                    set edge [expr {[string match *rise* $kind] ? "rising" : "falling"}]
+                    set row [list "$text $label, $edge (ns)"]
+                    foreach library $libraries group $pair {
+                        set scale [dict get [liberty::units $library] time]
+                        lappend row [figure [table_at $library $group $kind $scale]]
+                    }
+                    lappend rows $row
+                }
+            }
+            foreach power [liberty::groups $pin internal_power] {
+                set key [power_key $power]
+                lassign $key related supply when
+                set pair [list $power [matching $other internal_power power_key $key]]
+                set label [expr {$related eq "" ? $name : "$related to $name"}]
+                set row [list "energy $label[condition $when] from $supply (fJ)"]
+                foreach library $libraries group $pair {
+                    set scale [expr {[dict get [liberty::units $library] energy] * 1000}]
+                    lappend row [figure [expr {[table_at $library $group rise_power $scale]
+                        + [table_at $library $group fall_power $scale]}]]
+                }
+                lappend rows $row
+            }
+        }
+        return $rows
+    }
+
+    proc leakage {library cell} {
+        set units [liberty::units $library]
+        set figures {}
+        foreach group [liberty::groups $cell leakage_power] {
+            set supply [liberty::attribute $group related_pg_pin]
+            set when [liberty::attribute $group when ""]
+            set voltage [liberty::supply_voltage $library $cell $supply]
+            if {$voltage == 0} {
+                error "[dict get $group where]: leakage from $supply, which is at 0 V"
+            }
+            set key [list $when $supply]
+            if {[dict exists $figures $key]} {
+                error "[dict get $group where]: a second leakage_power for $supply[condition $when]"
+            }
+            set power [expr {[liberty::number $group value] * [dict get $units leakage]}]
+            dict set figures $key [expr {$power / $voltage / 1000.0}]
+        }
+        return $figures
+    }
+
+    # the datasheet
+
+    proc write {cell options} {
+        variable site_width
+        variable buffer_area
+        set libraries {}
+        set cells {}
+        set corners {}
+        foreach kind {typ slow} {
+            set library [liberty::read_library [dict get $options -$kind]]
+            set corner [liberty::corner $library]
+            if {![string match ${kind}_* $corner]} {
+                error "[dict get $options -$kind]: corner $corner given as -$kind"
+            }
+            lappend libraries $library
+            lappend cells [liberty::cell $library $cell]
+            lappend corners $corner
+        }
+        lassign $libraries typ slow
+        lassign $cells typ_cell slow_cell
+        set prose [prose [dict get $options -cells] $cell]
+        set bench [dict get $prose stress]
+        set lef [dict get $options -lef]
+        lassign [lef_size $lef $cell] width height
+
+        # sources and the run behind each
+        set sources [list [dict get $options -typ] [dict get $options -slow] $lef]
+        if {$bench ne "none"} {
+            lappend sources {*}[dict get $options -spec]
+        }
+        lappend sources [dict get $options -cells]
+        set liberty_names "[file tail [dict get $options -typ]] and [file tail [dict get $options -slow]]"
+        set liberty_run "``make lib`` writes with tcl/char.tcl from the netlist that ``signoff extract`` takes from the layout"
+        set text [list ".. generated by tcl/datasheet.tcl from [join $sources {, }], do not edit" ""]
+        lappend text $cell [string repeat = [string length $cell]] ""
+        lappend text [dict get $prose function] "" [dict get $prose supplies] ""
+
+        # pins
+        set pins [pin_rows $typ_cell]
+        if {$pins ne [pin_rows $slow_cell]} {
+            error "$cell: the pins differ between $liberty_names"
+        }
+        lappend text Pins ---- ""
+        if {[llength $pins]} {
+            lappend text "The pins are taken from $liberty_names." ""
+            lappend text [table {pin direction power ground function} $pins] ""
+        } else {
+            lappend text "$cell has no signal pins." ""
+        }
+
+        # supplies
+        set rows {}
+        foreach pg [liberty::groups $typ_cell pg_pin] {
+            set supply [pin_name $pg]
+            set row [list $supply [liberty::attribute $pg pg_type]]
+            foreach library $libraries one $cells {
+                lappend row "[liberty::supply_voltage $library $one $supply] V"
+            }
+            lappend rows $row
+        }
+        if {[llength $rows] == 0} {
+            error "$cell: no pg_pin in [dict get $options -typ]"
+        }
+        if {[lmap pg [liberty::groups $slow_cell pg_pin] {pin_name $pg}] ne [lmap row $rows {lindex $row 0}]} {
+            error "$cell: the pg_pins differ between $liberty_names"
+        }
+        lappend text Supplies -------- "" "The voltages are the voltage_map entries of $liberty_names." ""
+        lappend text [table [list supply type {*}$corners] $rows] ""
+
+        # area
+        set sites [expr {$width / $site_width}]
+        if {abs($sites - round($sites)) > 1e-6} {
+            error "$lef: width $width um is no whole number of $site_width um sites"
+        }
+        set area [expr {$width * $height}]
+        foreach library $libraries one $cells {
+            set listed [liberty::number $one area]
+            if {abs($listed - $area) > 5e-4} {
+                error "[dict get $one where]: area $listed um2, but $lef gives $area um2"
+            }
+        }
+        lappend text Area ---- "" "The size is the SIZE of $cell in [file tail $lef]." ""
+        lappend text [table {figure value} [list \
+            [list width "[expr {round($sites)}] sites ([format %.2f $width] um)"] \
+            [list height "[format %.2f $height] um"] \
+            [list area "[format %.4f $area] um2"] \
+            [list "area relative to sg13g2_buf_1 ($buffer_area um2)" [format %.2f [expr {$area / $buffer_area}]]]]] ""
+
+        # timing and energy
+        lappend text "Timing and energy" ----------------- ""
+        set rows [arc_rows $libraries $cells]
+        if {[llength $rows]} {
+            lappend text "The figures are read from $liberty_names, which $liberty_run. They are taken at an\
+                input transition of $liberty::transition ns and a load of $liberty::load pF, a point of the\
+                characterisation grid. Rising and falling refer to the output, and the energy is the sum\
+                of the rise and fall internal energies drawn from each supply." ""
+            lappend text [table [list figure {*}$corners] $rows] ""
+        } else {
+            lappend text "$cell has no timing arcs and no internal energy." ""
+        }
+
+        # leakage
+        lappend text Leakage ------- ""
+        set typ_leakage [leakage $typ $typ_cell]
+        set slow_leakage [leakage $slow $slow_cell]
+        if {[lsort [dict keys $typ_leakage]] ne [lsort [dict keys $slow_leakage]]} {
+            error "$cell: the leakage states differ between $liberty_names"
+        }
+        if {[dict size $typ_leakage]} {
+            lappend text "The leakage currents are the leakage powers of $liberty_names, which $liberty_run,\
+                each divided by the voltage of its supply." ""
+            set rows {}
+            dict for {key current} $typ_leakage {
+                lassign $key when supply
+                set state [expr {$when eq "" ? "every state" : "``$when``"}]
+                lappend rows [list $state $supply [figure $current] [figure [dict get $slow_leakage $key]]]
+            }
+            set header [list state supply {*}[lmap corner $corners {string cat $corner " (nA)"}]]
+            lappend text [table $header $rows] ""
+        } else {
+            foreach one $cells {
+                if {[liberty::number $one cell_leakage_power] != 0} {
+                    error "[dict get $one where]: cell_leakage_power without leakage_power groups"
+                }
+            }
+            lappend text "No leakage is given for $cell in $liberty_names, and its cell_leakage_power is 0." ""
+        }
+
+        # oxide stress
+        lappend text "Oxide stress" ------------ ""
+        if {$bench eq "none"} {
+            lappend text "$cell contains no devices, so it has no oxide-stress figures." ""
+        } else {
+            set rows {}
+            set worst {}
+            set folders {}
+            foreach corner $corners {
+                set stress [corner_stress [dict get $options -spec] $bench $cell $corner]
+                set value [dict get $stress value]
+                lappend rows [list $corner [join [dict get $stress pairs] {, }] [format "%.4f V" $value] \
+                    [dict get $stress netlist]]
+                set named [list "[join [dict get $stress pairs] {, }] at $corner"]
+                if {$worst eq "" || $value > [lindex $worst 0]} {
+                    set worst [list $value $named]
+                } elseif {$value == [lindex $worst 0]} {
+                    set worst [list $value [concat [lindex $worst 1] $named]]
+                }
+                lappend folders [dict get $stress folder]
+            }
+            lappend text "The stress figures come from ``[dict get $options -run]``, read from\
+                [join [lsort -unique $folders] { and }] (values.csv, and maxima.txt of the bench $bench at\
+                each corner). Each row gives the largest of vgs, vgd and vds, the stress figures that the\
+                specification limits, over every thin-oxide device and every case of the bench at the\
+                corner's own supply and temperature, with the devices that reach it. The rows at the\
+                maximum supply are not included, and a netlist named layout is signoff's own\
+                extraction of the layout." ""
+            lappend text [table {corner pair value netlist} $rows] ""
+            lappend text "The worst pair over both corners is [join [lindex $worst 1] { and }]\
+                ([format %.4f [lindex $worst 0]] V)." ""
+        }
+
+        return "[string trimright [join $text \n] \n]\n"
+    }
+
+    proc main {arguments} {
+        set options [dict create -typ build/lib/ifstack_typ_1p20V_25C.lib \
+            -slow build/lib/ifstack_slow_1p08V_125C.lib -lef "" -spec {} -cells doc/datasheets/cells.tcl \
+            -run "signoff run signoff/ifstack.toml"]
+        while {[string match -* [lindex $arguments 0]]} {
+            if {[llength $arguments] < 2} {
+                error "option [lindex $arguments 0] has no value"
+            }
+            set arguments [lassign $arguments option value]
+            if {![dict exists $options $option]} {
+                error "unknown option $option"
+            }
+            if {$option eq "-spec"} {
+                dict lappend options -spec $value
+            } else {
+                dict set options $option $value
+            }
+        }
+        if {[llength $arguments] != 2} {
+            error "usage: tclsh tcl/datasheet.tcl ?-typ LIB? ?-slow LIB? ?-lef LEF? ?-spec DIR ...?\
+                ?-cells FILE? ?-run TEXT? CELL OUT.rst"
+        }
+        lassign $arguments cell out
+        if {[dict get $options -lef] eq ""} {
+            dict set options -lef lef/$cell.lef
+        }
+        if {[llength [dict get $options -spec]] == 0} {
+            dict set options -spec build/signoff/ifstack/spec
+        }
+
+        # the whole text is built before the file is opened, so a failure leaves the old datasheet
+        set text [write $cell $options]
+        file mkdir [file dirname $out]
+        set handle [open $out.new w]
+        puts -nonewline $handle $text
+        close $handle
+        file rename -force $out.new $out
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main $argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}

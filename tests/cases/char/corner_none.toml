@@ -1,0 +1,7 @@
+kind = "cells"
+
+[library]
+cells = ["CASE_SHIFT"]
+
+[[rebuilt]]
+committed = "lib/*.lib"

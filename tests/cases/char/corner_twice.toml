@@ -1,0 +1,11 @@
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "ss"
+vdd = 1.08
+temp = 125

@@ -1,0 +1,175 @@
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl datasheet.tcl]
+set cases tests/cases/datasheet
+set runs [file join $root build tests datasheet]
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# runs the generator from the project root with the case files, any of which the options replace,
+# and returns its status, its message and the datasheet, or {} where none was written
+proc sheet {name cell args} {
+    global root runs cases
+    set options [dict create -typ $cases/typ.lib -slow $cases/slow.lib -lef $cases/$cell.lef \
+        -cells $cases/cells.tcl]
+    set spec {}
+    foreach {option value} $args {
+        if {$option eq "-spec"} {
+            lappend spec -spec $cases/$value
+        } else {
+            dict set options $option $value
+        }
+    }
+    set out [file join $runs $name.rst]
+    file delete -force $out
+    file mkdir $runs
+    set here [pwd]
+    cd $root
+    set status [catch {exec [info nameofexecutable] tcl/datasheet.tcl {*}$options {*}$spec $cell $out 2>@1} output]
+    cd $here
+    regsub {\nchild process exited abnormally$} $output "" output
+    set text [expr {[file exists $out] ? [read_text $out] : ""}]
+    list $status $output $text
+}
+
+# the cells of the table row whose first cell is given
+proc row {text first} {
+    foreach line [split $text \n] {
+        set cells [regexp -all -inline {\S+(?: \S+)*} $line]
+        if {[lindex $cells 0] eq $first} {
+            return [lrange $cells 1 end]
+        }
+    }
+    return "no row $first"
+}
+
+proc worst {text} {
+    regexp -inline -line {^The worst pair over both corners is .*$} $text
+}
+
+# whole datasheets
+
+test sheet-stressed {a cell with pins, arcs, leakage and stress figures} -body {
+    lassign [sheet stressed LS_STK_1 -spec spec_typ_worse] status output text
+    list $status $output [expr {$text eq [read_text [file join $root $cases expected LS_STK_1.rst]]}]
+} -result {0 {} 1}
+
+test sheet-empty {a cell without signal pins, leakage or devices says so in each section} -body {
+    lassign [sheet empty TEMPLATE_DH] status output text
+    list $status $output [expr {$text eq [read_text [file join $root $cases expected TEMPLATE_DH.rst]]}]
+} -result {0 {} 1}
+
+test sheet-prose {the committed prose has an entry for each drawn cell} -body {
+    lmap cell {TEMPLATE_DH LS_STK_1} {
+        dict get [datasheet::prose [file join $root doc datasheets cells.tcl] $cell] stress
+    }
+} -result {none stress_LS_STK_1}
+
+# figures at the stated point
+
+test figures-delay {delays and transitions are the tables' entries at 0.0966 ns and 0.0234 pF} -body {
+    set text [lindex [sheet figures LS_STK_1 -spec spec_typ_worse] 2]
+    lmap name {{delay A to Y, rising (ns)} {delay A to Y, falling (ns)} {transition A to Y, falling (ns)}} {
+        row $text $name
+    }
+} -result {{0.8123 1.234} {1.023 1.543} {0.09870 0.1503}}
+
+# rise 0.0512 pJ plus fall 0.0121 pJ from VDDH at typ
+test figures-energy {internal energy is rise plus fall in fJ, one row a supply} -body {
+    set text [lindex [sheet energy LS_STK_1 -spec spec_typ_worse] 2]
+    list [row $text {energy A to Y from VDDH (fJ)}] [row $text {energy A to Y from VDD (fJ)}]
+} -result {{63.30 54.80} {20.00 17.30}}
+
+# 10460 pW / 2.4 V and 151200 pW / 2.16 V
+test figures-leakage {leakage power over the supply's own voltage, in nA} -body {
+    set text [lindex [sheet leakage LS_STK_1 -spec spec_typ_worse] 2]
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^``(!?A)``\s+(VDDH?)\s+(\S+)\s+(\S+)$} $line -> state supply typ slow]} {
+            lappend rows $state $supply $typ $slow
+        }
+    }
+    return $rows
+} -result {!A VDD 0.1667 5.000 !A VDDH 4.358 70.00 A VDD 0.2000 6.000 A VDDH 3.800 65.00}
+
+test figures-area {area in sites and um2 and against sg13g2_buf_1} -body {
+    set text [lindex [sheet area LS_STK_1 -spec spec_typ_worse] 2]
+    list [row $text width] [row $text area] [row $text {area relative to sg13g2_buf_1 (7.2576 um2)}]
+} -result {{{36 sites (17.28 um)}} {{130.6368 um2}} 18.00}
+
+test figures-supplies {supply voltages at both corners} -body {
+    set text [lindex [sheet supplies LS_STK_1 -spec spec_typ_worse] 2]
+    list [row $text VDD] [row $text VDDH] [row $text VSS]
+} -result {{primary_power {1.2 V} {1.08 V}} {primary_power {2.4 V} {2.16 V}} {primary_ground {0 V} {0 V}}}
+
+# worst stress pair
+
+test stress-typ-worse {typ worse than slow, its worst device last in maxima.txt and slow's first} -body {
+    set text [lindex [sheet typ_worse LS_STK_1 -spec spec_typ_worse] 2]
+    list [row $text typ_1p20V_25C] [row $text slow_1p08V_125C] [worst $text]
+} -result {{{MN2A vgd} {1.3050 V} layout} {{MCKA vgs} {1.2071 V} layout} {{The worst pair over both corners is MN2A vgd at typ_1p20V_25C (1.3050 V).}}}
+
+test stress-slow-worse {slow worse than typ, its tied worst pairs last in maxima.txt and typ's first} -body {
+    set text [lindex [sheet slow_worse LS_STK_1 -spec spec_slow_worse] 2]
+    list [row $text typ_1p20V_25C] [row $text slow_1p08V_125C] [worst $text]
+} -result {{{MCKB vds} {1.2500 V} layout} {{MP3A vgs, MP3A vgd} {1.2900 V} layout} {{The worst pair over both corners is MP3A vgs, MP3A vgd at slow_1p08V_125C (1.2900 V).}}}
+
+test stress-at-folder {the larger figures of an at folder and at rows are not taken for the corner} -body {
+    set text [lindex [sheet at_folder LS_STK_1 -spec spec_typ_worse] 2]
+    list [string first 1.459 $text] [string first 1.4590 $text] [lindex [row $text typ_1p20V_25C] 1]
+} -result {-1 -1 {1.3050 V}}
+
+test stress-split {the two corners may come from two spec folders} -body {
+    lassign [sheet split LS_STK_1 -spec spec_split_typ -spec spec_split_slow] status output text
+    list $status [row $text typ_1p20V_25C] [row $text slow_1p08V_125C]
+} -result {0 {{MN2A vgd} {1.3050 V} layout} {{MCKA vgs} {1.2071 V} layout}}
+
+# inputs that must fail, each leaving no datasheet
+
+foreach {name cell options pattern} {
+    no-maxima LS_STK_1 {-spec spec_no_maxima}
+        {datasheet: */spec_no_maxima/stress_LS_STK_1/slow_1p08V_125C/maxima.txt: no such file}
+    garbled-csv LS_STK_1 {-spec spec_garbled_csv}
+        {datasheet: */spec_garbled_csv/values.csv:3: not five fields: stress_vgd_LS_STK_1,typ_1p20V_25C,1.305}
+    disagree LS_STK_1 {-spec spec_disagree}
+        {datasheet: */typ_1p20V_25C/maxima.txt: largest vgd is 1.3050, but values.csv gives 1.295}
+    no-spec LS_STK_1 {-spec no_such}
+        {datasheet: */no_such/values.csv: no such file}
+    two-folders LS_STK_1 {-spec spec_typ_worse -spec spec_slow_worse}
+        {datasheet: stress rows of LS_STK_1 at typ_1p20V_25C in both *}
+    cell-missing LS_STK_1 {-spec spec_typ_worse -slow tests/cases/datasheet/slow_no_cell.lib}
+        {datasheet: */slow_no_cell.lib: no cell LS_STK_1}
+    liberty-missing LS_STK_1 {-spec spec_typ_worse -typ tests/cases/datasheet/no_such.lib}
+        {datasheet: */no_such.lib: no such file}
+    liberty-garbled LS_STK_1 {-spec spec_typ_worse -typ tests/cases/liberty/garbled_values.lib}
+        {datasheet: */garbled_values.lib:61: '20 21' is not a number}
+    corners-swapped LS_STK_1 {-spec spec_typ_worse -typ tests/cases/datasheet/slow.lib -slow tests/cases/datasheet/typ.lib}
+        {datasheet: */slow.lib: corner slow_1p08V_125C given as -typ}
+    lef-missing LS_STK_1 {-spec spec_typ_worse -lef tests/cases/datasheet/no_such.lef}
+        {datasheet: */no_such.lef: no such file}
+    lef-width LS_STK_1 {-spec spec_typ_worse -lef tests/cases/datasheet/odd_width.lef}
+        {datasheet: */odd_width.lef: width 17.100 um is no whole number of 0.48 um sites}
+    lef-other LS_STK_1 {-spec spec_typ_worse -lef tests/cases/datasheet/TEMPLATE_DH.lef}
+        {datasheet: */TEMPLATE_DH.lef: no SIZE of MACRO LS_STK_1}
+    lef-area LS_STK_1 {-spec spec_typ_worse -lef tests/cases/datasheet/wrong_area.lef}
+        {datasheet: */typ.lib:*: area 130.6368 um2, but */wrong_area.lef gives 134.2656 um2}
+    prose-missing LS_STK_1 {-spec spec_typ_worse -cells tests/cases/datasheet/cells_template_only.tcl}
+        {datasheet: */cells_template_only.tcl: no entry for LS_STK_1}
+    off-grid LS_STK_1 {-spec spec_typ_worse -typ tests/cases/datasheet/coarse_grid.lib}
+        {datasheet: */coarse_grid.lib:*: 0.0966 is not on index_1 of cell_rise (delay_LS_STK_1) (0.05, 1.0)}
+} {
+    test fail-$name "the datasheet fails and is not written: $name" -body {
+        lassign [sheet fail_$name $cell {*}$options] status output text
+        list $status $output $text
+    } -match glob -result [list 1 $pattern {}]
+}
+
+cleanupTests
