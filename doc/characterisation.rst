@@ -56,10 +56,12 @@ Y      1.2 to 2.4         1.8             1.44 to 2.16
 
 Signoff's arcs check reads the same thresholds. Its decks drive A between VSS and VDD, hold Y
 between 1.2 and 2.4 V at typ through its pull sources, and take its delays at 1.8 V, and they give
-the table values within 1 % at the points that it chooses. OpenSTA reads the thresholds as shares
-of the swing and the pg pins only for their names and voltages. With table delays it computes no
-voltage from them, so a ground pin at VDD changes none of its timing, and it reads both files
-with no warning (signoff's liberty check, item ``opensta``).
+the table values within 1 % at the points that it chooses. OpenSTA reads both files with no
+warning (signoff's liberty check, item ``opensta``). It takes the thresholds as shares of the
+swing and computes no voltage from the pg pins with table delays, so a ground pin at VDD changes
+none of its timing. ``tests/lib.test`` times a one-cell design (``tests/cases/lib/top.v``) at
+0.0966 ns and 0.0234 pF with OpenSTA 3.1.0, which gives the table's delays and transitions
+(0.8990 and 1.1579 ns) to its five printed digits.
 
 Start state and energy
 ----------------------

@@ -427,7 +427,7 @@ namespace eval char {
         foreach run $runs {
             lappend lines {*}[run_lines $corner $description $run]
         }
-        lappend lines "quit" ".endc" ".end"
+        lappend lines "rusage" "quit" ".endc" ".end"
         return "[join $lines \n]\n"
     }
 
@@ -898,12 +898,21 @@ namespace eval char {
             dict set entry results [dict merge [dict get $entry results] $results]
             dict lappend entry runs {*}$pending
             dict set entry pending {}
-            set seconds [expr {[dict get $study::elapsed $folder] / 1000.0}]
+            set seconds [session_time [file join $folder run.log]]
             dict lappend entry sessions [list $pass [llength $pending] $seconds]
             puts [format "char: %-12s %-16s %-6s %4d runs %6.1f s" $cell $corner_name $pass \
                 [llength $pending] $seconds]
             dict set work $corner_name $cell $entry
         }
+    }
+
+    # the session's own time, which ngspice's rusage prints at the end
+    proc session_time {path} {
+        if {![regexp -line {^Total elapsed time \(seconds\) = (\S+)\s*$} [read_file $path] -> seconds]
+            || ![string is double -strict $seconds]} {
+            error "$path: no elapsed time"
+        }
+        return $seconds
     }
 
     # delay and transition tables of each arc and output edge, from the runs done so far

@@ -718,12 +718,9 @@ namespace eval study {
 
     variable running 0
     variable results {}
-    variable elapsed {}
 
     proc launch {folder deckfile} {
         variable running
-        variable started
-        set started($folder) [clock milliseconds]
         set command [list | env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b -o run.log $deckfile 2>@1]
         set here [pwd]
         cd $folder
@@ -745,9 +742,6 @@ namespace eval study {
             set status "ngspice exit: $message"
         }
         dict set results $folder $status
-        variable started
-        variable elapsed
-        dict set elapsed $folder [expr {[clock milliseconds] - $started($folder)}]
         incr running -1
     }
 

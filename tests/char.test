@@ -405,6 +405,16 @@ foreach {name pattern} {
     } -returnCodes error -match glob -result $pattern
 }
 
+# session time
+
+test session-time {the session's time is ngspice's own elapsed time} -body {
+    char::session_time [case elapsed.log]
+} -result 100.875
+
+test session-time-missing {a log without the elapsed time fails} -body {
+    char::session_time [case no_elapsed.log]
+} -returnCodes error -match glob -result {*no_elapsed.log: no elapsed time}
+
 # figures of one edge
 
 test edge-figures {delay and transition in ns, supply charge drawn is positive energy} -body {

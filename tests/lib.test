@@ -125,4 +125,46 @@ test lib-capacitance {rise and fall capacitance of A equal the charge over swing
         [within $fall [expr {[dict get $measures q_a_fall] / 1.2}] 0.03]
 } -result {1 1}
 
+# OpenSTA on a one-cell design: Y's ground at VDD must leave the table delays as they are
+proc sta_arcs {library_file} {
+    global root folder
+    set script [file join $folder sta.tcl]
+    set handle [open $script w]
+    puts $handle "read_liberty $library_file"
+    puts $handle "read_verilog [file join $root tests cases lib top.v]"
+    puts $handle "link_design top"
+    puts $handle "create_clock -name virtual -period 10"
+    puts $handle "set_input_delay 0 -clock virtual \[get_ports a\]"
+    puts $handle "set_output_delay 0 -clock virtual \[get_ports y\]"
+    puts $handle "set_input_transition 0.0966 \[get_ports a\]"
+    puts $handle "set_load 0.0234 \[get_ports y\]"
+    puts $handle "report_checks -fields {slew} -digits 5 -rise_to \[get_ports y\]"
+    puts $handle "report_checks -fields {slew} -digits 5 -fall_to \[get_ports y\]"
+    puts $handle "exit"
+    close $handle
+    set output [exec sta -no_splash -exit $script 2>@1]
+    if {[regexp -line {^.*(Warning|Error).*$} $output line]} {
+        error "sta: $line"
+    }
+    set found {}
+    foreach {-> slew delay edge} [regexp -all -inline -line {^\s*([0-9.]+)\s+([0-9.]+)\s+[0-9.]+\s+([v^])\s+u1/Y} $output] {
+        dict set found [expr {$edge eq "^" ? "rise" : "fall"}] [list $delay $slew]
+    }
+    if {[dict size $found] != 2} {
+        error "sta: no rising and falling Y in\n$output"
+    }
+    return $found
+}
+
+test lib-opensta {OpenSTA reads the Liberty with no warning and times Y with the table values} -body {
+    set found [sta_arcs $library_path]
+    set result {}
+    foreach {edge delay transition} {rise cell_rise rise_transition fall cell_fall fall_transition} {
+        lassign [dict get $found $edge] sta_delay sta_slew
+        lappend result [within $sta_delay [table_value $cell $delay] 0.0002] \
+            [within $sta_slew [table_value $cell $transition] 0.0002]
+    }
+    set result
+} -result {1 1 1 1}
+
 cleanupTests
