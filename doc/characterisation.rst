@@ -120,13 +120,14 @@ Run time
 --------
 
 LS_STK_1 takes 170 runs a corner (2 leakage states, 98 grid edges, 48 midpoints and 22 edges of
-the added row and column), and TEMPLATE_DH one leakage run. ``make lib`` took 109 s on this
-8-core machine on 2026-12-20 with both cells and both corners, four sessions at a time. CI prints
-the time of every session.
+the added row and column), and TEMPLATE_DH one leakage run. In CI on a clean clone on 2026-12-20,
+``make lib`` took 104 s. Each corner of LS_STK_1 took 82 s in its first session and 18 s in its
+second, by ngspice's own clock, with the two corners side by side. CI prints the time of every
+session.
 
 The library will hold ten cells. TEMPLATE_DH and FILL_DH_1 have no inputs, and LS_STK_1,
 LS_UP_HV_1, LS_DN_HV_1 and LS_UP_HV_2 have one input and one output. ISO_LO_1, ISO_HI_1 and
 LS_STK_EN_1 have two inputs, which doubles their edge runs, and LS_STK_PREDRV_1 has two inputs
-and two outputs, which gives four times as many. At the rate of LS_STK_1, about 110 s a cell and
-corner with one arc and four sessions on eight cores, the library is 14 such units a corner, 28 in
-all, or about 13 minutes of the 60-minute CI budget (design review R6).
+and two outputs, which gives four times as many. At the rate of LS_STK_1, about 100 s a cell and
+corner with one arc, the library is 14 such units a corner, 28 in all, or about 12 minutes with
+four sessions on eight cores, within the 60-minute CI budget (design review R6).

@@ -84,9 +84,9 @@ First review
      - CI ends within 60 minutes on this machine, installation included, and each stage prints
        its time. Liberty runs one ngspice session a cell and corner.
      - ``.ci/run`` prints each stage's time and ``tcl/char.tcl`` the time of each session.
-       ``make lib`` took 109 s for TEMPLATE_DH and LS_STK_1 at both corners, and the library of
-       ten cells is estimated at about 13 minutes (``doc/characterisation.rst``, section "Run
-       time"). The routed block is not built yet, so the budget is not yet measured with it
+       ``make lib`` took 104 s for TEMPLATE_DH and LS_STK_1 at both corners in CI, and the
+       library of ten cells is estimated at about 12 minutes (``doc/characterisation.rst``,
+       section "Run time"). The routed block is not built yet, so the budget is not yet measured with it
        (``brief:review:R6``).
    * - R7
      - medium
