@@ -24,4 +24,10 @@ va a 0 pwl(0 0 1n 0 1.161n {vdd} 61n {vdd} 61.161n 0)
 .meas tran q_vddh_fall integ i(vvddh) from=61n to=121n
 .meas tran q_a_rise integ i(va) from=0 to=61n
 .meas tran q_a_fall integ i(va) from=61n to=121n
+
+* the high latch node XB after Y rises, and the current from VDDH meanwhile
+.meas tran xb_3n find v(xdut.xb) at=3n
+.meas tran xb_31n find v(xdut.xb) at=31n
+.meas tran i_vddh_3n find i(vvddh) at=3n
+.meas tran i_vddh_31n find i(vvddh) at=31n
 .end

@@ -67,9 +67,10 @@ Start state and energy
 ----------------------
 
 Each edge starts from rest, as signoff's arcs decks do. After an edge, the latch node that goes
-high (XB on a rising Y) is kicked to about 2.06 V at typ and reaches VDDH only through the weak
-MP2 of its side, in about 30 ns. Until then up to 3.4 uA flows from VDDH to VDD through the PMOS
-devices that the node gates. An edge that follows within a few ns is faster than one from rest
+high (XB on a rising Y) is kicked only part of the way and rises to VDDH through the weak MP2 of
+its side. In the plain deck of ``tests/lib.test`` at typ, XB is at 2.08 V 2 ns after Y rises and
+at 2.38 V after 30 ns, and VDDH supplies 3.67 uA and then 0.26 uA at those times, against 4.6 nA
+at rest. An edge that follows within a few ns is faster than one from rest
 (808 against 1127 ps for Y falling at 50 ps and 20 fF at typ, in two decks of signoff's arcs
 check), so the tables give the slower delay from rest.
 

@@ -249,9 +249,10 @@ the stated maximum supply over every model corner, and R15 from characterising L
        "LS_STK_1 topology study", section "Keepers gated by the stack"). It is not drawn yet.
    * - R15
      - medium
-     - After an edge the high latch node of LS_STK_1 is kicked only to about 2.06 V at typ and
-       reaches VDDH through the weak MP2 of its side in about 30 ns, while up to 3.4 uA flows from
-       VDDH to VDD through the PMOS devices that it gates. Energy taken until Y settles misses
+     - After an edge the high latch node of LS_STK_1 is kicked only part of the way and rises to
+       VDDH through the weak MP2 of its side. At typ it is at 2.08 V 2 ns after Y rises and at
+       2.38 V after 30 ns, while VDDH supplies 3.67 uA and then 0.26 uA (the plain deck of
+       ``tests/lib.test``). Energy taken until Y settles misses
        about half of an edge's energy at small loads, and an edge that follows 4.5 ns later is
        faster than one from rest (808 against 1127 ps for Y falling at 50 ps and 20 fF at typ, in
        two decks of signoff's arcs check).

@@ -915,35 +915,44 @@ namespace eval char {
         return $seconds
     }
 
-    # delay and transition tables of each arc and output edge, from the runs done so far
-    proc edge_tables {entry} {
+    # keeps the larger of a table entry and a new value, because a table holds the slowest side state
+    proc keep {name keys value} {
+        upvar $name tables
+        if {![dict exists $tables {*}$keys] || $value > [dict get $tables {*}$keys]} {
+            dict set tables {*}$keys $value
+        }
+    }
+
+    # delay and transition tables of each arc and output edge (input, output, rise or fall, figure,
+    # point), from the runs done so far, or from those on the given axes
+    proc edge_tables {entry {slews ""} {loads ""}} {
         set corner [dict get $char::corners_read [dict get $entry corner_name]]
         set description [dict get $entry description]
         set results [dict get $entry results]
         set tables {}
         foreach run [dict get $entry runs] {
             if {[dict get $run kind] ne "edge"} continue
+            if {$slews ne "" && ([dict get $run slew] ni $slews || [dict get $run load] ni $loads)} continue
             set figures [edge_figures $corner $description $run [dict get $results [dict get $run id]]]
             set edge [expr {[dict get $figures out_rising] ? "rise" : "fall"}]
             set point [list [dict get $run slew] [dict get $run load]]
-            set key [list [dict get $run input] [dict get $run output] $edge]
             foreach figure {delay transition} {
-                set value [dict get $figures $figure]
-                if {![dict exists $tables $key $figure $point] || $value > [dict get $tables $key $figure $point]} {
-                    dict set tables $key $figure $point $value
-                }
+                keep tables [list [dict get $run input] [dict get $run output] $edge $figure $point] \
+                    [dict get $figures $figure]
             }
         }
         return $tables
     }
 
-    proc refine {corner entry} {
+    proc refine {entry} {
         set slews [dict get $entry slews]
         set loads [dict get $entry loads]
         set tables {}
-        dict for {key figures} [edge_tables $entry] {
-            dict for {figure table} $figures {
-                lappend tables $table
+        dict for {input outputs} [edge_tables $entry] {
+            dict for {output edges} $outputs {
+                dict for {edge figures} $edges {
+                    lappend tables {*}[dict values $figures]
+                }
             }
         }
         lassign [bends $tables $slews $loads] extra_slews extra_loads
@@ -1014,7 +1023,7 @@ namespace eval char {
             error "[dict get $entry cell]: no leakage run"
         }
 
-        set tables {}
+        set tables [edge_tables $entry $slews $loads]
         set charges {}
         foreach run [dict get $entry runs] {
             if {[dict get $run kind] ne "edge"} continue
@@ -1024,14 +1033,6 @@ namespace eval char {
             set edge [expr {[dict get $figures out_rising] ? "rise" : "fall"}]
             set input [dict get $run input]
             set output [dict get $run output]
-            set key [list $input $output $edge]
-
-            foreach figure {delay transition} {
-                set value [dict get $figures $figure]
-                if {![dict exists $tables {*}$key $figure $point] || $value > [dict get $tables {*}$key $figure $point]} {
-                    dict set tables {*}$key $figure $point $value
-                }
-            }
 
             # internal energy: the supplies' energy less leakage over the window and the load's share
             set end_state [dict get $run state]
@@ -1049,10 +1050,7 @@ namespace eval char {
                 if {$edge eq "fall" && $supply eq [dict get $pins ground]} {
                     set joules [expr {$joules + $load * ($high - $low) * $low}]
                 }
-                set picojoules [expr {$joules * 1e12}]
-                if {![dict exists $tables {*}$key energy $supply $point] || $picojoules > [dict get $tables {*}$key energy $supply $point]} {
-                    dict set tables {*}$key energy $supply $point $picojoules
-                }
+                keep tables [list $input $output $edge energy $supply $point] [expr {$joules * 1e12}]
             }
 
             lassign [levels $corner $description $input] in_low in_high
@@ -1137,8 +1135,7 @@ namespace eval char {
         # second session where a table bends between grid points
         foreach corner_name $names {
             foreach cell $cells {
-                dict set work $corner_name $cell [refine [dict get $corners $corner_name] \
-                    [dict get $work $corner_name $cell]]
+                dict set work $corner_name $cell [refine [dict get $work $corner_name $cell]]
             }
         }
         simulate work second

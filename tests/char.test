@@ -535,17 +535,17 @@ proc sides_table {order} {
     }
     set entry [dict create corner_name case_corner description [shifter] runs $runs results $results]
     set tables [char::edge_tables $entry]
-    list [dict keys $tables] [format %.4g [dict get $tables {A Y rise} delay {0.0966 0.0234}]] \
-        [format %.4g [dict get $tables {A Y rise} transition {0.0966 0.0234}]]
+    list [dict keys $tables] [format %.4g [dict get $tables A Y rise delay {0.0966 0.0234}]] \
+        [format %.4g [dict get $tables A Y rise transition {0.0966 0.0234}]]
 }
 
 test sides-tables-first {the slower side is kept when it comes first} -body {
     sides_table first
-} -result {{{A Y rise}} 0.6 0.3}
+} -result {A 0.6 0.3}
 
 test sides-tables-last {the slower side is kept when it comes last} -body {
     sides_table last
-} -result {{{A Y rise}} 0.6 0.3}
+} -result {A 0.6 0.3}
 
 foreach order {first last} {
     test sides-finish-$order "finish keeps the slower side and its larger energy when it comes $order" -body {
