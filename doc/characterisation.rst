@@ -23,21 +23,30 @@ run                what is measured
 leakage            the operating point in every static input state, and the current of each
                    supply
 edge, timing       a rail-to-rail input ramp from the operating point with the other inputs at
-                   each state that lets the output follow, 10 ps steps, until 8 ns after the ramp
+                   each state that lets the output follow, 10 ps steps, until the output is
+                   within 10 % of its swing from the final rail, or 8 ns after the ramp
 edge, energy       the same ramp with coarse steps until 40 ns after the ramp: the energy of each
                    supply, the charge into the input and the output's final level
 =================  ============================================================================
 
+The timing run is stopped by ngspice's ``stop when`` once the output has passed its last
+threshold. Stopping leaves every time step before it as it was in a run to the end of the window,
+so the delay and transition are the same as those of the full run. Each analysis saves only the
+vectors that its measures read, and the deck uses ngspice's own sparse solver, which is faster
+than KLU on a netlist of this size.
+
 An edge run whose output does not end within 10 % of the expected rail, or whose measure fails,
-stops the characterisation with the run's log. A delay or transition table takes the slowest of
-the side states that sensitise the arc, and the same holds for energy.
+stops the characterisation with the run's log, and so does a log in which ngspice reports an
+error, a failure or a time step too small. A delay or transition table takes the slowest of the
+side states that sensitise the arc, and the same holds for energy.
 
 The index grid is the kit's: 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns and
 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF. The first session also runs the midpoint of
-each pair of neighbouring indices, along the first and the last value of the other index. A
-midpoint at which a delay or transition misses the linear interpolation of its neighbours by
-more than 2 % and 1 ps joins the grid, and a second session fills its row or column. On LS_STK_1
-both corners gain the transition 1.8852 ns and the load 0.0122 pF, so its tables are 8 by 8.
+each pair of neighbouring indices, along the first and the last value of the other index, with
+the timing run only. A midpoint at which a delay or transition misses the linear interpolation of
+its neighbours by more than 2 % and 1 ps joins the grid, and a second session fills its row or
+column and runs the midpoints that joined it again with their energy runs. On LS_STK_1 both
+corners gain the transition 1.8852 ns and the load 0.0122 pF, so its tables are 8 by 8.
 
 Thresholds
 ----------
@@ -120,15 +129,53 @@ tables would pass this check. A swap of the supplies would not.
 Run time
 --------
 
-LS_STK_1 takes 170 runs a corner (2 leakage states, 98 grid edges, 48 midpoints and 22 edges of
-the added row and column), and TEMPLATE_DH one leakage run. In CI on a clean clone on 2026-12-20,
-``make lib`` took 104 s. Each corner of LS_STK_1 took 82 s in its first session and 18 s in its
-second, by ngspice's own clock, with the two corners side by side. CI prints the time of every
-session.
+LS_STK_1 takes 178 runs a corner: 2 leakage states, 98 grid edges and 48 midpoint timing runs in
+the first session, and in the second 22 edges of the added row and column and the 8 midpoint
+edges that joined the grid. TEMPLATE_DH takes one leakage run. ``tcl/char.tcl`` ends every
+analysis with ngspice's ``rusage time`` and prints, for each session, ngspice's elapsed time and
+its analysis time split by kind of run. It then prints each cell and corner's total against a
+budget of 80 s for each arc and side state, the share of the CI budget that a one-arc cell of
+LS_STK_1's size may take (design review R22). The budget is printed and does not gate.
+
+Before and after the change, on this 8-core machine on 2026-12-20, with ``tclsh tcl/char.tcl
+-cells LS_STK_1`` of commit 0c68a4f (with ``rusage time`` added after each analysis to take the
+split) and with ``make lib`` of this change, the two corners side by side in each:
+
+=========================  ==============  ==============  ==============  ==============
+seconds of ngspice         typ, before     typ, after      slow, before    slow, after
+=========================  ==============  ==============  ==============  ==============
+timing runs                96.2            32.3            93.8            42.1
+energy runs                51.2            33.4            46.4            32.2
+leakage and the rest       1.4             1.0             1.1             0.9
+both sessions              148.8           66.7            141.2           75.2
+=========================  ==============  ==============  ==============  ==============
+
+The stop of the timing run saves most of its time, because the output has settled long before
+8 ns after the ramp. The energy runs stay as they were, and the midpoints no longer have one.
+With four sessions of LS_STK_1 at a time, two before and two after, the same runs took 177.1
+and 168.9 s before and 89.2 and 100.9 s after, so a loaded machine takes up to 1.35 times as
+long.
+
+What holds the rest is the accuracy of the Liberty. A timing run with 15 ps steps misses the old
+transitions by up to 1.24 ps, and 20 ps by up to 2.95 ps, against the 1 ps allowed. The energy
+of VDD is a small difference of larger charges. Lowering the largest step of one energy run from
+106 to 100 ps moved it by 0.7 fJ, against the 0.1 fJ allowed, so the energy run keeps its steps.
+
+``tests/libcompare.test`` holds every table value of the Liberty from ``make lib`` within 1 %, or
+1 ps and 0.1 fJ where that is larger, of the files made before the change
+(``tests/cases/char/before/``, the committed Liberty of commit 0c68a4f), at both corners, with
+``tcl/libcompare.tcl``. Capacitance and leakage are held within 1 % and the area exactly. The
+delay and transition tables of this change are equal to those before, and the energy and
+leakage of VDD move in the sixth digit from the change of solver. The fixture follows a cell
+only while its netlist stays the same, so a change to the layout of LS_STK_1 writes it again.
 
 The library will hold ten cells. TEMPLATE_DH and FILL_DH_1 have no inputs, and LS_STK_1,
 LS_UP_HV_1, LS_DN_HV_1 and LS_UP_HV_2 have one input and one output. ISO_LO_1, ISO_HI_1 and
 LS_STK_EN_1 have two inputs, which doubles their edge runs, and LS_STK_PREDRV_1 has two inputs
-and two outputs, which gives four times as many. At the rate of LS_STK_1, about 100 s a cell and
-corner with one arc, the library is 14 such units a corner, 28 in all, or about 12 minutes with
-four sessions on eight cores, within the 60-minute CI budget (design review R6).
+and two outputs, which gives four times as many. That makes 14 units of LS_STK_1's one arc a
+corner, 28 in all. The slowest session of LS_STK_1 before the change was 254 s at typ in a CI run
+of 2026-12-20 on another machine of this kind, 1.7 times this machine's 148.8 s, so a unit is
+projected at 1.7 times 75.2 s, or about 130 s there. Two sessions at a time on two cores then take
+28 times 130 s over 2, about 30 minutes. The thick-oxide shifters and isolation cells have far
+fewer devices than LS_STK_1, so this is an upper bound. The routed block is not built yet, and
+its share of the budget is not measured.

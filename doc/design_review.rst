@@ -83,11 +83,13 @@ First review
        installation, over the 60-minute CI limit.
      - CI ends within 60 minutes on this machine, installation included, and each stage prints
        its time. Liberty runs one ngspice session a cell and corner.
-     - ``.ci/run`` prints each stage's time and ``tcl/char.tcl`` the time of each session.
-       ``make lib`` took 104 s for TEMPLATE_DH and LS_STK_1 at both corners in CI, and the
-       library of ten cells is estimated at about 12 minutes (``doc/characterisation.rst``,
-       section "Run time"). The routed block is not built yet, so the budget is not yet measured with it
-       (``brief:review:R6``).
+     - ``.ci/run`` prints each stage's time, and ``tcl/char.tcl`` the time of each session with
+       its split and each cell and corner's total against its budget (R22). ``make lib`` took
+       CI_LIB s for TEMPLATE_DH and LS_STK_1 at both corners in the ``.ci/run`` of CI_DATE on a
+       clean clone, and the whole run CI_TOTAL s. The ten cells are projected at about 30
+       minutes of characterisation on two cores of the slowest machine seen
+       (``doc/characterisation.rst``, section "Run time"). The routed block is not built yet, so
+       the budget is not yet measured with it (``brief:review:R6``).
    * - R7
      - medium
      - Each fault with ``build = "make views"`` rebuilt Liberty, and under the N2A fault the
@@ -184,7 +186,8 @@ Later findings
 
 R12 came from simulating the schematic of LS_STK_1 with the net between N2A and its clamp cut,
 R13 from abutting TEMPLATE_DH with kit cells beyond the first list of neighbours, R14 from running
-the stated maximum supply over every model corner, and R15 from characterising LS_STK_1.
+the stated maximum supply over every model corner, R15 from characterising LS_STK_1, and R22 from
+the run time of that characterisation in CI.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +266,18 @@ the stated maximum supply over every model corner, and R15 from characterising L
        60 ns after each edge (``doc/characterisation.rst``). Signoff's arcs check integrates
        until Y settles and finds 110 fJ against the Liberty's 212 fJ for rise and fall at
        18.6 ps and 1 fF at typ, which stays on ``signoff/pending`` as a 'tool:' row.
+   * - R22
+     - medium
+     - ``make lib`` took 261 s in a CI run of 2026-12-20 for the two drawn cells, with 254 s of
+       ngspice for LS_STK_1 at typ over both sessions. At that rate the ten cells take about 58
+       minutes on two cores, before ``make test``, the faults and the block.
+     - The characteriser's cost is cut with the Liberty unchanged: the timing run stops once the
+       output has passed its last threshold, the midpoints run no energy window, and each
+       analysis saves only what it measures. The target is at most 80 s of ngspice for each
+       corner of LS_STK_1 on this machine, both sessions together, and CI prints every session
+       against it.
+     - ``tests/libcompare.test`` holds the new Liberty within 1 %, or 1 ps and 0.1 fJ, of the
+       files before the change at both corners. With ``make lib`` on 2026-12-20, LS_STK_1 took 66.7 s at typ and 75.2 s at slow, against 148.8 and 141.2 s
+       before, and up to 100.9 s with four sessions at a time (``doc/characterisation.rst``,
+       section "Run time"). The ``.ci/run`` of CI_DATE printed CI_TYP s at typ and CI_SLOW s at
+       slow.

@@ -19,8 +19,15 @@ namespace eval char {
     variable settle 40e-9
     variable timing_settle 8e-9
 
+    # a timing run stops once its output is this share of its swing from the final rail
+    variable timing_stop 0.1
+
     # largest time step, fine enough for the fastest output transition
     variable step 10e-12
+
+    # ngspice seconds a cell and corner may take for each arc and side state, both sessions
+    # together, so that the library characterises within the CI budget on two cores
+    variable budget 80
 
     # slew thresholds as a share of each pin's swing, delay at half swing
     variable slew_low 0.2
@@ -332,10 +339,11 @@ namespace eval char {
 
     # one run: an input edge with the side inputs held, or a static state for leakage
     # runs are dicts: id, kind (edge or leak), state (input values), and for edges input,
-    # output, rising (input), slew, load
+    # output, rising (input), slew, load and energy (1 where the energy window runs as well)
     proc run_lines {corner description run} {
         variable settle
         variable timing_settle
+        variable timing_stop
         variable step
         variable slew_low
         variable slew_high
@@ -359,7 +367,7 @@ namespace eval char {
                 lappend lines "let i_$name = $name#branch"
                 lappend lines "echo \"char $id current_$supply \$&i_$name\""
             }
-            lappend lines "destroy all"
+            lappend lines "destroy all" "rusage time"
             return $lines
         }
 
@@ -381,16 +389,32 @@ namespace eval char {
         set in_node [string tolower $input]
         set out_node [string tolower $output]
 
-        # timing with fine steps, shortly after the ramp
+        # timing with fine steps, shortly after the ramp. The run stops past the last threshold,
+        # which leaves every step before it as in a run to the end of the window.
+        if {$out_rising} {
+            set stop_when "v($out_node) > [expr {$out_high - $timing_stop * ($out_high - $out_low)}]"
+        } else {
+            set stop_when "v($out_node) < [expr {$out_low + $timing_stop * ($out_high - $out_low)}]"
+        }
+        lappend lines "save v($in_node) v($out_node)" "stop when $stop_when"
         lappend lines "tran $step [expr {$end + $timing_settle}] 0 $step"
         lappend lines "meas tran delay trig v($in_node) val=$in_mid $in_edge=1 targ v($out_node) val=$out_mid $out_edge=1"
         lappend lines "meas tran t20 when v($out_node)=$out_20 $out_edge=1"
         lappend lines "meas tran t80 when v($out_node)=$out_80 $out_edge=1"
-        lappend lines "echo \"char $id delay \$&delay t20 \$&t20 t80 \$&t80\"" "destroy all"
+        lappend lines "echo \"char $id delay \$&delay t20 \$&t20 t80 \$&t80\"" "destroy all" "delete all" \
+            "rusage time"
+        if {![dict get $run energy]} {
+            return $lines
+        }
 
         # energy until the latch has settled. A weak pull-up can finish a latch node tens of ns
         # after the output edge, and the output stage draws current until it has.
         set stop [expr {$end + $settle}]
+        set saved [list v($out_node) i([source_name $input])]
+        foreach supply [dict get $description supplies] {
+            lappend saved i([source_name $supply])
+        }
+        lappend lines "save [join $saved]"
         lappend lines "tran [expr {$stop / 2000}] $stop 0 [expr {$stop / 400}]"
         lappend lines "meas tran final find v($out_node) at=[expr {$stop - $settle / 10}]"
         lappend lines "meas tran q_in integ i([source_name $input]) from=0 to=$stop"
@@ -404,7 +428,7 @@ namespace eval char {
         foreach name $names {
             append echo " $name \$&$name"
         }
-        lappend lines "$echo\"" "destroy all"
+        lappend lines "$echo\"" "destroy all" "delete all" "rusage time"
         return $lines
     }
 
@@ -422,7 +446,8 @@ namespace eval char {
         foreach output [dict get $description outputs] {
             lappend lines "c[string tolower $output] [string tolower $output] 0 1f"
         }
-        lappend lines ".option klu method=gear reltol=1e-4"
+        # ngspice's own sparse solver, faster than KLU on a netlist this small
+        lappend lines ".option method=gear reltol=1e-4"
         lappend lines ".control"
         foreach run $runs {
             lappend lines {*}[run_lines $corner $description $run]
@@ -448,7 +473,7 @@ namespace eval char {
     }
 
     # edge runs of every arc and side state at each point, in both input directions
-    proc edge_runs {arcs points counter} {
+    proc edge_runs {arcs points counter {energy 1}} {
         upvar $counter id
         set runs {}
         foreach arc $arcs {
@@ -459,7 +484,8 @@ namespace eval char {
                         lassign $point slew load
                         lappend runs [dict create id [incr id] kind edge state $state \
                             input [dict get $arc input] output [dict get $arc output] \
-                            sense [dict get $arc sense] rising $rising slew $slew load $load]
+                            sense [dict get $arc sense] rising $rising slew $slew load $load \
+                            energy $energy]
                     }
                 }
             }
@@ -517,6 +543,11 @@ namespace eval char {
         set number 0
         foreach line [split [read_file $path] \n] {
             incr number
+            foreach pattern $study::error_patterns {
+                if {[regexp -- $pattern $line]} {
+                    error "$path:$number: ngspice reports: [string trim $line]"
+                }
+            }
             if {![regexp {^char (\d+) (.*)$} $line -> id rest]} continue
             if {![dict exists $expected $id]} {
                 error "$path:$number: unknown run $id"
@@ -543,9 +574,14 @@ namespace eval char {
         return $results
     }
 
-    # figures of one edge run: delay, transition (ns), energy per supply and input charge (C)
+    # figures of one edge run: delay, transition (ns), and where the energy window ran, energy
+    # per supply and input charge (C)
     proc edge_figures {corner description run values} {
-        foreach key {delay t20 t80 final window q_in} {
+        set keys {delay t20 t80}
+        if {[dict get $run energy]} {
+            lappend keys final window q_in
+        }
+        foreach key $keys {
             if {![dict exists $values $key]} {
                 error "run [dict get $run id] has no $key"
             }
@@ -554,14 +590,18 @@ namespace eval char {
         lassign [levels $corner $description $output] low high
         set rising [dict get $run rising]
         set out_rising [expr {$rising == ([dict get $run sense] eq "positive_unate")}]
-        set expected [expr {$out_rising ? $high : $low}]
-        if {abs([dict get $values final] - $expected) > 0.1 * ($high - $low)} {
-            error "run [dict get $run id]: $output ends at [dict get $values final] V, not $expected V"
-        }
         set delay [expr {[dict get $values delay] * 1e9}]
         set transition [expr {abs([dict get $values t80] - [dict get $values t20]) * 1e9}]
         if {$delay <= 0 || $transition <= 0} {
             error "run [dict get $run id]: delay $delay ns, transition $transition ns"
+        }
+        if {![dict get $run energy]} {
+            return [dict create delay $delay transition $transition out_rising $out_rising]
+        }
+
+        set expected [expr {$out_rising ? $high : $low}]
+        if {abs([dict get $values final] - $expected) > 0.1 * ($high - $low)} {
+            error "run [dict get $run id]: $output ends at [dict get $values final] V, not $expected V"
         }
         set energy {}
         foreach supply [dict get $description supplies] {
@@ -853,7 +893,10 @@ namespace eval char {
         set arcs [arcs $description]
         set id 0
         set runs [leak_runs $description id]
-        lappend runs {*}[edge_runs $arcs [concat [grid $slews $loads] [midpoints $slews $loads]] id]
+        lappend runs {*}[edge_runs $arcs [grid $slews $loads] id]
+
+        # midpoints only decide the grid, so they need no energy window
+        lappend runs {*}[edge_runs $arcs [midpoints $slews $loads] id 0]
 
         set voltages {}
         foreach supply [dict get $description supplies] {
@@ -899,9 +942,11 @@ namespace eval char {
             dict lappend entry runs {*}$pending
             dict set entry pending {}
             set seconds [session_time [file join $folder run.log]]
+            set split [session_split [file join $folder run.log]]
             dict lappend entry sessions [list $pass [llength $pending] $seconds]
-            puts [format "char: %-12s %-16s %-6s %4d runs %6.1f s" $cell $corner_name $pass \
-                [llength $pending] $seconds]
+            puts [format "char: %-12s %-16s %-6s %4d runs %6.1f s (timing %.1f, energy %.1f,\
+                leakage %.1f, the rest %.1f)" $cell $corner_name $pass [llength $pending] $seconds \
+                {*}[dict values $split] [expr {$seconds - [tcl::mathop::+ {*}[dict values $split]]}]]
             dict set work $corner_name $cell $entry
         }
     }
@@ -913,6 +958,58 @@ namespace eval char {
             error "$path: no elapsed time"
         }
         return $seconds
+    }
+
+    # ngspice's analysis time of each kind of run in a session. Every run ends with rusage, whose
+    # running total follows the run's own output, so each step of the total belongs to the kind
+    # of the run printed last.
+    proc session_split {path} {
+        set split [dict create timing 0.0 energy 0.0 leakage 0.0]
+        set kind ""
+        set total 0.0
+        set number 0
+        foreach line [split [read_file $path] \n] {
+            incr number
+            if {[regexp {^char \d+ (\S+)} $line -> key]} {
+                set kind [expr {$key eq "delay" ? "timing" : $key eq "window" ? "energy" : "leakage"}]
+                continue
+            }
+            if {![regexp {^Total analysis time \(seconds\) = (\S*)} $line -> value]} continue
+            if {![string is double -strict $value] || $value < $total} {
+                error "$path:$number: unreadable analysis time '$value'"
+            }
+            if {$kind eq "" && $value > $total} {
+                error "$path:$number: analysis time that follows no run"
+            }
+            if {$kind ne ""} {
+                dict set split $kind [expr {[dict get $split $kind] + $value - $total}]
+            }
+            set total $value
+            set kind ""
+        }
+        if {$total == 0.0} {
+            error "$path: no analysis time"
+        }
+        return $split
+    }
+
+    # ngspice time of a cell and corner over its sessions, against its share of the budget
+    proc budget_line {entry} {
+        variable budget
+        set runs 0
+        set seconds 0.0
+        foreach session [dict get $entry sessions] {
+            lassign $session pass count time
+            incr runs $count
+            set seconds [expr {$seconds + $time}]
+        }
+        set paths 0
+        foreach arc [dict get $entry arcs] {
+            incr paths [llength [dict get $arc sides]]
+        }
+        set allowed [expr {$budget * max(1, $paths)}]
+        format "char: %-12s %-16s total  %4d runs %6.1f s of %d s%s" [dict get $entry cell] \
+            [dict get $entry corner_name] $runs $seconds $allowed [expr {$seconds > $allowed ? ", over" : ""}]
     }
 
     # keeps the larger of a table entry and a new value, because a table holds the slowest side state
@@ -963,7 +1060,7 @@ namespace eval char {
         set new_loads [lsort -real -unique [concat $loads $extra_loads]]
         set done {}
         foreach run [dict get $entry runs] {
-            if {[dict get $run kind] eq "edge"} {
+            if {[dict get $run kind] eq "edge" && [dict get $run energy]} {
                 dict set done [list [dict get $run slew] [dict get $run load]] 1
             }
         }
@@ -973,6 +1070,16 @@ namespace eval char {
                 lappend missing $point
             }
         }
+
+        # a midpoint that joins the grid runs again with its energy window
+        set kept {}
+        foreach run [dict get $entry runs] {
+            if {[dict get $run kind] eq "edge" && [list [dict get $run slew] [dict get $run load]] in $missing} {
+                continue
+            }
+            lappend kept $run
+        }
+        dict set entry runs $kept
         set id [dict get $entry next]
         dict set entry pending [edge_runs [dict get $entry arcs] $missing id]
         dict set entry next $id
@@ -1029,6 +1136,9 @@ namespace eval char {
             if {[dict get $run kind] ne "edge"} continue
             set point [list [dict get $run slew] [dict get $run load]]
             if {[dict get $run slew] ni $slews || [dict get $run load] ni $loads} continue
+            if {![dict get $run energy]} {
+                error "[dict get $entry cell]: run [dict get $run id] on the grid has no energy window"
+            }
             set figures [edge_figures $corner $description $run [dict get $results [dict get $run id]]]
             set edge [expr {[dict get $figures out_rising] ? "rise" : "fall"}]
             set input [dict get $run input]
@@ -1139,6 +1249,11 @@ namespace eval char {
             }
         }
         simulate work second
+        foreach corner_name $names {
+            foreach cell $cells {
+                puts [budget_line [dict get $work $corner_name $cell]]
+            }
+        }
 
         file mkdir [dict get $options -lib]
         foreach corner_name $names {

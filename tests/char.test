@@ -47,7 +47,7 @@ proc values {rising args} {
 
 proc edge {id rising args} {
     dict merge [dict create id $id kind edge state [list A [expr {!$rising}]] input A output Y \
-        sense positive_unate rising $rising slew 0.0966 load 0.0234] $args
+        sense positive_unate rising $rising slew 0.0966 load 0.0234 energy 1] $args
 }
 
 # an entry ready to finish on a two by two grid. Delay grows with slew and load, every supply
@@ -368,6 +368,11 @@ test deck-falling {an input falling through a positive arc measures the output f
     regexp -all -line {^meas tran \w+ .* fall=1$} [join $lines \n]
 } -result 3
 
+test deck-leak-time {a leakage run ends with its analysis time} -body {
+    global corner
+    lindex [char::run_lines $corner [shifter] {id 2 kind leak state {A 1}}] end
+} -result {rusage time}
+
 test deck-leak {a leakage run prints the current of every supply} -body {
     global corner
     set lines [char::run_lines $corner [shifter] {id 2 kind leak state {A 1}}]
@@ -381,6 +386,40 @@ test deck-text {a deck opens with its title and holds its runs inside one .contr
     list [lindex $lines 0] [llength [lsearch -all $lines .control]] [llength [lsearch -all $lines .endc]] \
         [lrange $lines end-2 end] [llength [lsearch -all -regexp $lines {^echo "char 3 }]]
 } -result {{* characterisation of CASE_SHIFT at case_corner} 1 1 {quit .endc .end} 2}
+
+test deck-stop {a timing run stops at 90 % of the output's swing, past its last threshold} -body {
+    global corner
+    lmap rising {1 0} {
+        set line [lsearch -inline -regexp [char::run_lines $corner [shifter] [edge 3 $rising]] {^stop when}]
+        regexp {^stop when v\(y\) ([<>]) (\S+)$} $line -> sense value
+        list $sense [format %.4g $value]
+    }
+} -result {{> 2.28} {< 1.32}}
+
+test deck-stop-cleared {the stop and the saved vectors are cleared after each analysis, and its time printed} -body {
+    global corner
+    set lines [char::run_lines $corner [shifter] [edge 3 1]]
+    list [lsearch -all -regexp $lines {^tran }] [lsearch -all -exact $lines {delete all}] [llength $lines] \
+        [lsearch -all -exact $lines {rusage time}]
+} -result {{4 13} {10 21} 23 {11 22}}
+
+test deck-saves {timing saves the input and output, energy the output and every source it integrates} -body {
+    global corner
+    lsearch -all -inline -regexp [char::run_lines $corner [shifter] [edge 3 1]] {^save }
+} -result {{save v(a) v(y)} {save v(y) i(va) i(vvdd) i(vvddh) i(vvss)}}
+
+test deck-timing-only {a run without its energy window has one analysis and prints no charge} -body {
+    global corner
+    set lines [char::run_lines $corner [shifter] [edge 3 1 energy 0]]
+    list [llength [lsearch -all -regexp $lines {^tran }]] [llength [lsearch -all -regexp $lines {integ}]] \
+        [lindex $lines end-3] [lindex $lines end]
+} -result {1 0 {echo "char 3 delay $&delay t20 $&t20 t80 $&t80"} {rusage time}}
+
+test deck-solver {the deck asks for gear and a tight reltol, and leaves KLU out} -body {
+    global corner
+    set text [char::deck $corner case_corner [shifter] [case cells.spice] [list [edge 3 1]]]
+    lsearch -all -inline -regexp [split $text \n] {^\.option}
+} -result {{.option method=gear reltol=1e-4}}
 
 # log parsing
 
@@ -405,6 +444,10 @@ foreach {name pattern} {
     } -returnCodes error -match glob -result $pattern
 }
 
+test log-fail-timestep {a log in which a transient stopped on its time step fails} -body {
+    char::parse_log [case timestep.log] $log_runs
+} -returnCodes error -match glob -result {*timestep.log:19: ngspice reports: Error: Transient op failed, timestep too small}
+
 # session time
 
 test session-time {the session's time is ngspice's own elapsed time} -body {
@@ -414,6 +457,38 @@ test session-time {the session's time is ngspice's own elapsed time} -body {
 test session-time-missing {a log without the elapsed time fails} -body {
     char::session_time [case no_elapsed.log]
 } -returnCodes error -match glob -result {*no_elapsed.log: no elapsed time}
+
+test split-kinds {each step of ngspice's analysis time goes to the kind of run printed before it} -body {
+    lmap {kind seconds} [char::session_split [case split.log]] {list $kind [format %.3g $seconds]}
+} -result {{timing 0.2} {energy 0.4} {leakage 0.05}}
+
+foreach {name pattern} {
+    split_unowned.log {*split_unowned.log:5: analysis time that follows no run}
+    split_garbled.log {*split_garbled.log:12: unreadable analysis time '0.2.5'}
+    split_backwards.log {*split_backwards.log:12: unreadable analysis time '0.02'}
+    split_none.log {*split_none.log: no analysis time}
+} {
+    test split-fail-[file rootname $name] "reading the split of $name fails" -body {
+        char::session_split [case $name]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test budget-limit {a cell and corner just past its budget is marked over, one at it is not} -body {
+    set entry [dict create cell CASE_SHIFT corner_name case_corner arcs [char::arcs [shifter]]]
+    lmap times {{{first 148 70.0} {second 22 10.0}} {{first 148 70.0} {second 22 10.1}}} {
+        char::budget_line [dict set entry sessions $times]
+    }
+} -result {{char: CASE_SHIFT   case_corner      total   170 runs   80.0 s of 80 s} {char: CASE_SHIFT   case_corner      total   170 runs   80.1 s of 80 s, over}}
+
+test budget-sides {each side state of a path gets its own budget} -body {
+    set entry [dict create cell CASE_LOGIC corner_name case_corner arcs [char::arcs [logic {A B} A*B]] \
+        sessions {{first 10 150.0}}]
+    char::budget_line $entry
+} -result {char: CASE_LOGIC   case_corner      total    10 runs  150.0 s of 160 s}
+
+test budget-no-arcs {a cell without arcs still gets one budget} -body {
+    char::budget_line [dict create cell CASE_TIE corner_name case_corner arcs {} sessions {{first 1 0.3}}]
+} -result {char: CASE_TIE     case_corner      total     1 runs    0.3 s of 80 s}
 
 # figures of one edge
 
@@ -467,6 +542,17 @@ test edge-fail-supply {an edge without the charge of one supply fails} -body {
     global corner
     char::edge_figures $corner [shifter] [edge 3 1] [dict remove [values 1] q_vvddh]
 } -returnCodes error -result {run 3 has no q_vvddh}
+
+test edge-timing-only {a run without its energy window gives delay and transition only} -body {
+    global corner
+    set figures [char::edge_figures $corner [shifter] [edge 3 1 energy 0] {delay 5e-10 t20 6e-10 t80 7e-10}]
+    list [lsort [dict keys $figures]] [format %.4g [dict get $figures delay]] [format %.4g [dict get $figures transition]]
+} -result {{delay out_rising transition} 0.5 0.1}
+
+test edge-timing-only-missing {a run without its energy window still needs both thresholds} -body {
+    global corner
+    char::edge_figures $corner [shifter] [edge 3 1 energy 0] {delay 5e-10 t20 6e-10}
+} -returnCodes error -result {run 3 has no t80}
 
 # leakage
 
@@ -524,6 +610,55 @@ test bends-missing {a table without a midpoint value fails} -body {
 test midpoints-axes {midpoints run along the first and last value of the other axis} -body {
     char::midpoints {0.1 0.3 0.7} {0.01 0.03}
 } -result {{0.2 0.01} {0.5 0.01} {0.2 0.03} {0.5 0.03} {0.1 0.02} {0.7 0.02}}
+
+# an entry on three slews and three loads with its midpoints run for timing only, every figure
+# linear in slew and load, and the slew midpoint between the first two slews at the first load
+# off by the share given
+proc refine_entry {share} {
+    global corner
+    set description [shifter]
+    set slews {0.0186 0.0966 0.174}
+    set loads {0.001 0.0234 0.039}
+    set arcs [char::arcs $description]
+    set id 0
+    set runs [char::edge_runs $arcs [char::grid $slews $loads] id]
+    lappend runs {*}[char::edge_runs $arcs [char::midpoints $slews $loads] id 0]
+    set results {}
+    foreach run $runs {
+        set delay [expr {(0.5 + [dict get $run slew] + [dict get $run load]) * 1e-9}]
+        if {[dict get $run slew] == 0.0576 && [dict get $run load] == 0.001} {
+            set delay [expr {$delay * (1 + $share)}]
+        }
+        set timing [dict create delay $delay t20 $delay t80 [expr {$delay + 1e-10}]]
+        if {[dict get $run energy]} {
+            set timing [dict merge [values [dict get $run rising]] $timing]
+        }
+        dict set results [dict get $run id] $timing
+    }
+    dict create cell [dict get $description cell] corner_name case_corner description $description \
+        arcs $arcs slews $slews loads $loads runs $runs results $results sessions {} next $id
+}
+
+proc points {runs} {
+    lsort -unique [lmap run $runs {list [dict get $run slew] [dict get $run load] [dict get $run energy]}]
+}
+
+test refine-midpoint-energy {a midpoint that joins the grid runs again with its energy window} -body {
+    set entry [char::refine [refine_entry 0.05]]
+    set pending [dict get $entry pending]
+    list [dict get $entry slews] [llength $pending] [points $pending] \
+        [llength [lsearch -all -exact [points [dict get $entry runs]] {0.0576 0.001 0}]]
+} -result {{0.0186 0.0576 0.0966 0.174} 6 {{0.0576 0.001 1} {0.0576 0.0234 1} {0.0576 0.039 1}} 0}
+
+test refine-midpoints-kept {midpoints off the new grid stay timing runs and are not run again} -body {
+    set entry [char::refine [refine_entry 0.05]]
+    list [llength [dict get $entry runs]] [lsearch -all -inline -index 2 [points [dict get $entry runs]] 0]
+} -result {30 {{0.0186 0.0122 0} {0.0186 0.0312 0} {0.1353 0.001 0} {0.1353 0.039 0} {0.174 0.0122 0} {0.174 0.0312 0}}}
+
+test refine-no-bend {without a bend nothing runs again} -body {
+    set entry [char::refine [refine_entry 0.0]]
+    list [dict exists $entry pending] [llength [dict get $entry runs]]
+} -result {0 34}
 
 # worst of the side states
 
@@ -596,6 +731,14 @@ test finish-partial {a table with a grid point missing fails} -body {
     dict set entry runs [lrange [dict get $entry runs] 0 end-1]
     char::finish $corner $entry
 } -returnCodes error -result {CASE_SHIFT: A to Y fall delay is not a full table}
+
+test finish-timing-only {a grid point whose run had no energy window fails} -body {
+    global corner
+    set entry [synthetic [shifter]]
+    set runs [dict get $entry runs]
+    dict set entry runs [lreplace $runs end end [dict merge [lindex $runs end] {energy 0}]]
+    char::finish $corner $entry
+} -returnCodes error -result {CASE_SHIFT: run 10 on the grid has no energy window}
 
 test finish-no-leakage {a cell without a leakage run fails} -body {
     global corner
