@@ -130,36 +130,39 @@ Run time
 --------
 
 LS_STK_1 takes 178 runs a corner: 2 leakage states, 98 grid edges and 48 midpoint timing runs in
-the first session, and in the second 22 edges of the added row and column and the 8 midpoint
-edges that joined the grid. TEMPLATE_DH takes one leakage run. ``tcl/char.tcl`` ends every
-analysis with ngspice's ``rusage time`` and prints, for each session, ngspice's elapsed time and
-its analysis time split by kind of run. It then prints each cell and corner's total against a
-budget of 80 s for each arc and side state, the share of the CI budget that a one-arc cell of
-LS_STK_1's size may take (design review R22). The budget is printed and does not gate.
+the first session, and in the second 22 edges of the added row and column and the energy runs of
+the 8 midpoint edges that joined the grid. TEMPLATE_DH takes one leakage run. ``tcl/char.tcl``
+ends every run with ngspice's ``rusage time`` and prints, for each session, ngspice's elapsed
+time and its analysis time split by kind of run. It then prints each cell and corner's total
+against a budget of 80 s for each arc and side state, the share of the CI budget that a one-arc
+cell of LS_STK_1's size may take (design review R22). The budget is printed and does not gate.
 
-Before and after the change, on this 8-core machine on 2026-12-20, with ``tclsh tcl/char.tcl
--cells LS_STK_1`` of commit 0c68a4f (with ``rusage time`` added after each analysis to take the
-split) and with ``make lib`` of this change, the two corners side by side in each:
+The table compares the characteriser of commit 0c68a4f, with ``rusage time`` added after each
+run to take the split (``tclsh tcl/char.tcl -cells LS_STK_1``), with this one (``tclsh
+tcl/char.tcl -cells "LS_STK_1 TEMPLATE_DH"``). Both ran at the same time on this 8-core machine
+on 2026-12-20, four sessions of LS_STK_1 in all, so that both met the same load:
 
 =========================  ==============  ==============  ==============  ==============
 seconds of ngspice         typ, before     typ, after      slow, before    slow, after
 =========================  ==============  ==============  ==============  ==============
-timing runs                96.2            32.3            93.8            42.1
-energy runs                51.2            33.4            46.4            32.2
-leakage and the rest       1.4             1.0             1.1             0.9
-both sessions              148.8           66.7            141.2           75.2
+timing runs                132.4           46.1            131.4           65.0
+energy runs                71.7            50.9            65.8            51.0
+leakage and the rest       1.3             1.5             1.6             1.3
+both sessions              205.4           98.5            198.8           117.3
 =========================  ==============  ==============  ==============  ==============
 
 The stop of the timing run saves most of its time, because the output has settled long before
-8 ns after the ramp. The energy runs stay as they were, and the midpoints no longer have one.
-With four sessions of LS_STK_1 at a time, two before and two after, the same runs took 177.1
-and 168.9 s before and 89.2 and 100.9 s after, so a loaded machine takes up to 1.35 times as
-long.
+8 ns after the ramp. It saves less at slow, where the output is later. The energy runs keep their
+steps, and the midpoints no longer have one. The same machine ran the same sessions from 66.7 to
+117.3 s in the runs of that day, so a figure from another run compares only with the share
+above, 0.48 at typ and 0.59 at slow.
 
 What holds the rest is the accuracy of the Liberty. A timing run with 15 ps steps misses the old
 transitions by up to 1.24 ps, and 20 ps by up to 2.95 ps, against the 1 ps allowed. The energy
 of VDD is a small difference of larger charges. Lowering the largest step of one energy run from
 106 to 100 ps moved it by 0.7 fJ, against the 0.1 fJ allowed, so the energy run keeps its steps.
+Of the time that is left, about 80 % is spent in the evaluation of the PSP model (``perf record``
+of a session's first 20 runs).
 
 ``tests/libcompare.test`` holds every table value of the Liberty from ``make lib`` within 1 %, or
 1 ps and 0.1 fJ where that is larger, of the files made before the change
@@ -173,9 +176,8 @@ The library will hold ten cells. TEMPLATE_DH and FILL_DH_1 have no inputs, and L
 LS_UP_HV_1, LS_DN_HV_1 and LS_UP_HV_2 have one input and one output. ISO_LO_1, ISO_HI_1 and
 LS_STK_EN_1 have two inputs, which doubles their edge runs, and LS_STK_PREDRV_1 has two inputs
 and two outputs, which gives four times as many. That makes 14 units of LS_STK_1's one arc a
-corner, 28 in all. The slowest session of LS_STK_1 before the change was 254 s at typ in a CI run
-of 2026-12-20 on another machine of this kind, 1.7 times this machine's 148.8 s, so a unit is
-projected at 1.7 times 75.2 s, or about 130 s there. Two sessions at a time on two cores then take
-28 times 130 s over 2, about 30 minutes. The thick-oxide shifters and isolation cells have far
-fewer devices than LS_STK_1, so this is an upper bound. The routed block is not built yet, and
-its share of the budget is not measured.
+corner, 28 in all. The slowest session of LS_STK_1 seen before the change was 254 s at typ, in a
+CI run of 2026-12-20 on another machine of this kind. At 0.59 of that, a unit takes about 150 s
+there, and 28 units two at a time on two cores take about 35 minutes. The thick-oxide shifters
+and isolation cells have far fewer devices than LS_STK_1, so this is an upper bound. The routed
+block is not built yet, and its share of the budget is not measured.

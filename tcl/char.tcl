@@ -339,7 +339,7 @@ namespace eval char {
 
     # one run: an input edge with the side inputs held, or a static state for leakage
     # runs are dicts: id, kind (edge or leak), state (input values), and for edges input,
-    # output, rising (input), slew, load and energy (1 where the energy window runs as well)
+    # output, rising (input), slew, load, and timing and energy (1 where that window runs)
     proc run_lines {corner description run} {
         variable settle
         variable timing_settle
@@ -396,13 +396,15 @@ namespace eval char {
         } else {
             set stop_when "v($out_node) < [expr {$out_low + $timing_stop * ($out_high - $out_low)}]"
         }
-        lappend lines "save v($in_node) v($out_node)" "stop when $stop_when"
-        lappend lines "tran $step [expr {$end + $timing_settle}] 0 $step"
-        lappend lines "meas tran delay trig v($in_node) val=$in_mid $in_edge=1 targ v($out_node) val=$out_mid $out_edge=1"
-        lappend lines "meas tran t20 when v($out_node)=$out_20 $out_edge=1"
-        lappend lines "meas tran t80 when v($out_node)=$out_80 $out_edge=1"
-        lappend lines "echo \"char $id delay \$&delay t20 \$&t20 t80 \$&t80\"" "destroy all" "delete all" \
-            "rusage time"
+        if {[dict get $run timing]} {
+            lappend lines "save v($in_node) v($out_node)" "stop when $stop_when"
+            lappend lines "tran $step [expr {$end + $timing_settle}] 0 $step"
+            lappend lines "meas tran delay trig v($in_node) val=$in_mid $in_edge=1 targ v($out_node) val=$out_mid $out_edge=1"
+            lappend lines "meas tran t20 when v($out_node)=$out_20 $out_edge=1"
+            lappend lines "meas tran t80 when v($out_node)=$out_80 $out_edge=1"
+            lappend lines "echo \"char $id delay \$&delay t20 \$&t20 t80 \$&t80\"" "destroy all" "delete all" \
+                "rusage time"
+        }
         if {![dict get $run energy]} {
             return $lines
         }
@@ -485,7 +487,7 @@ namespace eval char {
                         lappend runs [dict create id [incr id] kind edge state $state \
                             input [dict get $arc input] output [dict get $arc output] \
                             sense [dict get $arc sense] rising $rising slew $slew load $load \
-                            energy $energy]
+                            timing 1 energy $energy]
                     }
                 }
             }
@@ -938,7 +940,12 @@ namespace eval char {
             set entry [dict get $work $corner_name $cell]
             set pending [dict get $entry pending]
             set results [parse_log [file join $folder run.log] $pending]
-            dict set entry results [dict merge [dict get $entry results] $results]
+            dict for {id values} $results {
+                if {[dict exists $entry results $id]} {
+                    set values [dict merge [dict get $entry results $id] $values]
+                }
+                dict set entry results $id $values
+            }
             dict lappend entry runs {*}$pending
             dict set entry pending {}
             set seconds [session_time [file join $folder run.log]]
@@ -1071,17 +1078,27 @@ namespace eval char {
             }
         }
 
-        # a midpoint that joins the grid runs again with its energy window
+        # a midpoint that joins the grid keeps its timing and runs its energy window
         set kept {}
+        set joined {}
+        set new {}
         foreach run [dict get $entry runs] {
             if {[dict get $run kind] eq "edge" && [list [dict get $run slew] [dict get $run load]] in $missing} {
+                lappend joined [dict merge $run {timing 0 energy 1}]
+                dict set new [list [dict get $run slew] [dict get $run load]] 1
                 continue
             }
             lappend kept $run
         }
         dict set entry runs $kept
         set id [dict get $entry next]
-        dict set entry pending [edge_runs [dict get $entry arcs] $missing id]
+        set points {}
+        foreach point $missing {
+            if {![dict exists $new $point]} {
+                lappend points $point
+            }
+        }
+        dict set entry pending [concat $joined [edge_runs [dict get $entry arcs] $points id]]
         dict set entry next $id
         dict set entry slews $new_slews
         dict set entry loads $new_loads

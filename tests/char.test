@@ -47,7 +47,7 @@ proc values {rising args} {
 
 proc edge {id rising args} {
     dict merge [dict create id $id kind edge state [list A [expr {!$rising}]] input A output Y \
-        sense positive_unate rising $rising slew 0.0966 load 0.0234 energy 1] $args
+        sense positive_unate rising $rising slew 0.0966 load 0.0234 timing 1 energy 1] $args
 }
 
 # an entry ready to finish on a two by two grid. Delay grows with slew and load, every supply
@@ -621,10 +621,12 @@ proc refine_entry {share} {
     set loads {0.001 0.0234 0.039}
     set arcs [char::arcs $description]
     set id 0
-    set runs [char::edge_runs $arcs [char::grid $slews $loads] id]
+    set runs [char::leak_runs $description id]
+    lappend runs {*}[char::edge_runs $arcs [char::grid $slews $loads] id]
     lappend runs {*}[char::edge_runs $arcs [char::midpoints $slews $loads] id 0]
     set results {}
     foreach run $runs {
+        if {[dict get $run kind] eq "leak"} continue
         set delay [expr {(0.5 + [dict get $run slew] + [dict get $run load]) * 1e-9}]
         if {[dict get $run slew] == 0.0576 && [dict get $run load] == 0.001} {
             set delay [expr {$delay * (1 + $share)}]
@@ -640,25 +642,42 @@ proc refine_entry {share} {
 }
 
 proc points {runs} {
-    lsort -unique [lmap run $runs {list [dict get $run slew] [dict get $run load] [dict get $run energy]}]
+    set edges [lsearch -all -inline -exact -index 3 $runs edge]
+    lsort -unique [lmap run $edges {list [dict get $run slew] [dict get $run load] [dict get $run energy]}]
 }
 
-test refine-midpoint-energy {a midpoint that joins the grid runs again with its energy window} -body {
-    set entry [char::refine [refine_entry 0.05]]
+test refine-midpoint-energy {a midpoint that joins the grid runs its energy window under its own id} -body {
+    set before [refine_entry 0.05]
+    set entry [char::refine $before]
     set pending [dict get $entry pending]
+    set ids {}
+    foreach run [lsearch -all -inline -exact -index 3 [dict get $before runs] edge] {
+        if {[dict get $run slew] == 0.0576} {
+            lappend ids [dict get $run id]
+        }
+    }
     list [dict get $entry slews] [llength $pending] [points $pending] \
+        [lsort -unique [lmap run $pending {list [dict get $run slew] [dict get $run load] [dict get $run timing]}]] \
+        [expr {[lsort -integer [lmap run [lrange $pending 0 3] {dict get $run id}]] eq [lsort -integer $ids]}] \
         [llength [lsearch -all -exact [points [dict get $entry runs]] {0.0576 0.001 0}]]
-} -result {{0.0186 0.0576 0.0966 0.174} 6 {{0.0576 0.001 1} {0.0576 0.0234 1} {0.0576 0.039 1}} 0}
+} -result {{0.0186 0.0576 0.0966 0.174} 6 {{0.0576 0.001 1} {0.0576 0.0234 1} {0.0576 0.039 1}} {{0.0576 0.001 0} {0.0576 0.0234 1} {0.0576 0.039 0}} 1 0}
+
+test deck-energy-only {a midpoint that joined the grid runs its energy window alone} -body {
+    global corner
+    set lines [char::run_lines $corner [shifter] [edge 3 1 timing 0]]
+    list [llength [lsearch -all -regexp $lines {^tran }]] [llength [lsearch -all -regexp $lines {^stop }]] \
+        [string match {echo "char 3 window *} [lindex $lines end-3]]
+} -result {1 0 1}
 
 test refine-midpoints-kept {midpoints off the new grid stay timing runs and are not run again} -body {
     set entry [char::refine [refine_entry 0.05]]
     list [llength [dict get $entry runs]] [lsearch -all -inline -index 2 [points [dict get $entry runs]] 0]
-} -result {30 {{0.0186 0.0122 0} {0.0186 0.0312 0} {0.1353 0.001 0} {0.1353 0.039 0} {0.174 0.0122 0} {0.174 0.0312 0}}}
+} -result {32 {{0.0186 0.0122 0} {0.0186 0.0312 0} {0.1353 0.001 0} {0.1353 0.039 0} {0.174 0.0122 0} {0.174 0.0312 0}}}
 
 test refine-no-bend {without a bend nothing runs again} -body {
     set entry [char::refine [refine_entry 0.0]]
     list [dict exists $entry pending] [llength [dict get $entry runs]]
-} -result {0 34}
+} -result {0 36}
 
 # worst of the side states
 
