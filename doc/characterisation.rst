@@ -153,14 +153,17 @@ both sessions              205.4           98.5            198.8           117.3
 
 The stop of the timing run saves most of its time, because the output has settled long before
 8 ns after the ramp. It saves less at slow, where the output is later. The energy runs keep their
-steps, and the midpoints no longer have one. The same machine ran the same sessions from 66.7 to
-117.3 s in the runs of that day, so a figure from another run compares only with the share
-above, 0.48 at typ and 0.59 at slow.
+steps, and the midpoints no longer have one. In the ``.ci/run`` of 2026-12-20 on a clean clone,
+with two sessions of LS_STK_1 at a time, LS_STK_1 took 84.2 s at typ and 98.6 s at slow, so the
+target of 80 s is not met on this machine. The same machine runs the same sessions at rates that
+differ by up to 1.4 times within a day, so a figure from another run compares only with the
+share above, 0.48 at typ and 0.59 at slow.
 
-What holds the rest is the accuracy of the Liberty. A timing run with 15 ps steps misses the old
-transitions by up to 1.24 ps, and 20 ps by up to 2.95 ps, against the 1 ps allowed. The energy
-of VDD is a small difference of larger charges. Lowering the largest step of one energy run from
-106 to 100 ps moved it by 0.7 fJ, against the 0.1 fJ allowed, so the energy run keeps its steps.
+What holds the rest is the accuracy of the Liberty. Run with 15 ps steps, the 146 timing runs of
+the first typical session miss the old transitions by up to 1.24 ps, and with 20 ps steps by up
+to 2.95 ps, against the 1 ps allowed. The energy of VDD is a small difference of larger charges.
+Lowering the largest step of the energy run at 1.263 ns and 0.108 pF (typ, A rising) from 106 to
+100 ps moved it by 0.7 fJ, against the 0.1 fJ allowed, so the energy run keeps its steps.
 Of the time that is left, about 80 % is spent in the evaluation of the PSP model (``perf record``
 of a session's first 20 runs).
 
@@ -179,5 +182,6 @@ and two outputs, which gives four times as many. That makes 14 units of LS_STK_1
 corner, 28 in all. The slowest session of LS_STK_1 seen before the change was 254 s at typ, in a
 CI run of 2026-12-20 on another machine of this kind. At 0.59 of that, a unit takes about 150 s
 there, and 28 units two at a time on two cores take about 35 minutes. The thick-oxide shifters
-and isolation cells have far fewer devices than LS_STK_1, so this is an upper bound. The routed
-block is not built yet, and its share of the budget is not measured.
+and isolation cells have far fewer devices than LS_STK_1, and the time goes mostly into the
+device models, so the figure is expected to be high. The routed block is not built yet, and its
+share of the budget is not measured.

@@ -85,8 +85,8 @@ First review
        its time. Liberty runs one ngspice session a cell and corner.
      - ``.ci/run`` prints each stage's time, and ``tcl/char.tcl`` the time of each session with
        its split and each cell and corner's total against its budget (R22). ``make lib`` took
-       CI_LIB s for TEMPLATE_DH and LS_STK_1 at both corners in the ``.ci/run`` of CI_DATE on a
-       clean clone, and the whole run CI_TOTAL s. The ten cells are projected at about 35
+       105 s for TEMPLATE_DH and LS_STK_1 at both corners in the ``.ci/run`` of 2026-12-20 on a
+       clean clone, and the whole run 540 s. The ten cells are projected at about 35
        minutes of characterisation on two cores of the slowest machine seen
        (``doc/characterisation.rst``, section "Run time"). The routed block is not built yet, so
        the budget is not yet measured with it (``brief:review:R6``).
@@ -277,7 +277,7 @@ the run time of that characterisation in CI.
        corner of LS_STK_1 on this machine, both sessions together, and CI prints every session
        against it.
      - ``tests/libcompare.test`` holds the new Liberty within 1 %, or 1 ps and 0.1 fJ, of the
-       files before the change at both corners. Run side by side on 2026-12-20, LS_STK_1 took
-       98.5 s at typ and 117.3 s at slow, against 205.4 and 198.8 s before
-       (``doc/characterisation.rst``, section "Run time"). The 80 s are not met under that load.
-       The ``.ci/run`` of CI_DATE printed CI_TYP s at typ and CI_SLOW s at slow.
+       files before the change at both corners. A run of the characteriser before and after side
+       by side and the ``.ci/run`` of 2026-12-20 on a clean clone measure the time
+       (``doc/characterisation.rst``, section "Run time"). LS_STK_1 takes about half of its time
+       before, and meets the 80 s at neither corner in either run.

@@ -1078,14 +1078,14 @@ namespace eval char {
             }
         }
 
-        # a midpoint that joins the grid keeps its timing and runs its energy window
+        # a midpoint that joins the grid keeps its timing and runs its energy window alone
         set kept {}
         set joined {}
-        set new {}
+        set timed {}
         foreach run [dict get $entry runs] {
             if {[dict get $run kind] eq "edge" && [list [dict get $run slew] [dict get $run load]] in $missing} {
                 lappend joined [dict merge $run {timing 0 energy 1}]
-                dict set new [list [dict get $run slew] [dict get $run load]] 1
+                dict set timed [list [dict get $run slew] [dict get $run load]] 1
                 continue
             }
             lappend kept $run
@@ -1094,7 +1094,7 @@ namespace eval char {
         set id [dict get $entry next]
         set points {}
         foreach point $missing {
-            if {![dict exists $new $point]} {
+            if {![dict exists $timed $point]} {
                 lappend points $point
             }
         }
