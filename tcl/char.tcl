@@ -391,12 +391,12 @@ namespace eval char {
 
         # timing with fine steps, shortly after the ramp. The run stops past the last threshold,
         # which leaves every step before it as in a run to the end of the window.
-        if {$out_rising} {
-            set stop_when "v($out_node) > [expr {$out_high - $timing_stop * ($out_high - $out_low)}]"
-        } else {
-            set stop_when "v($out_node) < [expr {$out_low + $timing_stop * ($out_high - $out_low)}]"
-        }
         if {[dict get $run timing]} {
+            if {$out_rising} {
+                set stop_when "v($out_node) > [expr {$out_high - $timing_stop * ($out_high - $out_low)}]"
+            } else {
+                set stop_when "v($out_node) < [expr {$out_low + $timing_stop * ($out_high - $out_low)}]"
+            }
             lappend lines "save v($in_node) v($out_node)" "stop when $stop_when"
             lappend lines "tran $step [expr {$end + $timing_settle}] 0 $step"
             lappend lines "meas tran delay trig v($in_node) val=$in_mid $in_edge=1 targ v($out_node) val=$out_mid $out_edge=1"
