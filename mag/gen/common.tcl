@@ -122,14 +122,19 @@ proc cut_positions {low high} {
 }
 
 # a row of transistors sharing one diffusion strip
-#   type n or p, orient h (gates vertical) or v (gates horizontal)
+#   type n or p (thin), hvn or hvp (thick), orient h (gates vertical) or v (gates horizontal)
 #   u0 where the strip starts, v0 the edge it grows from, direction +1 or -1
 #   items {c NET ?LENGTH?} contacted, {s ?LENGTH?} shared without contact, {g NET W L}
 # a contact between a wide gate and a narrow one keeps 0.07 um of the narrow width
 # next to the narrow gate, so that its poly end cap keeps Gat.d from the wide part
 proc chain {type orient u0 v0 direction items} {
-    set diffusion [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set cut [expr {$type eq "n" ? "ndc" : "pdc"}]
+    switch -- $type {
+        n {lassign {ndiff ndc} diffusion cut}
+        p {lassign {pdiff pdc} diffusion cut}
+        hvn {lassign {hvndiff hvndc} diffusion cut}
+        hvp {lassign {hvpdiff hvpdc} diffusion cut}
+        default {error "unknown device type $type"}
+    }
     set count [llength $items]
     set u $u0
     set across [expr {$direction > 0 ? 1 : -1}]
