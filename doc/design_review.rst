@@ -62,11 +62,19 @@ First review
      - high
      - ThickGateOx carried to the side of LS_UP_HV_1 or LS_DN_HV_1 crosses the kit's tie Activ
        and comes within 0.225 um of the device Activ of sg13g2_and2_1 (TGO.b, TGO.d).
-     - ThickGateOx stays at least 0.43 um inside each side and 0.27 um from tie Activ, so
-       sg13_hv Activ sits at least 0.70 um from a side.
-     - ``spec/template.tcl`` holds the insets, and ``tests/template.test`` holds them to TGO.a,
-       TGO.b and TGO.e of the kit's rule deck. The abutment check names sg13g2_and2_1 and
-       sg13g2_fill_1, but no thick-oxide cell is drawn yet (``brief:review:R4``).
+     - ThickGateOx stays at least 0.43 um (half of TGO.e) inside each side and 0.27 um (TGO.b)
+       from tie Activ. Because ThickGateOx must extend 0.27 um past its Activ (TGO.a), every
+       thick-oxide Activ sits at least 0.70 um from a side. Thick N+ Activ must also keep NW.d1
+       from the neighbour's NWell, which puts it at least 0.92 um from a side where it overlaps
+       y = 0.975 to 6.585 um (R21).
+     - ``spec/template.tcl`` holds the bounds. ``tests/template.test`` holds the insets to TGO.a,
+       TGO.b and TGO.e of the kit's rule values (``template-thick-oxide``) and the thick N+
+       bound to NW.d1 and the kit's NWell reach (``template-hv-nactiv-side``,
+       ``template-hv-nactiv-y``). ``tests/island.test`` holds every ``mag/*.mag`` to both
+       bounds (``island-drawn-cells``), with cases at and just past each (``island-hv-side-*``,
+       ``island-hvn-*``). The abutment check names sg13g2_and2_1 and sg13g2_fill_1, but no
+       thick-oxide cell is drawn yet, so the abutment of LS_UP_HV_1 that completes this row has
+       not run (``brief:review:R4``).
    * - R5
      - high
      - LS_STK_1 on rows 0 and 1 with its VDDH island up to y = 7.17 um, and LS_UP_HV_1 flipped on
@@ -266,6 +274,45 @@ the run time of that characterisation in CI.
        60 ns after each edge (``doc/characterisation.rst``). Signoff's arcs check integrates
        until Y settles and finds 110 fJ against the Liberty's 212 fJ for rise and fall at
        18.6 ps and 1 fF at typ, which stays on ``signoff/pending`` as a 'tool:' row.
+   * - R20
+     - medium
+     - TEMPLATE_DH had its VDDH pin in the upper row pair (y = 4.58 to 6.76 um) and LS_STK_1 in
+       the lower (0.80 to 2.98 um). The block's VDDH and VDDIO straps are Metal3 across the rows,
+       so no strap at one height reaches both pins, and one island is left unconnected.
+     - The pin band is y = 0.80 to 2.98 um, the lower row pair less the 0.80 um rail clearance,
+       and every piece of a VDDH or VDDIO pin must span all of it. TEMPLATE_DH's pin has moved to
+       the band on its own Metal2 track, and the island's ntap and Via1 to the foot of the
+       island (y = 1.26 to 1.56 um), where the Via1 lands on the pin.
+     - ``tests/template.test`` holds the band to the rails and the clearance
+       (``template-pin-band``, with a case 1 nm past at each end). ``tests/island.test`` holds
+       every ``mag/*.mag`` to it (``island-drawn-cells``, with TEMPLATE_DH and LS_STK_1), with a
+       pin exactly over the band, pins in the upper row pair and pieces 0.01 um short at either
+       end (``island-pin-band-at``, ``island-pin-upper``, ``island-pin-vddio-upper``,
+       ``island-pin-band-bottom-short``, ``island-pin-band-top-short``). TEMPLATE_DH with the
+       moved pin passes drc, lvs, pex, lef and abutment, and its LEF and both Liberty files equal
+       the rebuilt ones (``signoff run signoff/ifstack.toml --only
+       drc,lvs,pex,lef,abutment,original,rebuilt``, 2026-12-20). The block's check_power_grid
+       waits for the block.
+   * - R21
+     - medium
+     - The template kept thick-oxide Activ 0.70 um from a side. NW.d1 asks 0.62 um from NWell to
+       N+ Activ inside ThickGateOx, the kit neighbours' NWell reaches 0.30 um past a side between
+       y = 1.595 and 5.965 um, and the kit cells carry no DigiBnd, so the relaxed NW.d1.dig does
+       not apply. A thick NMOS at 0.70 um fails abutment.
+     - Thick N+ Activ (the Magic types hvndiff, hvndiffc, hvnmos, hvnmosesd and hvndiffres)
+       stays at least 0.92 um from a side where it overlaps y = 0.975 to 6.585 um, the kit's
+       NWell reach widened by NW.d1. Thick P+ Activ is enclosed by at least 0.62 um of NWell
+       (NW.c1). The area aim of LS_DN_HV_1 must allow for the bound.
+     - ``tests/template.test`` derives the bound from NW.d1 of the kit's rule values and the
+       whole-library fixture, with a case 1 nm past (``template-hv-nactiv-side``,
+       ``template-hv-nactiv-y``, ``template-thick-nwell-rules``). ``tests/island.test`` holds
+       every ``mag/*.mag`` to it, with cases at 0.92 and 0.91 um from each side, just inside and
+       at the edge of the y range, two rects in both orders, every type and a mirrored subcell
+       (``island-hvn-*``), and to NW.c1 with cases at 0.62 and 0.61 um, an island of two rects,
+       the worse side on either hand and thick P+ outside NWell (``island-hvp-*``). The type
+       lists and the 0.62 um of both rules are held to the kit's Magic tech file and DRC deck
+       (``island-kit-*``). No thick-oxide cell is drawn yet, so the kit's DRC has not seen the
+       bound beside a neighbour.
    * - R22
      - medium
      - ``make lib`` took 261 s in a CI run of 2026-12-20 for the two drawn cells, with 254 s of

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797754659
+timestamp 1797792146
 << checkpaint >>
 rect -1000 -1022 1576 1778
 << nwell >>
@@ -37,11 +37,11 @@ rect 512 -8 544 8
 rect 560 -8 576 8
 rect 0 -15 576 -8
 << nsubdiff >>
-rect 234 623 342 630
-rect 234 607 260 623
-rect 276 607 300 623
-rect 316 607 342 623
-rect 234 600 342 607
+rect 234 149 342 156
+rect 234 133 260 149
+rect 276 133 300 149
+rect 316 133 342 149
+rect 234 126 342 133
 << psubdiffcont >>
 rect 16 748 32 764
 rect 64 748 80 764
@@ -68,8 +68,8 @@ rect 448 -8 464 8
 rect 496 -8 512 8
 rect 544 -8 560 8
 << nsubdiffcont >>
-rect 260 607 276 623
-rect 300 607 316 623
+rect 260 133 276 149
+rect 300 133 316 149
 << metal1 >>
 rect 0 764 576 778
 rect 0 748 16 764
@@ -86,16 +86,16 @@ rect 464 748 496 764
 rect 512 748 544 764
 rect 560 748 576 764
 rect 0 734 576 748
-rect 255 625 321 628
-rect 255 623 284 625
-rect 304 623 321 625
-rect 255 607 260 623
-rect 276 607 284 623
-rect 316 607 321 623
-rect 255 605 284 607
-rect 304 605 321 607
-rect 255 602 321 605
 rect 0 356 576 400
+rect 255 151 321 154
+rect 255 149 284 151
+rect 304 149 321 151
+rect 255 133 260 149
+rect 276 133 284 149
+rect 316 133 321 149
+rect 255 131 284 133
+rect 304 131 321 133
+rect 255 128 321 131
 rect 0 8 576 22
 rect 0 -8 16 8
 rect 32 -8 64 8
@@ -112,15 +112,15 @@ rect 512 -8 544 8
 rect 560 -8 576 8
 rect 0 -22 576 -8
 << via1 >>
-rect 284 623 304 625
-rect 284 607 300 623
-rect 300 607 304 623
-rect 284 605 304 607
+rect 284 149 304 151
+rect 284 133 300 149
+rect 300 133 304 149
+rect 284 131 304 133
 << metal2 >>
-rect 279 625 309 676
-rect 279 605 284 625
-rect 304 605 309 625
-rect 279 458 309 605
+rect 279 151 309 298
+rect 279 131 284 151
+rect 304 131 309 151
+rect 279 80 309 131
 << labels >>
 rlabel metal1 0 -22 576 22 0 VSS
 port 3 nsew ground bidirectional
@@ -128,7 +128,7 @@ rlabel metal1 0 734 576 778 0 VSS
 port 3 nsew ground bidirectional
 rlabel metal1 0 356 576 400 0 VDD
 port 1 nsew power bidirectional
-rlabel metal2 279 458 309 676 0 VDDH
+rlabel metal2 279 80 309 298 0 VDDH
 port 2 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 576 756

@@ -32,10 +32,21 @@ namespace eval template {
     variable tgo_tie_space 0.27
     variable hv_activ_side 0.70
 
+    # NWell rules of thick-oxide Activ (NW.d1 space to N+, NW.c1 enclosure of P+)
+    variable nwell_space_d1 0.62
+    variable nwell_enclosure_c1 0.62
+
+    # thick N+ Activ keeps NW.d1 from the kit neighbour's NWell over its whole reach
+    variable hv_nactiv_side 0.92
+    variable hv_nactiv_y {0.975 6.585}
+
     # upper-supply pin on Metal2, vertical, clear of the grid's via-stack pads on the rail lines
     variable upper_pin_width 0.30
     variable upper_pin_pitch 0.42
     variable upper_pin_rail_clearance 0.80
+
+    # band in the lower row pair that each pin piece spans, for the block's Metal3 straps
+    variable upper_pin_band {0.80 2.98}
 
     # signal pins on Metal1, under two Metal2 tracks
     variable metal2_pitch 0.42

@@ -4,6 +4,31 @@ namespace eval island {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable nwell_types {nwell nw}
     variable tie_types {ntapdiff ntapdiffcont nsubdiff nsubdiffcont ntap ntapc nsd nsc}
+
+    # thick-oxide Activ by every name the kit's tech file gives it
+    variable thick_n_types {
+        hvndiff hvndiffusion hvndif
+        hvndiffc hvndcontact hvndc
+        hvnmos hvntransistor hvnfet
+        hvnmosesd hvntransistoresd hvnfetesd
+        hvndiffres hvrnd hvrndiff
+    }
+    variable thick_p_types {
+        hvpdiff hvpdiffusion hvpdif
+        hvpdiffc hvpdcontact hvpdc
+        hvpmos hvptransistor hvpfet
+        hvpmosesd hvptransistoresd hvpfetesd
+    }
+    variable thick_tie_types {
+        hvnsubdiff hvnsubstratendiff hvnndiff hvnnd hvnsd
+        hvnsubdiffcont hvnsubstratencontact hvnsc
+        hvntapdiff hvntap
+        hvntapdiffcont hvntapc
+        hvpsubdiff hvpsubstratepdiff hvppdiff hvppd hvpsd
+        hvpsubdiffcont hvpsubstratepcontact hvpsc
+        hvptapdiff hvptap
+        hvptapdiffcont hvptapc
+    }
     variable pin_names {VDDH VDDIO}
     variable max_depth 16
 }
@@ -24,10 +49,14 @@ proc island::slurp {path} {
     return $text
 }
 
-# nwell and tie rects of a .mag file and its subcells, and the file's own labels, in nm of its frame
+# nwell, tie and thick-oxide Activ rects of a .mag file and its subcells, and the file's own
+# labels, in nm of its frame. A thick rect carries its layer in front.
 proc island::read_mag {path {depth 0}} {
     variable nwell_types
     variable tie_types
+    variable thick_n_types
+    variable thick_p_types
+    variable thick_tie_types
     variable max_depth
 
     if {$depth > $max_depth} {
@@ -43,6 +72,9 @@ proc island::read_mag {path {depth 0}} {
     set bbox {}
     set nwell {}
     set ties {}
+    set thick_n {}
+    set thick_p {}
+    set thick_tie {}
     set labels {}
     set uses {}
     set use {}
@@ -99,6 +131,12 @@ proc island::read_mag {path {depth 0}} {
                     lappend nwell $rect
                 } elseif {$layer in $tie_types} {
                     lappend ties $rect
+                } elseif {$layer in $thick_n_types} {
+                    lappend thick_n [list $layer {*}$rect]
+                } elseif {$layer in $thick_p_types} {
+                    lappend thick_p [list $layer {*}$rect]
+                } elseif {$layer in $thick_tie_types} {
+                    lappend thick_tie [list $layer {*}$rect]
                 }
             }
             use {
@@ -151,25 +189,22 @@ proc island::read_mag {path {depth 0}} {
         set c [expr {$c * $scale}]
         set f [expr {$f * $scale}]
         set inner [read_mag $child [expr {$depth + 1}]]
-        foreach key {nwell ties} {
-            foreach rect [dict get $inner $key] {
-                lassign $rect x1 y1 x2 y2
+        foreach key {nwell ties thick_n thick_p thick_tie} {
+            foreach item [dict get $inner $key] {
+                set layer [lrange $item 0 end-4]
+                lassign [lrange $item end-3 end] x1 y1 x2 y2
                 set u1 [expr {$a * $x1 + $b * $y1 + $c}]
                 set v1 [expr {$d * $x1 + $e * $y1 + $f}]
                 set u2 [expr {$a * $x2 + $b * $y2 + $c}]
                 set v2 [expr {$d * $x2 + $e * $y2 + $f}]
-                set placed [list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] \
+                lappend $key [list {*}$layer [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] \
                     [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]]
-                if {$key eq "nwell"} {
-                    lappend nwell $placed
-                } else {
-                    lappend ties $placed
-                }
             }
         }
     }
 
-    return [dict create bbox $bbox nwell $nwell ties $ties labels $labels]
+    return [dict create bbox $bbox nwell $nwell ties $ties thick_n $thick_n thick_p $thick_p \
+        thick_tie $thick_tie labels $labels]
 }
 
 proc island::parse_rect {line where} {
@@ -393,6 +428,7 @@ proc island::check {path} {
         lappend violations "no VDDH or VDDIO pin for the upper-supply island"
     }
     lappend violations {*}[check_pins $pins]
+    lappend violations {*}[check_thick $cell $left $right]
     return [dict create islands [llength $islands] pins [llength $pins] violations $violations]
 }
 
@@ -414,6 +450,7 @@ proc island::check_pins {pins} {
     set pitch [nm $::template::upper_pin_pitch]
     set clearance [nm $::template::upper_pin_rail_clearance]
     set rails [lmap value [concat $::template::vss_rail_y $::template::vdd_rail_y] {nm $value}]
+    lassign [lmap value $::template::upper_pin_band {nm $value}] band_low band_high
 
     set violations {}
     set index 0
@@ -443,6 +480,10 @@ proc island::check_pins {pins} {
             lappend violations "$name centred at x = [um $centre], off the Metal2 track at [um $track]"
         }
 
+        if {$y1 > $band_low + $tolerance || $y2 < $band_high - $tolerance} {
+            lappend violations "$name does not span the pin band y = [um $band_low] to [um $band_high]"
+        }
+
         foreach rail $rails {
             if {$y1 <= $rail + $tolerance && $y2 >= $rail - $tolerance} {
                 lappend violations "$name crosses the rail line y = [um $rail]"
@@ -455,6 +496,104 @@ proc island::check_pins {pins} {
         }
     }
     return $violations
+}
+
+# one message for each broken rule of each thick-oxide Activ rect: N+ and P+ device Activ,
+# then ties, each in file order
+proc island::check_thick {cell left right} {
+    set tolerance 1e-6
+    set side [nm $::template::hv_activ_side]
+    set n_side [nm $::template::hv_nactiv_side]
+    lassign [lmap value $::template::hv_nactiv_y {nm $value}] window_low window_high
+    set enclosure [nm $::template::nwell_enclosure_c1]
+    set nwell [dict get $cell nwell]
+
+    set violations {}
+    foreach kind {thick_n thick_p thick_tie} {
+        foreach item [dict get $cell $kind] {
+            set rect [lrange $item 1 4]
+            lassign $rect x1 y1 x2 y2
+            set name "[lindex $item 0] ([box_um $rect])"
+            set from_left [expr {$x1 - $left}]
+            set from_right [expr {$right - $x2}]
+
+            if {$from_left < $side - $tolerance} {
+                lappend violations "$name [um $from_left] from the left side, under [um $side]"
+            }
+            if {$from_right < $side - $tolerance} {
+                lappend violations "$name [um $from_right] from the right side, under [um $side]"
+            }
+
+            # N+ beside the kit neighbour's NWell (NW.d1)
+            if {$kind eq "thick_n" && $y1 < $window_high - $tolerance && $y2 > $window_low + $tolerance} {
+                set window "between y = [um $window_low] and [um $window_high]"
+                if {$from_left < $n_side - $tolerance} {
+                    lappend violations "$name [um $from_left] from the left side, under [um $n_side] $window"
+                }
+                if {$from_right < $n_side - $tolerance} {
+                    lappend violations "$name [um $from_right] from the right side, under [um $n_side] $window"
+                }
+            }
+
+            # P+ in its NWell (NW.c1)
+            if {$kind eq "thick_p"} {
+                lassign [enclosure $rect $nwell $enclosure] inside reach
+                if {!$inside} {
+                    lappend violations "$name not inside NWell"
+                } elseif {$reach < $enclosure - $tolerance} {
+                    lappend violations "$name enclosed [um $reach] by NWell, under [um $enclosure]"
+                }
+            }
+        }
+    }
+    return $violations
+}
+
+# parts of each piece outside the cutter
+proc island::subtract {pieces cutter} {
+    set tolerance 1e-6
+    lassign $cutter cx1 cy1 cx2 cy2
+    set result {}
+    foreach piece $pieces {
+        if {[overlap $piece $cutter] eq ""} {
+            lappend result $piece
+            continue
+        }
+        lassign $piece px1 py1 px2 py2
+        set parts [list \
+            [list $px1 $py1 [expr {min($px2, $cx1)}] $py2] \
+            [list [expr {max($px1, $cx2)}] $py1 $px2 $py2] \
+            [list [expr {max($px1, $cx1)}] $py1 [expr {min($px2, $cx2)}] [expr {min($py2, $cy1)}]] \
+            [list [expr {max($px1, $cx1)}] [expr {max($py1, $cy2)}] [expr {min($px2, $cx2)}] $py2]]
+        foreach part $parts {
+            lassign $part x1 y1 x2 y2
+            if {$x2 - $x1 > $tolerance && $y2 - $y1 > $tolerance} {
+                lappend result $part
+            }
+        }
+    }
+    return $result
+}
+
+# whether the NWell union covers the rect, and how far it reaches past the rect on every side,
+# measured square, up to the limit
+proc island::enclosure {rect nwell limit} {
+    lassign $rect x1 y1 x2 y2
+    set pieces [list [list [expr {$x1 - $limit}] [expr {$y1 - $limit}] [expr {$x2 + $limit}] [expr {$y2 + $limit}]]]
+    foreach well $nwell {
+        set pieces [subtract $pieces $well]
+    }
+    set reach $limit
+    foreach piece $pieces {
+        if {[overlap $piece $rect] ne ""} {
+            return [list 0 0.0]
+        }
+        lassign $piece ax1 ay1 ax2 ay2
+        set dx [expr {max(0.0, max($ax1, $x1) - min($ax2, $x2))}]
+        set dy [expr {max(0.0, max($ay1, $y1) - min($ay2, $y2))}]
+        set reach [expr {min($reach, max($dx, $dy))}]
+    }
+    return [list 1 $reach]
 }
 
 proc island::main {paths} {

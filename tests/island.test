@@ -126,13 +126,21 @@ test island-sub-at {island in a mirrored subcell, bottom at 0.90 um} {
 } {1 0 {}}
 
 # upper-supply pin
-test island-pin-upper-at {pin 0.80 um from the VDD and top VSS lines} {
-    outcome clean
-} {1 0 {}}
-
-test island-pin-lower-at {pin 0.80 um from the bottom VSS and VDD lines} {
+test island-pin-band-at {pin exactly over the band, 0.80 um from the bottom VSS and VDD lines} {
     outcome pin_low_at
 } {1 0 {}}
+
+test island-pin-upper {pin in the upper row pair, 0.80 um from the VDD and top VSS lines} {
+    outcome pin_upper
+} {1 1 {VDDH pin 1 (3.210 4.580 3.510 6.760) does not span the pin band y = 0.800 to 2.980}}
+
+test island-pin-band-bottom-short {pin bottom 0.01 um above the band} {
+    outcome pin_band_bottom_short
+} {1 1 {VDDH pin 1 (3.210 0.810 3.510 2.980) does not span the pin band y = 0.800 to 2.980}}
+
+test island-pin-band-top-short {pin top 0.01 um below the band} {
+    outcome pin_band_top_short
+} {1 1 {VDDH pin 1 (3.210 0.800 3.510 2.970) does not span the pin band y = 0.800 to 2.980}}
 
 test island-pin-lower-bottom-past {pin bottom 0.79 um above the bottom VSS line} {
     outcome pin_low_bottom_past
@@ -142,45 +150,37 @@ test island-pin-lower-top-past {pin top 0.79 um below the VDD line} {
     outcome pin_low_top_past
 } {1 1 {VDDH pin 1 (3.210 0.800 3.510 2.990) 0.790 from the rail line y = 3.780, under 0.800}}
 
-test island-pin-upper-bottom-past {pin bottom 0.79 um above the VDD line} {
-    outcome pin_high_bottom_past
-} {1 1 {VDDH pin 1 (3.210 4.570 3.510 6.760) 0.790 from the rail line y = 3.780, under 0.800}}
-
-test island-pin-upper-top-past {pin top 0.79 um below the top VSS line} {
-    outcome pin_high_top_past
-} {1 1 {VDDH pin 1 (3.210 4.580 3.510 6.770) 0.790 from the rail line y = 7.560, under 0.800}}
-
 test island-pin-full-height {one piece over both row pairs} {
     outcome pin_full_height
 } {1 1 {VDDH pin 1 (3.210 0.800 3.510 6.760) crosses the rail line y = 3.780}}
 
 test island-pin-track-right {centre 0.01 um right of a track} {
     outcome pin_track_right
-} {1 1 {VDDH pin 1 (3.220 4.580 3.520 6.760) centred at x = 3.370, off the Metal2 track at 3.360}}
+} {1 1 {VDDH pin 1 (3.220 0.800 3.520 2.980) centred at x = 3.370, off the Metal2 track at 3.360}}
 
 test island-pin-track-left {centre 0.01 um left of a track} {
     outcome pin_track_left
-} {1 1 {VDDH pin 1 (3.200 4.580 3.500 6.760) centred at x = 3.350, off the Metal2 track at 3.360}}
+} {1 1 {VDDH pin 1 (3.200 0.800 3.500 2.980) centred at x = 3.350, off the Metal2 track at 3.360}}
 
 test island-pin-narrow {magscale 1 2, pin 0.29 um wide} {
     outcome pin_narrow
-} {1 1 {VDDH pin 1 (3.215 4.580 3.505 6.760) 0.290 wide, not 0.300}}
+} {1 1 {VDDH pin 1 (3.215 0.800 3.505 2.980) 0.290 wide, not 0.300}}
 
 test island-pin-wide {magscale 1 2, pin 0.31 um wide} {
     outcome pin_wide
-} {1 1 {VDDH pin 1 (3.205 4.580 3.515 6.760) 0.310 wide, not 0.300}}
+} {1 1 {VDDH pin 1 (3.205 0.800 3.515 2.980) 0.310 wide, not 0.300}}
 
-test island-pin-horizontal {pin 0.30 um wide and 0.20 um tall} {
+test island-pin-horizontal {pin 0.30 um wide and 0.20 um tall, short of the band too} {
     outcome pin_horizontal
-} {1 1 {VDDH pin 1 (3.210 5.000 3.510 5.200) 0.300 wide and 0.200 tall, not vertical}}
+} {1 2 {VDDH pin 1 (3.210 5.000 3.510 5.200) 0.300 wide and 0.200 tall, not vertical}}
 
-test island-pin-square {pin 0.30 um wide and tall} {
+test island-pin-square {pin 0.30 um wide and tall, short of the band too} {
     outcome pin_square
-} {1 1 {VDDH pin 1 (3.210 5.000 3.510 5.300) 0.300 wide and 0.300 tall, not vertical}}
+} {1 2 {VDDH pin 1 (3.210 5.000 3.510 5.300) 0.300 wide and 0.300 tall, not vertical}}
 
 test island-pin-metal1 {pin label on metal1} {
     outcome pin_metal1
-} {1 1 {VDDH pin 1 (3.210 4.580 3.510 6.760) on metal1, not metal2}}
+} {1 1 {VDDH pin 1 (3.210 0.800 3.510 2.980) on metal1, not metal2}}
 
 test island-pin-missing {island without a pin} {
     outcome pin_missing
@@ -198,9 +198,9 @@ test island-pin-vddio {VDDIO pin of a thick-oxide cell} {
     outcome pin_vddio
 } {1 0 {}}
 
-test island-pin-vddio-past {VDDIO pin bottom 0.79 um above the VDD line} {
-    outcome pin_vddio_past
-} {1 1 {VDDIO pin 1 (3.210 4.570 3.510 6.760) 0.790 from the rail line y = 3.780, under 0.800}}
+test island-pin-vddio-upper {VDDIO pin in the upper row pair} {
+    outcome pin_vddio_upper
+} {1 1 {VDDIO pin 1 (3.210 4.580 3.510 6.760) does not span the pin band y = 0.800 to 2.980}}
 
 test island-pin-flabel {sticky flabel} {
     outcome pin_flabel
@@ -217,6 +217,293 @@ test island-pin-two-bad-last {two pieces, failing one listed last} {
 test island-pin-count {both pieces counted} {
     dict get [island::check [case pin_two_bad_last]] pins
 } 2
+
+# thick N+ Activ beside the kit neighbour's NWell
+test island-hvn-left-at {thick N+ 0.92 um from the left side} {
+    outcome hvn_left_at
+} {1 0 {}}
+
+test island-hvn-left-past {thick N+ 0.91 um from the left side} {
+    outcome hvn_left_past
+} {1 1 {hvnmos (0.910 3.000 1.400 4.000) 0.910 from the left side, under 0.920 between y = 0.975 and 6.585}}
+
+test island-hvn-right-at {thick N+ 0.92 um from the right side} {
+    outcome hvn_right_at
+} {1 0 {}}
+
+test island-hvn-right-past {thick N+ 0.91 um from the right side} {
+    outcome hvn_right_past
+} {1 1 {hvnmos (5.320 3.000 5.810 4.000) 0.910 from the right side, under 0.920 between y = 0.975 and 6.585}}
+
+test island-hvn-below-at {thick N+ 0.80 um from the side, top at the window's bottom} {
+    outcome hvn_below_at
+} {1 0 {}}
+
+test island-hvn-below-past {thick N+ 0.80 um from the side, top 0.005 um into the window} {
+    outcome hvn_below_past
+} {1 1 {hvndiff (0.800 0.300 1.400 0.980) 0.800 from the left side, under 0.920 between y = 0.975 and 6.585}}
+
+test island-hvn-above-at {thick N+ 0.80 um from the side, bottom at the window's top} {
+    outcome hvn_above_at
+} {1 0 {}}
+
+test island-hvn-above-past {thick N+ 0.80 um from the side, bottom 0.005 um into the window} {
+    outcome hvn_above_past
+} {1 1 {hvndiff (5.320 6.580 5.920 7.000) 0.800 from the right side, under 0.920 between y = 0.975 and 6.585}}
+
+test island-hvn-near-first {nearer of two thick N+ rects listed first} {
+    outcome hvn_near_first
+} {1 1 {hvnmos (0.910 4.000 1.400 5.000) 0.910 from the left side, under 0.920 between y = 0.975 and 6.585}}
+
+test island-hvn-near-last {nearer of two thick N+ rects listed last} {
+    outcome hvn_near_last
+} {1 1 {hvnmos (0.910 4.000 1.400 5.000) 0.910 from the left side, under 0.920 between y = 0.975 and 6.585}}
+
+test island-hvn-types {every thick N+ type, one of them by its alias} {
+    lmap violation [dict get [island::check [case hvn_types]] violations] {lindex $violation 0}
+} {hvndiff hvndiffc hvnmosesd hvndiffres hvnfet}
+
+test island-hvn-both {thick N+ 0.69 um from the side breaks both bounds} {
+    dict get [island::check [case hvn_inside_side_past]] violations
+} {{hvnmos (0.690 3.000 1.400 4.000) 0.690 from the left side, under 0.700} {hvnmos (0.690 3.000 1.400 4.000) 0.690 from the left side, under 0.920 between y = 0.975 and 6.585}}
+
+test island-hvn-sub-past {thick N+ in a mirrored subcell, 0.91 um from the right side} {
+    outcome hvn_sub_past
+} {1 1 {hvnmos (5.330 3.000 5.810 4.000) 0.910 from the right side, under 0.920 between y = 0.975 and 6.585}}
+
+# every thick Activ from a side
+test island-hv-side-left-at {thick tie 0.70 um from the left side} {
+    outcome hv_side_left_at
+} {1 0 {}}
+
+test island-hv-side-left-past {thick tie 0.69 um from the left side} {
+    outcome hv_side_left_past
+} {1 1 {hvpsubdiff (0.690 0.300 1.200 0.600) 0.690 from the left side, under 0.700}}
+
+test island-hv-side-right-at {thick tie 0.70 um from the right side} {
+    outcome hv_side_right_at
+} {1 0 {}}
+
+test island-hv-side-right-past {thick tie 0.69 um from the right side} {
+    outcome hv_side_right_past
+} {1 1 {hvpsubdiff (5.530 0.300 6.030 0.600) 0.690 from the right side, under 0.700}}
+
+test island-hv-side-near-first {nearer of two thick ties listed first} {
+    outcome hv_side_near_first
+} {1 1 {hvpsubdiff (0.690 6.900 1.200 7.200) 0.690 from the left side, under 0.700}}
+
+test island-hv-side-near-last {nearer of two thick ties listed last} {
+    outcome hv_side_near_last
+} {1 1 {hvpsubdiff (0.690 6.900 1.200 7.200) 0.690 from the left side, under 0.700}}
+
+test island-hv-side-n-outside {thick N+ below the window keeps 0.70 um only} {
+    outcome hv_side_n_outside
+} {1 1 {hvndiff (0.690 0.300 1.200 0.900) 0.690 from the left side, under 0.700}}
+
+test island-hv-side-ties {every thick tie type} {
+    lmap violation [dict get [island::check [case hv_side_ties]] violations] {lindex $violation 0}
+} {hvnsubdiff hvnsubdiffcont hvntapdiff hvntapdiffcont hvpsubdiff hvpsubdiffcont hvptapdiff hvptapdiffcont}
+
+test island-hv-side-p-at {thick P+ in the VDD NWell 0.70 um from the side} {
+    outcome hv_side_p_at
+} {1 0 {}}
+
+test island-hv-side-p-past {thick P+ in the VDD NWell 0.69 um from the side} {
+    outcome hv_side_p_past
+} {1 1 {hvpmos (0.690 2.500 1.300 3.000) 0.690 from the left side, under 0.700}}
+
+# thick P+ Activ in its NWell
+test island-hvp-at {thick P+ enclosed 0.62 um} {
+    outcome hvp_at
+} {1 0 {}}
+
+test island-hvp-left-past {thick P+ enclosed 0.61 um on the left} {
+    outcome hvp_left_past
+} {1 1 {hvpmos (3.410 2.120 3.780 5.380) enclosed 0.610 by NWell, under 0.620}}
+
+test island-hvp-top-past {thick P+ enclosed 0.61 um at the top} {
+    outcome hvp_top_past
+} {1 1 {hvpmos (3.420 2.120 3.780 5.390) enclosed 0.610 by NWell, under 0.620}}
+
+test island-hvp-union-at {island of two rects enclosing 0.62 um only together} {
+    outcome hvp_union_at
+} {1 0 {}}
+
+test island-hvp-union-past {island of two rects enclosing 0.61 um on the right} {
+    outcome hvp_union_past
+} {1 1 {hvpmos (3.420 2.120 3.790 5.380) enclosed 0.610 by NWell, under 0.620}}
+
+test island-hvp-worst-left {0.61 um on the left and 0.615 um on the right} {
+    outcome hvp_worst_left
+} {1 1 {hvpmos (3.410 2.120 3.780 5.380) enclosed 0.610 by NWell, under 0.620}}
+
+test island-hvp-worst-right {0.615 um on the left and 0.61 um on the right} {
+    outcome hvp_worst_right
+} {1 1 {hvpmos (3.415 2.120 3.790 5.380) enclosed 0.610 by NWell, under 0.620}}
+
+test island-hvp-outside {thick P+ outside any NWell} {
+    outcome hvp_outside
+} {1 1 {hvpmos (5.000 3.000 5.400 3.500) not inside NWell}}
+
+test island-hvp-partly {thick P+ across the island's edge} {
+    outcome hvp_partly
+} {1 1 {hvpmos (4.200 3.000 4.600 3.500) not inside NWell}}
+
+test island-hvp-edge {thick P+ up to the island's edge} {
+    outcome hvp_edge
+} {1 1 {hvpmos (2.800 2.120 3.400 5.380) enclosed 0.000 by NWell, under 0.620}}
+
+test island-hvp-types {every thick P+ type, one of them by its alias} {
+    lmap violation [dict get [island::check [case hvp_types]] violations] {lindex $violation 0}
+} {hvpdiff hvpdiffc hvpmosesd hvpfet}
+
+# type lists and rule values against the kit's Magic tech files
+proc kit_tech {name} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [island::slurp [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic $name]]
+}
+
+# lines of one section, from its name alone on a line to the next 'end'
+proc tech_section {text name} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {!$inside} {
+            set inside [expr {$line eq $name}]
+        } elseif {$line eq "end"} {
+            return $lines
+        } elseif {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    error "no section $name ending in 'end'"
+}
+
+# every name of each tile type, the contacts over each type, and the aliases
+proc kit_types {} {
+    set text [kit_tech ihp-sg13g2.tech]
+    set names [dict create]
+    foreach line [tech_section $text types] {
+        if {![regexp {^-?\S+\s+(\S+)$} $line -> list]} {
+            error "unparsed type line: $line"
+        }
+        set group [split $list ,]
+        foreach name $group {
+            dict set names $name $group
+        }
+    }
+    set contacts [dict create]
+    foreach line [tech_section $text contact] {
+        if {[llength $line] < 2} {
+            continue
+        }
+        set contact [lindex [dict get $names [lindex $line 0]] 0]
+        foreach residue [lrange $line 1 end] {
+            if {[dict exists $names $residue]} {
+                dict lappend contacts [lindex [dict get $names $residue] 0] $contact
+            }
+        }
+    }
+    set aliases [dict create]
+    foreach line [tech_section $text aliases] {
+        if {[llength $line] != 2} {
+            error "unparsed alias line: $line"
+        }
+        dict set aliases {*}$line
+    }
+    return [dict create names $names contacts $contacts aliases $aliases]
+}
+
+# canonical names of a Magic type list, *name adding the contacts over that type
+proc expand {kit list} {
+    set result {}
+    foreach item [split $list ,] {
+        set star [string match {\**} $item]
+        set item [string trimleft $item *]
+        if {[dict exists $kit aliases $item]} {
+            lappend result {*}[expand $kit [dict get $kit aliases $item]]
+            continue
+        }
+        if {![dict exists $kit names $item]} {
+            error "unknown type $item"
+        }
+        set type [lindex [dict get $kit names $item] 0]
+        lappend result $type
+        if {$star && [dict exists $kit contacts $type]} {
+            lappend result {*}[dict get $kit contacts $type]
+        }
+    }
+    return [lsort -unique $result]
+}
+
+proc canonical {kit types} {
+    return [lsort -unique [lmap name $types {lindex [dict get $kit names $name] 0}]]
+}
+
+# type list and distance in nm of the rule that the deck's message names
+proc deck_rule {kind rule} {
+    set text [kit_tech ihp-sg13g2-drc.tech]
+    set pattern "\\n\\s*$kind\\s+(\\S+)\\s+allnwell\\s+(\\d+)\\s+\\S+\\s*\\\\\\s*\\n\\s*\"\[^\"\]*\\($rule\\)\""
+    if {![regexp $pattern $text -> types distance]} {
+        error "no $kind rule ($rule) against allnwell in the kit's DRC deck"
+    }
+    return [list $types $distance]
+}
+
+test island-kit-aliases {each type list holds every name of each of its types} {
+    set kit [kit_types]
+    set missing {}
+    foreach list {thick_n_types thick_p_types thick_tie_types} {
+        set types [set island::$list]
+        foreach name $types {
+            foreach other [dict get $kit names $name] {
+                if {$other ni $types} {
+                    lappend missing $list $other
+                }
+            }
+        }
+    }
+    set missing
+} {}
+
+test island-kit-thick {all thick types are the kit's alldiffhv} {
+    set kit [kit_types]
+    set ours [canonical $kit [concat $island::thick_n_types $island::thick_p_types $island::thick_tie_types]]
+    expr {$ours eq [expand $kit alldiffhv]}
+} 1
+
+test island-kit-thick-n {thick N+ types are the kit's allndiffhv less its ties, and hold the NW.d1 types} {
+    set kit [kit_types]
+    set ties [expand $kit {*hvnsd,*hvntap}]
+    set kit_n [lmap type [expand $kit allndiffhv] {expr {$type in $ties ? [continue] : $type}}]
+    set ours [canonical $kit $island::thick_n_types]
+    lassign [deck_rule spacing NW.d1] types distance
+    list [expr {$ours eq $kit_n}] [lmap type [expand $kit $types] {expr {$type in $ours ? [continue] : $type}}] \
+        [expr {$distance == [island::nm $::template::nwell_space_d1]}]
+} {1 {} 1}
+
+test island-kit-thick-p {thick P+ types and distance are the NW.c1 rule's} {
+    set kit [kit_types]
+    lassign [deck_rule surround NW.c1] types distance
+    list [expr {[canonical $kit $island::thick_p_types] eq [expand $kit $types]}] \
+        [expr {$distance == [island::nm $::template::nwell_enclosure_c1]}]
+} {1 1}
+
+test island-kit-expand {aliases, contacts and plain names expanded} {
+    set kit [kit_types]
+    list [expand $kit {*hvpdif,hvpfet}] [expand $kit allpfets]
+} {{hvpdiff hvpdiffc hvpmos} {hvpmos hvpmosesd pmos}}
+
+test island-kit-no-rule {a rule the deck does not hold is an error} -body {
+    deck_rule surround NW.x9
+} -returnCodes error -result {no surround rule (NW.x9) against allnwell in the kit's DRC deck}
+
+test island-kit-no-section {a section the tech file does not hold is an error} -body {
+    tech_section "tech\nfoo\nend\n" types
+} -returnCodes error -result {no section types ending in 'end'}
 
 # inputs that cannot be checked
 test island-missing {missing file} -body {
@@ -253,7 +540,7 @@ test island-sub-missing {subcell file missing} -body {
 
 test island-pin-garbled {rlabel with three numbers} -body {
     island::check [case pin_garbled]
-} -returnCodes error -match glob -result {*pin_garbled.mag:14: garbled rlabel: rlabel metal2 321 458 351 0 VDDH}
+} -returnCodes error -match glob -result {*pin_garbled.mag:14: garbled rlabel: rlabel metal2 321 80 351 0 VDDH}
 
 test island-pin-port-first {port line ahead of its label} -body {
     island::check [case pin_port_first]
@@ -283,7 +570,7 @@ test island-cli-usage {no arguments} {
 } 1
 
 # every drawn cell of the library, failing while mag/ holds none
-test island-drawn-cells {every mag/*.mag keeps its islands and upper-supply pins inside the template bounds} {
+test island-drawn-cells {every mag/*.mag keeps its islands, upper-supply pins and thick-oxide Activ inside the template bounds} {
     set paths [lsort [glob -nocomplain -directory [file join $root mag] *.mag]]
     if {[llength $paths] == 0} {
         return "no mag/*.mag drawn yet"

@@ -38,6 +38,27 @@ proc kit {key} {
     return [dict get $fixture $key]
 }
 
+# rule values of the kit's KLayout deck that the fixture does not carry
+proc json_rule {text name} {
+    if {![regexp "\"$name\"\\s*:\\s*(\[0-9.\]+)\\s*\[,\}\]" $text -> value]} {
+        error "rule $name is not in the kit's DRC rule values"
+    }
+    return $value
+}
+
+proc kit_rule {name} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
+    return [json_rule [read_text $path] $name]
+}
+
+proc to_nm {value} {
+    return [expr {round($value * 1000) / 1000.0}]
+}
+
 # equal to the nanometre, element by element for lists
 proc near {actual expected} {
     set actual [join $actual]
@@ -186,6 +207,60 @@ test template-thick-oxide {ThickGateOx inset, tie space and hv Activ distance} {
         [near $::template::tgo_tie_space [kit rule_TGO_b]] \
         [near $::template::hv_activ_side [expr {$inset + [kit rule_TGO_a]}]]
 } {ok ok ok}
+
+test template-thick-nwell-rules {NW.d1 and NW.c1 as in the kit rules} {
+    list [near $::template::nwell_space_d1 [kit_rule NW_d1]] \
+        [near $::template::nwell_enclosure_c1 [kit_rule NW_c1]]
+} {ok ok}
+
+test template-hv-nactiv-side {thick N+ side distance is the widest kit NWell overhang plus NW.d1} {
+    near $::template::hv_nactiv_side [to_nm [expr {[kit library_nwell_overhang] + [kit_rule NW_d1]}]]
+} ok
+
+test template-hv-nactiv-side-past {a side distance 1 nm under fails} {
+    near [to_nm [expr {$::template::hv_nactiv_side - 0.001}]] [to_nm [expr {[kit library_nwell_overhang] + [kit_rule NW_d1]}]]
+} {0.919 against 0.92}
+
+proc pin_band {} {
+    set clearance $::template::upper_pin_rail_clearance
+    return [list [to_nm [expr {[kit vss_rail_y] + $clearance}]] [to_nm [expr {[kit vdd_rail_y] - $clearance}]]]
+}
+
+proc nactiv_window {} {
+    set low [kit library_nwell_bottom]
+    set high [kit library_nwell_top]
+    set height [expr {2 * [kit row_height]}]
+    set space [kit_rule NW_d1]
+    return [list [to_nm [expr {min($low, $height - $high) - $space}]] [to_nm [expr {max($high, $height - $low) + $space}]]]
+}
+
+test template-hv-nactiv-y {thick N+ window is the kit NWell reach over both rows widened by NW.d1} {
+    near $::template::hv_nactiv_y [nactiv_window]
+} ok
+
+test template-hv-nactiv-y-past {a window 1 nm narrower at either end fails} {
+    lassign $::template::hv_nactiv_y low high
+    list [near [list [to_nm [expr {$low + 0.001}]] $high] [nactiv_window]] \
+        [near [list $low [to_nm [expr {$high - 0.001}]]] [nactiv_window]]
+} {{0.976 6.585 against 0.975 6.585} {0.975 6.584 against 0.975 6.585}}
+
+test template-pin-band {pin band is the lower row pair less the rail clearance} {
+    near $::template::upper_pin_band [pin_band]
+} ok
+
+test template-pin-band-past {a band 1 nm longer at either end fails} {
+    lassign $::template::upper_pin_band low high
+    list [near [list [to_nm [expr {$low - 0.001}]] $high] [pin_band]] \
+        [near [list $low [to_nm [expr {$high + 0.001}]]] [pin_band]]
+} {{0.799 2.98 against 0.8 2.98} {0.80 2.981 against 0.8 2.98}}
+
+test template-kit-rule-missing {a rule the kit's values do not hold is an error} -body {
+    json_rule "{\"drc_rules\": {\"NW_d1\": 0.62}}" NW_c1
+} -returnCodes error -result {rule NW_c1 is not in the kit's DRC rule values}
+
+test template-kit-rule-read {a rule read from the values, last in its object or not} {
+    list [json_rule "{\"NW_c1\": 0.62, \"NW_d1\": 0.61}" NW_d1] [json_rule "{\"NW_d1\": 0.61, \"NW_d10\": 1}" NW_d1]
+} {0.61 0.61}
 
 test template-stress-limit {stress limit equals every locked thin-oxide stress row} {
     set rows [stress_maxima [read_text [file join $root signoff ifstack.limits.toml]]]

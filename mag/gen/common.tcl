@@ -59,15 +59,20 @@ proc cell_frame {width} {
 # upper-supply island with its ntap and the Metal2 pin, centred on a Metal2 track
 proc island {name x1 x2} {
     lassign $::template::island_band y1 y2
+    lassign $::template::upper_pin_band bottom top
     set enclosure $::template::island_ntap_enclosure
     rect nwell $x1 $y1 $x2 $y2
 
+    # ntap at the foot of the island, where its Via1 lands on the pin band
     set pitch $::template::upper_pin_pitch
     set xc [expr {$pitch * round(($x1 + $x2) / 2.0 / $pitch)}]
-    set tap_top [expr {$y2 - $enclosure - 0.12}]
-    set tap_bottom [expr {$tap_top - 0.30}]
+    set tap_bottom [expr {$y1 + $enclosure + 0.12}]
+    set tap_top [expr {$tap_bottom + 0.30}]
     rect nsd [expr {$x1 + $enclosure}] $tap_bottom [expr {$x2 - $enclosure}] $tap_top
     set cy [expr {($tap_bottom + $tap_top) / 2.0}]
+    if {$cy - 0.10 < $bottom || $cy + 0.10 > $top} {
+        error "island tie via at y = $cy is off the pin band $bottom to $top"
+    }
     set tap_centre [expr {($x1 + $x2) / 2.0}]
     foreach dx {-0.20 0.20} {
         set cx [expr {$tap_centre + $dx}]
@@ -76,10 +81,7 @@ proc island {name x1 x2} {
     rect metal1 [expr {$tap_centre - 0.33}] [expr {$cy - 0.13}] [expr {$tap_centre + 0.33}] [expr {$cy + 0.13}]
     rect via1 [expr {$xc - 0.10}] [expr {$cy - 0.10}] [expr {$xc + 0.10}] [expr {$cy + 0.10}]
 
-    set clear $::template::upper_pin_rail_clearance
     set w [expr {$::template::upper_pin_width / 2.0}]
-    set bottom [expr {$::template::vdd_rail_y + $clear}]
-    set top [expr {[lindex $::template::vss_rail_y 1] - $clear}]
     rect metal2 [expr {$xc - $w}] $bottom [expr {$xc + $w}] $top
     pin $name metal2 power [expr {$xc - $w}] $bottom [expr {$xc + $w}] $top
 }

@@ -10,7 +10,7 @@ rect 300 500 420 530
 rect 10 363 70 393
 use sub_pin pin_0
 timestamp 1797700000
-transform 1 0 321 0 1 458
+transform 1 0 321 0 1 80
 box 0 0 30 218
 << properties >>
 string FIXED_BBOX 0 0 672 756

@@ -10,9 +10,9 @@ rect 600 1000 840 1060
 << ntapdiff >>
 rect 20 726 140 786
 << metal2 >>
-rect 643 916 701 1352
+rect 643 160 701 596
 << labels >>
-rlabel metal2 643 916 701 1352 0 VDDH
+rlabel metal2 643 160 701 596 0 VDDH
 port 1 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 1344 1512

@@ -9,9 +9,9 @@ rect 300 500 420 530
 << ntapdiff >>
 rect 10 363 70 393
 << metal2 >>
-rect 322 458 352 676
+rect 322 80 352 298
 << labels >>
-rlabel metal2 322 458 352 676 0 VDDH
+rlabel metal2 322 80 352 298 0 VDDH
 port 1 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 672 756

@@ -9,10 +9,10 @@ rect 300 500 420 530
 << ntapdiff >>
 rect 10 363 70 393
 << metal2 >>
-rect 321 458 351 676
+rect 363 80 393 298
 rect 321 79 351 298
 << labels >>
-rlabel metal2 321 458 351 676 0 VDDH
+rlabel metal2 363 80 393 298 0 VDDH
 port 1 nsew power bidirectional
 rlabel metal2 321 79 351 298 0 VDDH
 port 1 nsew power bidirectional

@@ -9,9 +9,9 @@ rect 322 500 442 530
 << ntapdiff >>
 rect 10 363 70 393
 << metal2 >>
-rect 321 458 351 676
+rect 321 80 351 298
 << labels >>
-rlabel metal2 321 458 351 676 0 VDDH
+rlabel metal2 321 80 351 298 0 VDDH
 port 1 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 672 756

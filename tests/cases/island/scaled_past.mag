@@ -10,9 +10,9 @@ rect 600 1000 840 1060
 << ntapdiff >>
 rect 20 726 140 786
 << metal2 >>
-rect 642 916 702 1352
+rect 642 160 702 596
 << labels >>
-rlabel metal2 642 916 702 1352 0 VDDH
+rlabel metal2 642 160 702 596 0 VDDH
 port 1 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 1344 1512

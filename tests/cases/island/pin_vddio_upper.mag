@@ -9,9 +9,9 @@ rect 300 500 420 530
 << ntapdiff >>
 rect 10 363 70 393
 << metal2 >>
-rect 321 458 351 677
+rect 321 458 351 676
 << labels >>
-rlabel metal2 321 458 351 677 0 VDDH
+rlabel metal2 321 458 351 676 0 VDDIO
 port 1 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 672 756

@@ -1,0 +1,19 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797700000
+<< nwell >>
+rect 560 300 720 1200
+rect 720 300 880 1200
+<< nsubdiff >>
+rect 600 1000 840 1060
+<< hvpmos >>
+rect 684 424 758 1076
+<< metal2 >>
+rect 642 160 702 596
+<< labels >>
+rlabel metal2 642 160 702 596 0 VDDH
+port 1 nsew power bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 1344 1512
+<< end >>
