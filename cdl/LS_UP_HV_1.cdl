@@ -1,7 +1,7 @@
 .SUBCKT LS_UP_HV_1 A Y VDD VDDIO VSS
 *.PININFO A:I Y:O VDD:B VDDIO:B VSS:B
 MN0 AN A VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MP0 AN A VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MP0 AN A VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN1 QB A VSS VSS sg13_hv_nmos m=1 w=2.00u l=450.00n ng=1
 MN2 Q AN VSS VSS sg13_hv_nmos m=1 w=2.00u l=450.00n ng=1
 MP1 QB Q VDDIO VDDIO sg13_hv_pmos m=1 w=300.00n l=450.00n ng=1
