@@ -21,5 +21,12 @@ namespace eval cells {
             }
             shifter {type LH data A input {1.08 1.22} output {2.16 2.44}}
         }
+        LS_UP_HV_1 {
+            pins {
+                A {power VDD ground VSS}
+                Y {power VDDIO ground VSS function A}
+            }
+            shifter {type LH data A input {1.08 1.32} output {3.00 3.60}}
+        }
     }
 }
