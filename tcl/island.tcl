@@ -3,7 +3,40 @@ package require Tcl 8.6
 namespace eval island {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable nwell_types {nwell nw}
-    variable tie_types {ntapdiff ntapdiffcont nsubdiff nsubdiffcont ntap ntapc nsd nsc}
+    variable tie_types {
+        nsubdiff nsubstratendiff nndiff nnd nsd
+        nsubdiffcont nsubstratencontact nsc
+        ntapdiff ntap
+        ntapdiffcont ntapc
+    }
+    variable tie_contact_types {nsubdiffcont nsubstratencontact nsc ntapdiffcont ntapc}
+
+    # types that the kit's connect section joins as Metal1: metal1, every contact with a Metal1
+    # residue, fill and probes. rmetal1 is a metal resistor and is left out, as obsm1 is.
+    variable metal1_types {
+        metal1 m1 met1
+        via1 m2contact m2cut m2c via v v1
+        m1fill iprobe diffprobe
+        polycont pc pcontact polycut polyc
+        ndiffc ndcontact ndc
+        pdiffc pdcontact pdc
+        nsubdiffcont nsubstratencontact nsc
+        psubdiffcont psubstratepcontact psc
+        ntapdiffcont ntapc
+        ptapdiffcont ptapc
+        ndiodecont ndiodec ndic
+        pdiodecont pdiodec pdic
+        schottkycont schottkyc sdic
+        nemitterc nemitc necontact nec
+        varcontact varc
+        hvndiffc hvndcontact hvndc
+        hvpdiffc hvpdcontact hvpdc
+        hvnsubdiffcont hvnsubstratencontact hvnsc
+        hvpsubdiffcont hvpsubstratepcontact hvpsc
+        hvntapdiffcont hvntapc
+        hvptapdiffcont hvptapc
+        hvnemitterc hvnemitc hvnecontact hvnec
+    }
 
     # thick-oxide Activ by every name the kit's tech file gives it
     variable thick_n_types {
@@ -49,11 +82,13 @@ proc island::slurp {path} {
     return $text
 }
 
-# nwell, tie and thick-oxide Activ rects of a .mag file and its subcells, and the file's own
-# labels, in nm of its frame. A thick rect carries its layer in front.
+# nwell, tie, Metal1 and thick-oxide Activ rects of a .mag file and its subcells, and the file's
+# own labels, in nm of its frame. A thick rect carries its layer in front.
 proc island::read_mag {path {depth 0}} {
     variable nwell_types
     variable tie_types
+    variable tie_contact_types
+    variable metal1_types
     variable thick_n_types
     variable thick_p_types
     variable thick_tie_types
@@ -72,6 +107,8 @@ proc island::read_mag {path {depth 0}} {
     set bbox {}
     set nwell {}
     set ties {}
+    set tie_contacts {}
+    set metal1 {}
     set thick_n {}
     set thick_p {}
     set thick_tie {}
@@ -127,6 +164,12 @@ proc island::read_mag {path {depth 0}} {
             paint {
                 set rect [parse_rect $line $where]
                 set rect [lmap value $rect {expr {$value * $scale}}]
+                if {$layer in $metal1_types} {
+                    lappend metal1 $rect
+                }
+                if {$layer in $tie_contact_types} {
+                    lappend tie_contacts $rect
+                }
                 if {$layer in $nwell_types} {
                     lappend nwell $rect
                 } elseif {$layer in $tie_types} {
@@ -189,7 +232,7 @@ proc island::read_mag {path {depth 0}} {
         set c [expr {$c * $scale}]
         set f [expr {$f * $scale}]
         set inner [read_mag $child [expr {$depth + 1}]]
-        foreach key {nwell ties thick_n thick_p thick_tie} {
+        foreach key {nwell ties tie_contacts metal1 thick_n thick_p thick_tie} {
             foreach item [dict get $inner $key] {
                 set layer [lrange $item 0 end-4]
                 lassign [lrange $item end-3 end] x1 y1 x2 y2
@@ -203,8 +246,8 @@ proc island::read_mag {path {depth 0}} {
         }
     }
 
-    return [dict create bbox $bbox nwell $nwell ties $ties thick_n $thick_n thick_p $thick_p \
-        thick_tie $thick_tie labels $labels]
+    return [dict create bbox $bbox nwell $nwell ties $ties tie_contacts $tie_contacts metal1 $metal1 \
+        thick_n $thick_n thick_p $thick_p thick_tie $thick_tie labels $labels]
 }
 
 proc island::parse_rect {line where} {
@@ -288,15 +331,29 @@ proc island::gap {r s} {
     return [expr {hypot($x, $y)}]
 }
 
-proc island::components {rects} {
+# root of each rect's component, the lowest index in it. Rects are swept in order of their left
+# edge, so only pairs that meet in x are compared.
+proc island::component_roots {rects} {
     set count [llength $rects]
     set parent {}
+    set order {}
     for {set i 0} {$i < $count} {incr i} {
         lappend parent $i
+        lappend order [list $i [lindex $rects $i 0]]
     }
-    for {set i 0} {$i < $count} {incr i} {
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            if {[connected [lindex $rects $i] [lindex $rects $j]]} {
+    set order [lmap item [lsort -real -index 1 $order] {lindex $item 0}]
+
+    for {set m 0} {$m < $count} {incr m} {
+        set i [lindex $order $m]
+        set rect [lindex $rects $i]
+        set reach [lindex $rect 2]
+        for {set n [expr {$m + 1}]} {$n < $count} {incr n} {
+            set j [lindex $order $n]
+            set other [lindex $rects $j]
+            if {[lindex $other 0] > $reach} {
+                break
+            }
+            if {[connected $rect $other]} {
                 set a [find_root $parent $i]
                 set b [find_root $parent $j]
                 if {$a != $b} {
@@ -305,11 +362,20 @@ proc island::components {rects} {
             }
         }
     }
+    set roots {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend roots [find_root $parent $i]
+    }
+    return $roots
+}
+
+proc island::components {rects} {
+    set roots [component_roots $rects]
 
     # components in the order of their first rect in the file
     set groups [dict create]
-    for {set i 0} {$i < $count} {incr i} {
-        dict lappend groups [find_root $parent $i] [lindex $rects $i]
+    foreach root $roots rect $rects {
+        dict lappend groups $root $rect
     }
     return [dict values $groups]
 }
@@ -352,6 +418,61 @@ proc island::holds_vdd_tie {rects ties low high} {
     return 0
 }
 
+# Metal1 rects joined to the group that covers the rail line at y from the left side to the right
+proc island::rail_net {metal1 y left right} {
+    set tolerance 1e-6
+    set roots [component_roots $metal1]
+    set spans [dict create]
+    foreach rect $metal1 root $roots {
+        lassign $rect x1 y1 x2 y2
+        if {$y1 <= $y + $tolerance && $y2 >= $y - $tolerance} {
+            dict lappend spans $root [list $x1 $x2]
+        }
+    }
+
+    dict for {rail pieces} $spans {
+        set reach $left
+        foreach piece [lsort -real -index 0 $pieces] {
+            lassign $piece x1 x2
+            if {$x1 > $reach + $tolerance} {
+                break
+            }
+            set reach [expr {max($reach, $x2)}]
+        }
+        if {$reach >= $right - $tolerance} {
+            set net {}
+            foreach rect $metal1 root $roots {
+                if {$root == $rail} {
+                    lappend net $rect
+                }
+            }
+            return $net
+        }
+    }
+    return {}
+}
+
+proc island::holds_rail_tie {rects contacts net} {
+    foreach contact $contacts {
+        set inside 0
+        foreach rect $rects {
+            if {[overlap $rect $contact] ne ""} {
+                set inside 1
+                break
+            }
+        }
+        if {!$inside} {
+            continue
+        }
+        foreach piece $net {
+            if {[connected $contact $piece]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
 proc island::um {value} {
     return [format %.3f [expr {$value / 1000.0}]]
 }
@@ -382,10 +503,14 @@ proc island::check {path} {
     set margin [nm $::template::island_side_margin]
     set space [nm $::template::nwell_space_b1]
 
+    # VDD NWell holds a tie under the rail or a tie contact joined to the rail through Metal1
+    set net [rail_net [dict get $cell metal1] $vdd $left $right]
+    set contacts [dict get $cell tie_contacts]
     set supplied {}
     set islands {}
     foreach component [components [dict get $cell nwell]] {
-        if {[holds_vdd_tie $component [dict get $cell ties] $tie_low $tie_high]} {
+        if {[holds_vdd_tie $component [dict get $cell ties] $tie_low $tie_high]
+                || [holds_rail_tie $component $contacts $net]} {
             lappend supplied $component
         } else {
             lappend islands $component

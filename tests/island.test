@@ -91,6 +91,47 @@ test island-vdd-near-last {nearer of two VDD NWells listed last} {
     outcome vdd_near_last
 } {1 1 {island 1 (2.590 1.500 4.190 6.000) 1.790 from the VDD NWell, under 1.800}}
 
+# VDD NWell tied to the rail through Metal1
+test island-rail-tie {VDD NWell at the left side, its tie joined to the rail by a strap} {
+    outcome rail_tie
+} {1 0 {}}
+
+test island-rail-tie-space-past {island 1.79 um from a VDD NWell tied through Metal1} {
+    outcome rail_tie_space_past
+} {1 1 {island 1 (2.590 1.500 4.190 6.000) 1.790 from the VDD NWell, under 1.800}}
+
+test island-rail-tie-short {strap 0.01 um short of the rail} {
+    outcome rail_tie_short
+} {2 1 {island 1 (0.000 4.800 0.800 6.600) 0.000 from the left side, under 2.100}}
+
+test island-rail-tie-two-first {strap of two rects, the one on the rail listed first} {
+    outcome rail_tie_two_first
+} {1 0 {}}
+
+test island-rail-tie-two-last {strap of two rects, the one on the rail listed last} {
+    outcome rail_tie_two_last
+} {1 0 {}}
+
+test island-rail-tie-no-contact {strap on tie Activ without a contact} {
+    outcome rail_tie_no_contact
+} {2 1 {island 1 (0.000 4.800 0.800 6.600) 0.000 from the left side, under 2.100}}
+
+test island-rail-tie-rail-short {rail 0.01 um short of the left side} {
+    outcome rail_tie_rail_short
+} {2 1 {island 1 (0.000 4.800 0.800 6.600) 0.000 from the left side, under 2.100}}
+
+test island-rail-tie-rail-parts {rail of Metal1 pieces around a via, out of order} {
+    outcome rail_tie_rail_parts
+} {1 0 {}}
+
+test island-rail-tie-sub {strap in a mirrored subcell, tie on ntap} {
+    outcome rail_tie_sub
+} {1 0 {}}
+
+test island-rail-tie-pin {island tie strapped to the pin's via, 0.01 um short of the rail} {
+    outcome rail_tie_pin
+} {1 0 {}}
+
 # several islands and several rects
 test island-two-fail-first {failing island listed first} {
     outcome two_fail_first
@@ -357,6 +398,15 @@ test island-hvp-types {every thick P+ type, one of them by its alias} {
     lmap violation [dict get [island::check [case hvp_types]] violations] {lindex $violation 0}
 } {hvpdiff hvpdiffc hvpmosesd hvpfet}
 
+# rect components
+test island-components-bridge {two rects joined by a third listed after them} {
+    island::component_roots {{0 0 10 10} {50 0 60 10} {10 0 50 10}}
+} {0 0 0}
+
+test island-components-corner {rects meeting at a corner only} {
+    island::component_roots {{0 0 10 10} {10 10 20 20} {20 0 30 10}}
+} {0 1 2}
+
 # type lists and rule values against the kit's Magic tech files
 proc kit_tech {name} {
     if {![info exists ::env(PDK_ROOT)]} {
@@ -456,7 +506,7 @@ proc deck_rule {kind rule} {
 test island-kit-aliases {each type list holds every name of each of its types} {
     set kit [kit_types]
     set missing {}
-    foreach list {thick_n_types thick_p_types thick_tie_types} {
+    foreach list {tie_types tie_contact_types metal1_types thick_n_types thick_p_types thick_tie_types} {
         set types [set island::$list]
         foreach name $types {
             foreach other [dict get $kit names $name] {
@@ -468,6 +518,30 @@ test island-kit-aliases {each type list holds every name of each of its types} {
     }
     set missing
 } {}
+
+test island-kit-ties {tie types are the kit's thin N taps, tie contacts those over them} {
+    set kit [kit_types]
+    set ties [expand $kit {*nsd,*ntap}]
+    set contacts [lmap type $ties {expr {$type in [expand $kit nsd,ntap] ? [continue] : $type}}]
+    list [expr {[canonical $kit $island::tie_types] eq $ties}] \
+        [expr {[canonical $kit $island::tie_contact_types] eq $contacts}]
+} {1 1}
+
+test island-kit-metal1 {Metal1 types are those that the kit's connect section joins to *m1} {
+    set kit [kit_types]
+    set joined {}
+    foreach line [tech_section [kit_tech ihp-sg13g2.tech] connect] {
+        if {[lindex [split [lindex $line 0] ,] 0] eq "*m1"} {
+            set joined [lindex $line 0]
+        }
+    }
+    if {$joined eq ""} {
+        error "no connect line of *m1 in the kit's tech file"
+    }
+    list [expr {[canonical $kit $island::metal1_types] eq [expand $kit $joined]}] \
+        [lmap type {metal1 via1 nsubdiffcont ntapdiffcont polycont rmetal1 obsm1} {
+            expr {$type in $island::metal1_types}}]
+} {1 {1 1 1 1 1 0 0}}
 
 test island-kit-thick {all thick types are the kit's alldiffhv} {
     set kit [kit_types]
@@ -517,6 +591,10 @@ test island-no-bbox {no FIXED_BBOX} -body {
 test island-garbled-rect {rect with three numbers} -body {
     island::check [case garbled_rect]
 } -returnCodes error -match glob -result {*garbled_rect.mag:6: garbled rect: rect 280 150 440}
+
+test island-rail-tie-garbled {metal1 rect with three numbers} -body {
+    island::check [case rail_tie_garbled]
+} -returnCodes error -match glob -result {*rail_tie_garbled.mag:14: garbled rect: rect 30 400 50}
 
 test island-reversed-rect {rect with its corners swapped} -body {
     island::check [case reversed_rect]
