@@ -70,6 +70,11 @@ study-models-extracted:
 	signoff extract $(CONFIG) LS_STK_1
 	tclsh tcl/study.tcl -netlist build/extracted/LS_STK_1.spice -corners models -cases all cdl/LS_STK_1.cdl
 
+# the level-up shifters beside the kit's sg13g2_buf_1 and sg13g2_LevelUp, written to reports/compare.rst
+.PHONY: compare
+compare: $(foreach c,$(filter LS_STK_1 LS_UP_HV_1,$(CELLS)),build/extracted/$(c).spice)
+	tclsh tcl/compare.tcl -cells "$(filter LS_STK_1 LS_UP_HV_1,$(CELLS)) sg13g2_buf_1 sg13g2_LevelUp"
+
 # committed copies of the built abstracts and libraries
 install: views lib
 	cp build/lef/ifstack_site.lef $(foreach c,$(CELLS),build/lef/$(c).lef) lef/

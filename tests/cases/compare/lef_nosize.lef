@@ -1,0 +1,4 @@
+MACRO CASE_DH
+  CLASS CORE ;
+  SITE DoubleHeightSite ;
+END CASE_DH
