@@ -289,7 +289,7 @@ foreach {name cell pins pattern} [list \
 
 test describe-restored {the case cells leave spec/cells.tcl as it was} -body {
     lsort [dict keys $cells::cells]
-} -result {LS_STK_1 TEMPLATE_DH}
+} -result {LS_STK_1 LS_UP_HV_1 TEMPLATE_DH}
 
 # functions and arcs
 
@@ -830,7 +830,7 @@ test liberty-built {the built typical library has the structure, supplies and vo
     list [expr {[lsort [dict keys $voltages]] eq $used}] \
         [lmap {supply value} $voltages {expr {$value == [char::voltage $corner $supply]}}] \
         [expr {$shifters eq $spec_shifters}] $unrelated $zeros [lsort [dict keys [groups $text cell]]]
-} -result {1 {1 1 1} 1 {} 0 {LS_STK_1 TEMPLATE_DH}}
+} -result {1 {1 1 1 1} 1 {} 0 {LS_STK_1 LS_UP_HV_1 TEMPLATE_DH}}
 
 test liberty-built-log {every run of the built typical session gives its figures} -body {
     set corner [dict get [char::read_corners [file join $root signoff ifstack.limits.toml]] typ_1p20V_25C]
