@@ -6,7 +6,8 @@ package require csv
 namespace eval datasheet {
     variable site_width 0.48
     variable buffer_area 7.2576
-    variable stress_pairs {vgs vgd vds}
+    variable thin_pairs {vgs vgd vds}
+    variable thick_pairs {hv_vgs hv_vgd hv_vds}
 
     # numbers and tables
 
@@ -133,21 +134,110 @@ namespace eval datasheet {
         return $maxima
     }
 
-    # worst pairs of one corner: the value of signoff's rows, and every device and quantity that
-    # reaches it in the bench's maxima
-    proc corner_stress {folders bench cell corner} {
-        variable stress_pairs
+    # [[spec]] rows of a signoff configuration and its includes, with the keys the datasheet quotes
+    proc config_rows {path} {
+        set text [read_text $path]
+        set rows {}
+        set includes {}
+        set table top
+        set row {}
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            if {[regexp {^\s*(#.*)?$} $line]} continue
+            if {[regexp {^\s*\[\[?\s*([\w.\-" ]+?)\s*\]\]?\s*(#.*)?$} $line -> header]} {
+                set rows [config_row $rows $table $row]
+                set table [expr {$header eq "spec" && [string match {*\[\[*} $line] ? "spec" : "other"}]
+                set row [dict create line $path:$number]
+                continue
+            }
+            if {![regexp {^\s*([\w\-]+)\s*=\s*(.*?)\s*$} $line -> key value]} continue
+            if {$table eq "top" && $key eq "include"} {
+                if {![regexp {^\[?(\s*"[^"\\]*"\s*,?)+\s*\]?\s*(#.*)?$} $value]} {
+                    error "$path:$number: unreadable include: $line"
+                }
+                lappend includes {*}[lmap {- name} [regexp -all -inline {"([^"\\]*)"} $value] {set name}]
+            } elseif {$table ne "spec"} {
+                continue
+            } elseif {$key in {name about}} {
+                if {![regexp {^"((?:[^"\\]|\\.)*)"\s*(#.*)?$} $value -> string]} {
+                    error "$path:$number: unreadable $key: $line"
+                }
+                dict set row $key [subst -nocommands -novariables $string]
+            } elseif {$key eq "max"} {
+                if {![regexp {^([^\s#]+)\s*(#.*)?$} $value -> limit] || ![regexp $liberty::number_pattern $limit]} {
+                    error "$path:$number: unreadable max: $line"
+                }
+                dict set row max $limit
+            } elseif {$key eq "stretch"} {
+                if {![regexp {^(true|false)\s*(#.*)?$} $value -> flag]} {
+                    error "$path:$number: unreadable stretch: $line"
+                }
+                dict set row stretch $flag
+            }
+        }
+        set rows [config_row $rows $table $row]
+
+        foreach include $includes {
+            dict for {name row} [config_rows $include] {
+                if {[dict exists $rows $name]} {
+                    error "[dict get $row line]: row $name is also at [dict get $rows $name line]"
+                }
+                dict set rows $name $row
+            }
+        }
+        return $rows
+    }
+
+    proc config_row {rows table row} {
+        if {$table ne "spec"} {
+            return $rows
+        }
+        if {![dict exists $row name]} {
+            error "[dict get $row line]: a spec row without a name"
+        }
+        set name [dict get $row name]
+        if {[dict exists $rows $name]} {
+            error "[dict get $row line]: a second spec row $name"
+        }
+        dict set rows $name $row
+        return $rows
+    }
+
+    proc config_value {rows config name key} {
+        if {![dict exists $rows $name]} {
+            error "$config: no spec row $name"
+        }
+        if {![dict exists $rows $name $key]} {
+            error "[dict get $rows $name line]: spec row $name has no $key"
+        }
+        dict get $rows $name $key
+    }
+
+    # whether any spec folder holds one of the rows, at any corner
+    proc has_rows {folders names} {
+        foreach folder $folders {
+            foreach entry [values_csv [file join $folder values.csv]] {
+                if {[dict get $entry row] in $names} {
+                    return 1
+                }
+            }
+        }
+        return 0
+    }
+
+    # the rows of one corner, all from one folder, keyed by their names
+    proc corner_rows {folders names corner what} {
         set found {}
         foreach folder $folders {
             set rows {}
             foreach entry [values_csv [file join $folder values.csv]] {
-                foreach pair $stress_pairs {
-                    if {[dict get $entry row] eq "stress_${pair}_$cell" && [dict get $entry where] eq $corner} {
-                        if {[dict exists $rows $pair]} {
-                            error "[dict get $entry line]: a second row stress_${pair}_$cell at $corner"
-                        }
-                        dict set rows $pair $entry
+                set name [dict get $entry row]
+                if {$name in $names && [dict get $entry where] eq $corner} {
+                    if {[dict exists $rows $name]} {
+                        error "[dict get $entry line]: a second row $name at $corner"
                     }
+                    dict set rows $name $entry
                 }
             }
             if {[dict size $rows]} {
@@ -155,16 +245,28 @@ namespace eval datasheet {
             }
         }
         if {[llength $found] == 0} {
-            error "no stress rows of $cell at $corner in [join $folders {, }]"
+            error "no $what at $corner in [join $folders {, }]"
         }
         if {[llength $found] > 2} {
-            error "stress rows of $cell at $corner in both [lindex $found 0] and [lindex $found 2]"
+            error "$what at $corner in both [lindex $found 0] and [lindex $found 2]"
         }
         lassign $found folder rows
-        foreach pair $stress_pairs {
-            if {![dict exists $rows $pair]} {
-                error "[file join $folder values.csv]: no row stress_${pair}_$cell at $corner"
+        foreach name $names {
+            if {![dict exists $rows $name]} {
+                error "[file join $folder values.csv]: no row $name at $corner"
             }
+        }
+        return $found
+    }
+
+    # worst pairs of one corner: the value of signoff's rows, and every device and quantity that
+    # reaches it in the bench's maxima
+    proc corner_stress {folders bench cell corner stress_pairs what} {
+        lassign [corner_rows $folders [lmap pair $stress_pairs {string cat stress_ $pair _ $cell}] $corner $what] \
+            folder named
+        set rows {}
+        foreach pair $stress_pairs {
+            dict set rows $pair [dict get $named stress_${pair}_$cell]
             if {[dict get $rows $pair unit] ne "V"} {
                 error "[dict get $rows $pair line]: unit '[dict get $rows $pair unit]', not V"
             }
@@ -196,6 +298,48 @@ namespace eval datasheet {
         }
         return [dict create value $worst pairs $pairs netlist [join [lsort -unique $netlists] {, }] \
             folder $folder]
+    }
+
+    # table rows of both corners, the worst over both and the folders they came from
+    proc stress_summary {folders bench cell corners pairs what} {
+        set rows {}
+        set worst {}
+        set used {}
+        foreach corner $corners {
+            set stress [corner_stress $folders $bench $cell $corner $pairs $what]
+            set value [dict get $stress value]
+            lappend rows [list $corner [join [dict get $stress pairs] {, }] [format "%.4f V" $value] \
+                [dict get $stress netlist]]
+            set named [list "[join [dict get $stress pairs] {, }] at $corner"]
+            if {$worst eq "" || $value > [lindex $worst 0]} {
+                set worst [list $value $named]
+            } elseif {$value == [lindex $worst 0]} {
+                set worst [list $value [concat [lindex $worst 1] $named]]
+            }
+            lappend used [dict get $stress folder]
+        }
+        dict create rows $rows worst "[join [lindex $worst 1] { and }] ([format %.4f [lindex $worst 0]] V)" \
+            folders [join [lsort -unique $used] { and }]
+    }
+
+    # wrong outputs of the supply-order bench at each corner
+    proc order_summary {folders cell corners} {
+        set rows {}
+        set used {}
+        foreach corner $corners {
+            lassign [corner_rows $folders [list order_$cell] $corner "row order_$cell"] folder named
+            set entry [dict get $named order_$cell]
+            set value [dict get $entry value]
+            if {[dict get $entry unit] ne ""} {
+                error "[dict get $entry line]: unit '[dict get $entry unit]', but order_$cell is a count"
+            }
+            if {$value < 0 || $value != round($value)} {
+                error "[dict get $entry line]: $value is no count of outputs"
+            }
+            lappend rows [list $corner [expr {round($value)}] [dict get $entry netlist]]
+            lappend used $folder
+        }
+        dict create rows $rows folders [join [lsort -unique $used] { and }]
     }
 
     # pins and arcs
@@ -350,6 +494,8 @@ namespace eval datasheet {
     proc write {cell options} {
         variable site_width
         variable buffer_area
+        variable thin_pairs
+        variable thick_pairs
         set libraries {}
         set cells {}
         set corners {}
@@ -370,10 +516,26 @@ namespace eval datasheet {
         set lef [dict get $options -lef]
         lassign [lef_size $lef $cell] width height
 
+        # thick-oxide and supply-order figures, where the run has rows for them
+        set spec [dict get $options -spec]
+        set config [dict get $options -config]
+        set thick 0
+        set order 0
+        if {$bench ne "none"} {
+            set thick [has_rows $spec [lmap pair $thick_pairs {string cat stress_ $pair _ $cell}]]
+            set order [has_rows $spec [list order_$cell]]
+        }
+        if {$thick || $order} {
+            set limits [config_rows $config]
+        }
+
         # sources and the run behind each
         set sources [list [dict get $options -typ] [dict get $options -slow] $lef]
         if {$bench ne "none"} {
-            lappend sources {*}[dict get $options -spec]
+            lappend sources {*}$spec
+        }
+        if {$thick || $order} {
+            lappend sources $config
         }
         lappend sources [dict get $options -cells]
         set liberty_names "[file tail [dict get $options -typ]] and [file tail [dict get $options -slow]]"
@@ -478,32 +640,48 @@ namespace eval datasheet {
         if {$bench eq "none"} {
             lappend text "$cell contains no devices, so it has no oxide-stress figures." ""
         } else {
-            set rows {}
-            set worst {}
-            set folders {}
-            foreach corner $corners {
-                set stress [corner_stress [dict get $options -spec] $bench $cell $corner]
-                set value [dict get $stress value]
-                lappend rows [list $corner [join [dict get $stress pairs] {, }] [format "%.4f V" $value] \
-                    [dict get $stress netlist]]
-                set named [list "[join [dict get $stress pairs] {, }] at $corner"]
-                if {$worst eq "" || $value > [lindex $worst 0]} {
-                    set worst [list $value $named]
-                } elseif {$value == [lindex $worst 0]} {
-                    set worst [list $value [concat [lindex $worst 1] $named]]
-                }
-                lappend folders [dict get $stress folder]
-            }
+            set summary [stress_summary $spec $bench $cell $corners $thin_pairs "stress rows of $cell"]
             lappend text "The stress figures come from ``[dict get $options -run]``, read from\
-                [join [lsort -unique $folders] { and }] (values.csv, and maxima.txt of the bench $bench at\
+                [dict get $summary folders] (values.csv, and maxima.txt of the bench $bench at\
                 each corner). Each row gives the largest of vgs, vgd and vds, the stress figures that the\
                 specification limits, over every thin-oxide device and every case of the bench at the\
                 corner's own supply and temperature, with the devices that reach it. The rows at the\
                 maximum supply are not included, and a netlist named layout is signoff's own\
                 extraction of the layout." ""
-            lappend text [table {corner pair value netlist} $rows] ""
-            lappend text "The worst pair over both corners is [join [lindex $worst 1] { and }]\
-                ([format %.4f [lindex $worst 0]] V)." ""
+            lappend text [table {corner pair value netlist} [dict get $summary rows]] ""
+            lappend text "The worst pair over both corners is [dict get $summary worst]." ""
+        }
+        if {$thick} {
+            set summary [stress_summary $spec $bench $cell $corners $thick_pairs "thick-oxide stress rows of $cell"]
+            set names [lmap pair $thick_pairs {string cat stress_ $pair _ $cell}]
+            set limit [lsort -unique [lmap name $names {config_value $limits $config $name max}]]
+            set stretch [lsort -unique [lmap name $names {
+                expr {[dict exists $limits $name stretch] ? [dict get $limits $name stretch] : "false"}
+            }]]
+            if {[llength $limit] != 1 || [llength $stretch] != 1} {
+                error "$config: the rows [join $names {, }] differ in max or stretch"
+            }
+            set limited "The specification limits hv_vgs, hv_vgd and hv_vds of the thick-oxide devices to $limit V"
+            if {$stretch} {
+                append limited " in stretch rows, which signoff prints but does not gate on"
+            }
+            lappend text "$limited. The second table gives the largest of the three over every thick-oxide\
+                device and every case of the bench at each corner, read in the same way from\
+                [dict get $summary folders], with the devices that reach it." ""
+            lappend text [table {corner pair value netlist} [dict get $summary rows]] ""
+            lappend text "The worst thick-oxide pair over both corners is [dict get $summary worst]." ""
+        }
+
+        # supply order
+        if {$order} {
+            set summary [order_summary $spec $cell $corners]
+            lappend text "Supply order" ------------ ""
+            lappend text "The bench of the specification's row order_$cell counts the\
+                [config_value $limits $config order_$cell about]. The figures come from\
+                ``[dict get $options -run]``, read from [dict get $summary folders] (values.csv) at each\
+                corner's own supply and temperature, and the specification allows at most\
+                [config_value $limits $config order_$cell max]." ""
+            lappend text [table {corner "wrong outputs" netlist} [dict get $summary rows]] ""
         }
 
         return "[string trimright [join $text \n] \n]\n"
@@ -512,7 +690,7 @@ namespace eval datasheet {
     proc main {arguments} {
         set options [dict create -typ build/lib/ifstack_typ_1p20V_25C.lib \
             -slow build/lib/ifstack_slow_1p08V_125C.lib -lef "" -spec {} -cells doc/datasheets/cells.tcl \
-            -run "signoff run signoff/ifstack.toml"]
+            -config signoff/ifstack.toml -run "signoff run signoff/ifstack.toml"]
         while {[string match -* [lindex $arguments 0]]} {
             if {[llength $arguments] < 2} {
                 error "option [lindex $arguments 0] has no value"
@@ -529,7 +707,7 @@ namespace eval datasheet {
         }
         if {[llength $arguments] != 2} {
             error "usage: tclsh tcl/datasheet.tcl ?-typ LIB? ?-slow LIB? ?-lef LEF? ?-spec DIR ...?\
-                ?-cells FILE? ?-run TEXT? CELL OUT.rst"
+                ?-cells FILE? ?-config TOML? ?-run TEXT? CELL OUT.rst"
         }
         lassign $arguments cell out
         if {[dict get $options -lef] eq ""} {

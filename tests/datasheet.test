@@ -19,7 +19,7 @@ proc read_text {path} {
 proc sheet {name cell args} {
     global root runs cases
     set options [dict create -typ $cases/typ.lib -slow $cases/slow.lib -lef $cases/$cell.lef \
-        -cells $cases/cells.tcl]
+        -cells $cases/cells.tcl -config $cases/signoff.toml]
     set spec {}
     foreach {option value} $args {
         if {$option eq "-spec"} {
@@ -55,6 +55,21 @@ proc worst {text} {
     regexp -inline -line {^The worst pair over both corners is .*$} $text
 }
 
+proc thick_worst {text} {
+    regexp -inline -line {^The worst thick-oxide pair over both corners is .*$} $text
+}
+
+# the text from the paragraph of the thick-oxide table on, where its rows come first
+proc thick {text} {
+    set start [string first "of the thick-oxide devices to" $text]
+    expr {$start < 0 ? "no thick-oxide table" : [string range $text $start end]}
+}
+
+proc order {text} {
+    set start [string first "Supply order\n" $text]
+    expr {$start < 0 ? "no supply order" : [string range $text $start end]}
+}
+
 # whole datasheets
 
 test sheet-stressed {a cell with pins, arcs, leakage and stress figures} -body {
@@ -67,11 +82,24 @@ test sheet-empty {a cell without signal pins, leakage or devices says so in each
     list $status $output [expr {$text eq [read_text [file join $root $cases expected TEMPLATE_DH.rst]]}]
 } -result {0 {} 1}
 
+test sheet-thick {a cell with thick-oxide stress and supply-order figures} -body {
+    lassign [sheet thick LS_UP_HV_1 -spec spec_hv_typ_worse] status output text
+    list $status $output [expr {$text eq [read_text [file join $root $cases expected LS_UP_HV_1.rst]]}]
+} -result {0 {} 1}
+
+# the folder also holds the thick-oxide and order rows of LS_UP_HV_1, and the configuration is
+# not read at all for LS_STK_1
+test sheet-thin-only {a cell without thick-oxide or order rows comes out as before} -body {
+    lassign [sheet thin_only LS_STK_1 -spec spec_both_cells -config $cases/no_such.toml] status output text
+    set expected [string map {spec_typ_worse spec_both_cells} [read_text [file join $root $cases expected LS_STK_1.rst]]]
+    list $status $output [expr {$text eq $expected}]
+} -result {0 {} 1}
+
 test sheet-prose {the committed prose has an entry for each drawn cell} -body {
-    lmap cell {TEMPLATE_DH LS_STK_1} {
+    lmap cell {TEMPLATE_DH LS_STK_1 LS_UP_HV_1} {
         dict get [datasheet::prose [file join $root doc datasheets cells.tcl] $cell] stress
     }
-} -result {none stress_LS_STK_1}
+} -result {none stress_LS_STK_1 stress_LS_UP_HV_1}
 
 # figures at the stated point
 
@@ -132,6 +160,57 @@ test stress-split {the two corners may come from two spec folders} -body {
     list $status [row $text typ_1p20V_25C] [row $text slow_1p08V_125C]
 } -result {0 {{MN2A vgd} {1.3050 V} layout} {{MCKA vgs} {1.2071 V} layout}}
 
+# thick-oxide stress, from the same maxima.txt as the thin-oxide pairs
+
+test thick-typ-worse {typ worse than slow, its worst device last in maxima.txt and slow's first} -body {
+    set text [lindex [sheet thick_typ_worse LS_UP_HV_1 -spec spec_hv_typ_worse] 2]
+    list [row [thick $text] typ_1p20V_25C] [row [thick $text] slow_1p08V_125C] [thick_worst $text]
+} -result {{{MP3 hv_vgs} {3.3699 V} layout} {{MP2 hv_vgs} {3.0612 V} layout} {{The worst thick-oxide pair over both corners is MP3 hv_vgs at typ_1p20V_25C (3.3699 V).}}}
+
+test thick-slow-worse {slow worse than typ, its tied worst pairs last in maxima.txt and typ's first} -body {
+    set text [lindex [sheet thick_slow_worse LS_UP_HV_1 -spec spec_hv_slow_worse] 2]
+    list [row [thick $text] typ_1p20V_25C] [row [thick $text] slow_1p08V_125C] [thick_worst $text]
+} -result {{{MN3 hv_vgd} {3.3012 V} layout} {{MP2 hv_vgs, MP3 hv_vgs, MP1 hv_vds} {3.3699 V} layout} {{The worst thick-oxide pair over both corners is MP2 hv_vgs, MP3 hv_vgs, MP1 hv_vds at slow_1p08V_125C (3.3699 V).}}}
+
+test thick-corner-tie {the same worst value at both corners names both} -body {
+    thick_worst [lindex [sheet thick_corner_tie LS_UP_HV_1 -spec spec_hv_corner_tie] 2]
+} -result {{The worst thick-oxide pair over both corners is MP3 hv_vgs at typ_1p20V_25C and MP2 hv_vgs at slow_1p08V_125C (3.3699 V).}}
+
+# values.csv 3.03084 V against maxima.txt 3.0307 V, 1.4e-4 V apart; 3.03086 V fails below
+test thick-within {values.csv and maxima.txt may differ by the rounding of maxima.txt} -body {
+    lassign [sheet thick_within LS_UP_HV_1 -spec spec_hv_within] status output text
+    list $status [row [thick $text] slow_1p08V_125C]
+} -result {0 {{MP2 hv_vgs} {3.0612 V} layout}}
+
+# hv_vgb at typ is 3.41 V, above every limited pair, and has no row
+test thick-vgb {hv_vgb lines are not taken for the worst pair} -body {
+    set text [lindex [sheet thick_vgb LS_UP_HV_1 -spec spec_hv_typ_worse] 2]
+    list [string first 3.41 $text] [string first hv_vgb $text]
+} -result {-1 -1}
+
+test thick-limit {the thick-oxide limit of the specification is stated once} -body {
+    set text [lindex [sheet thick_limit LS_UP_HV_1 -spec spec_hv_typ_worse] 2]
+    list [regexp -all {3\.63} $text] [regexp -inline {The specification limits .*? on\.} $text]
+} -result {1 {{The specification limits hv_vgs, hv_vgd and hv_vds of the thick-oxide devices to 3.63 V in stretch rows, which signoff prints but does not gate on.}}}
+
+test thick-thin-table {the thin-oxide table of a thick-oxide cell keeps to vgs, vgd and vds} -body {
+    set text [lindex [sheet thick_thin LS_UP_HV_1 -spec spec_hv_slow_worse] 2]
+    list [row $text typ_1p20V_25C] [row $text slow_1p08V_125C] [worst $text]
+} -result {{{MP0 vds} {1.2583 V} layout} {{MP0 vds} {1.3334 V} layout} {{The worst pair over both corners is MP0 vds at slow_1p08V_125C (1.3334 V).}}}
+
+# supply order
+
+test order-both {wrong outputs at both corners, with the row's own description} -body {
+    set text [order [lindex [sheet order_both LS_UP_HV_1 -spec spec_hv_typ_worse] 2]]
+    list [row $text typ_1p20V_25C] [row $text slow_1p08V_125C] \
+        [regexp -inline {The bench of [^.]*\.} $text] [regexp -inline {allows at most \S+} $text]
+} -result {{0 layout} {2 layout} {{The bench of the specification's row order_LS_UP_HV_1 counts the outputs not low while VDDIO is up and VDD is absent, over both supply orders.}} {{allows at most 0.}}}
+
+test order-none {no supply-order section without an order row} -body {
+    lassign [sheet order_none LS_UP_HV_1 -spec spec_hv_slow_worse] status output text
+    list $status [order $text] [string match "*of the thick-oxide devices to*" $text]
+} -result {0 {no supply order} 1}
+
 # inputs that must fail, each leaving no datasheet
 
 foreach {name cell options pattern} {
@@ -165,6 +244,34 @@ foreach {name cell options pattern} {
         {datasheet: */cells_template_only.tcl: no entry for LS_STK_1}
     off-grid LS_STK_1 {-spec spec_typ_worse -typ tests/cases/datasheet/coarse_grid.lib}
         {datasheet: */coarse_grid.lib:*: 0.0966 is not on index_1 of cell_rise (delay_LS_STK_1) (0.05, 1.0)}
+    hv-missing-row LS_UP_HV_1 {-spec spec_hv_missing_row}
+        {datasheet: */spec_hv_missing_row/values.csv: no row stress_hv_vgd_LS_UP_HV_1 at slow_1p08V_125C}
+    hv-no-rows-slow LS_UP_HV_1 {-spec spec_hv_no_rows_slow}
+        {datasheet: no thick-oxide stress rows of LS_UP_HV_1 at slow_1p08V_125C in */spec_hv_no_rows_slow}
+    hv-no-line LS_UP_HV_1 {-spec spec_hv_no_line}
+        {datasheet: */spec_hv_no_line/stress_LS_UP_HV_1/typ_1p20V_25C/maxima.txt: no hv_vgd line}
+    hv-disagree LS_UP_HV_1 {-spec spec_hv_disagree}
+        {datasheet: */slow_1p08V_125C/maxima.txt: largest hv_vds is 3.0307, but values.csv gives 3.0406}
+    hv-past LS_UP_HV_1 {-spec spec_hv_past}
+        {datasheet: */slow_1p08V_125C/maxima.txt: largest hv_vds is 3.0307, but values.csv gives 3.03086}
+    hv-garbled LS_UP_HV_1 {-spec spec_hv_garbled}
+        {datasheet: */typ_1p20V_25C/maxima.txt:3: unreadable line: MN3          hv_vgd edge_18p6_1f}
+    hv-unit LS_UP_HV_1 {-spec spec_hv_unit}
+        {datasheet: */spec_hv_unit/values.csv:8: unit 'mV', not V}
+    order-one-corner LS_UP_HV_1 {-spec spec_order_one_corner}
+        {datasheet: no row order_LS_UP_HV_1 at slow_1p08V_125C in */spec_order_one_corner}
+    order-not-count LS_UP_HV_1 {-spec spec_order_not_count}
+        {datasheet: */spec_order_not_count/values.csv:19: 0.5 is no count of outputs}
+    order-unit LS_UP_HV_1 {-spec spec_order_unit}
+        {datasheet: */spec_order_unit/values.csv:10: unit 'V', but order_LS_UP_HV_1 is a count}
+    config-missing LS_UP_HV_1 {-spec spec_hv_typ_worse -config tests/cases/datasheet/no_such.toml}
+        {datasheet: */no_such.toml: no such file}
+    config-garbled LS_UP_HV_1 {-spec spec_hv_typ_worse -config tests/cases/datasheet/config_garbled.toml}
+        {datasheet: */config_garbled.toml:15: unreadable about: about = outputs not low *}
+    config-no-order LS_UP_HV_1 {-spec spec_hv_typ_worse -config tests/cases/datasheet/config_no_order.toml}
+        {datasheet: */config_no_order.toml: no spec row order_LS_UP_HV_1}
+    config-limits-differ LS_UP_HV_1 {-spec spec_hv_typ_worse -config tests/cases/datasheet/config_limits_differ.toml}
+        {datasheet: */config_limits_differ.toml: the rows stress_hv_vgs_LS_UP_HV_1, stress_hv_vgd_LS_UP_HV_1, stress_hv_vds_LS_UP_HV_1 differ in max or stretch}
 } {
     test fail-$name "the datasheet fails and is not written: $name" -body {
         lassign [sheet fail_$name $cell {*}$options] status output text

@@ -23,6 +23,7 @@ library (ifstack_slow_1p08V_125C) {
   nom_voltage : 1.08;
   voltage_map (VDD, 1.08);
   voltage_map (VDDH, 2.16);
+  voltage_map (VDDIO, 3);
   voltage_map (VSS, 0);
   operating_conditions (slow_1p08V_125C) {
     process : 1;
@@ -198,6 +199,49 @@ library (ifstack_slow_1p08V_125C) {
           );
         }
       }
+    }
+  }
+  cell (LS_UP_HV_1) {
+    area : 72.576;
+    cell_leakage_power : 8100;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDIO) {
+      pg_type : primary_power;
+      voltage_name : VDDIO;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDIO;
+      value : 8100;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDIO;
+      value : 8100;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      level_shifter_data_pin : true;
+      input_signal_level : VDD;
+      capacitance : 0.0117;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDIO;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
     }
   }
 }

@@ -23,6 +23,7 @@ library (ifstack_typ_1p20V_25C) {
   nom_voltage : 1.2;
   voltage_map (VDD, 1.2);
   voltage_map (VDDH, 2.4);
+  voltage_map (VDDIO, 3.3);
   voltage_map (VSS, 0);
   operating_conditions (typ_1p20V_25C) {
     process : 1;
@@ -198,6 +199,49 @@ library (ifstack_typ_1p20V_25C) {
           );
         }
       }
+    }
+  }
+  cell (LS_UP_HV_1) {
+    area : 72.576;
+    cell_leakage_power : 9900;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDIO) {
+      pg_type : primary_power;
+      voltage_name : VDDIO;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDIO;
+      value : 9900;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDIO;
+      value : 9900;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      level_shifter_data_pin : true;
+      input_signal_level : VDD;
+      capacitance : 0.0117;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDIO;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
     }
   }
 }

@@ -1,0 +1,5 @@
+include = "tests/cases/datasheet/limits.toml"
+
+[library]
+layout = "mag/{cell}.mag"
+
