@@ -43,7 +43,7 @@ verilog: lib/ifstack_typ_1p20V_25C.lib tcl/verilog.tcl tcl/liberty.tcl
 # datasheets, from the committed libraries and the figures of the last signoff run
 datasheets: $(foreach c,$(CELLS),doc/datasheets/$(c).rst)
 
-doc/datasheets/%.rst: lib/ifstack_typ_1p20V_25C.lib lib/ifstack_slow_1p08V_125C.lib lef/%.lef doc/datasheets/cells.tcl tcl/datasheet.tcl tcl/liberty.tcl
+doc/datasheets/%.rst: lib/ifstack_typ_1p20V_25C.lib lib/ifstack_slow_1p08V_125C.lib lef/%.lef doc/datasheets/cells.tcl tcl/datasheet.tcl tcl/liberty.tcl signoff/ifstack.toml signoff/ifstack.limits.toml
 	tclsh tcl/datasheet.tcl -typ lib/ifstack_typ_1p20V_25C.lib -slow lib/ifstack_slow_1p08V_125C.lib -lef lef/$*.lef -spec build/signoff/ifstack/spec -run "signoff run signoff/ifstack.toml, $$(date +%F)" $* $@
 
 # rewrite the layouts that a generator paints

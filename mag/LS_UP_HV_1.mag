@@ -1,13 +1,14 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797793071
+timestamp 1797798855
 << checkpaint >>
 rect -2000 -2044 3920 3556
 << nwell >>
 rect 184 1144 558 1332
 rect 440 180 1472 784
 << nmos >>
+rect 190 358 250 458
 rect 194 96 220 156
 << pmos >>
 rect 314 1210 340 1270
@@ -19,12 +20,20 @@ rect 1260 954 1350 1014
 rect 1528 954 1618 1354
 << hvpmos >>
 rect 632 480 722 660
-rect 804 600 894 660
-rect 1072 600 1162 660
+rect 804 600 924 660
+rect 1102 600 1192 660
 rect 636 304 726 364
 rect 802 304 892 364
 rect 968 304 1168 364
 << ndiff >>
+rect 190 512 250 526
+rect 190 480 204 512
+rect 236 480 250 512
+rect 190 458 250 480
+rect 190 336 250 358
+rect 190 304 204 336
+rect 236 304 250 336
+rect 190 290 250 304
 rect 126 142 194 156
 rect 126 110 140 142
 rect 172 110 194 142
@@ -144,18 +153,18 @@ rect 564 480 632 520
 rect 722 620 804 660
 rect 722 588 744 620
 rect 776 600 804 620
-rect 894 646 962 660
-rect 894 614 916 646
-rect 948 614 962 646
-rect 894 600 962 614
-rect 1004 646 1072 660
-rect 1004 614 1018 646
-rect 1050 614 1072 646
-rect 1004 600 1072 614
-rect 1162 646 1230 660
-rect 1162 614 1184 646
-rect 1216 614 1230 646
-rect 1162 600 1230 614
+rect 924 646 992 660
+rect 924 614 946 646
+rect 978 614 992 646
+rect 924 600 992 614
+rect 1034 646 1102 660
+rect 1034 614 1048 646
+rect 1080 614 1102 646
+rect 1034 600 1102 614
+rect 1192 646 1260 660
+rect 1192 614 1214 646
+rect 1246 614 1260 646
+rect 1192 600 1260 614
 rect 776 588 790 600
 rect 722 552 790 588
 rect 722 520 744 552
@@ -178,6 +187,8 @@ rect 1168 318 1190 350
 rect 1222 318 1236 350
 rect 1168 304 1236 318
 << ndiffc >>
+rect 204 480 236 512
+rect 204 304 236 336
 rect 140 110 172 142
 rect 242 110 274 142
 << pdiffc >>
@@ -215,9 +226,9 @@ rect 1640 968 1672 1000
 rect 578 588 610 620
 rect 578 520 610 552
 rect 744 588 776 620
-rect 916 614 948 646
-rect 1018 614 1050 646
-rect 1184 614 1216 646
+rect 946 614 978 646
+rect 1048 614 1080 646
+rect 1214 614 1246 646
 rect 744 520 776 552
 rect 582 318 614 350
 rect 748 318 780 350
@@ -340,16 +351,21 @@ rect 1589 1382 1618 1390
 rect 1528 1354 1618 1382
 rect 314 1270 340 1306
 rect 314 1120 340 1210
-rect 194 1080 340 1120
+rect 297 1106 357 1120
+rect 297 1074 311 1106
+rect 343 1074 357 1106
 rect 765 1104 825 1118
 rect 765 1080 779 1104
-rect 194 250 220 1080
+rect 297 1060 357 1074
 rect 750 1072 779 1080
 rect 811 1080 825 1104
 rect 811 1072 840 1080
 rect 750 1044 840 1072
 rect 1094 1014 1184 1050
 rect 1260 1014 1350 1050
+rect 247 772 307 786
+rect 247 740 261 772
+rect 293 740 307 772
 rect 750 750 840 954
 rect 922 918 1012 954
 rect 1094 918 1184 954
@@ -363,17 +379,22 @@ rect 1155 848 1169 880
 rect 1109 834 1169 848
 rect 1260 772 1350 954
 rect 1528 918 1618 954
-rect 632 710 894 750
-rect 980 710 1162 750
+rect 247 726 307 740
+rect 264 458 290 726
+rect 632 710 924 750
+rect 980 710 1192 750
 rect 1260 740 1289 772
 rect 1321 740 1350 772
 rect 1260 726 1350 740
 rect 632 660 722 710
-rect 804 660 894 710
-rect 1072 660 1162 710
-rect 804 564 894 600
-rect 1072 564 1162 600
+rect 804 660 924 710
+rect 1102 660 1192 710
+rect 804 564 924 600
+rect 1102 564 1192 600
+rect 154 358 190 458
+rect 250 400 290 458
 rect 632 444 722 480
+rect 250 358 286 400
 rect 636 364 726 400
 rect 802 364 892 400
 rect 968 364 1168 400
@@ -401,7 +422,9 @@ rect 194 60 220 96
 << polycont >>
 rect 951 1382 983 1414
 rect 1557 1382 1589 1414
+rect 311 1074 343 1106
 rect 779 1072 811 1104
+rect 261 740 293 772
 rect 994 836 1026 868
 rect 1123 848 1155 880
 rect 1289 740 1321 772
@@ -439,15 +462,26 @@ rect 937 1378 947 1418
 rect 987 1378 997 1418
 rect 937 1368 997 1378
 rect 868 1272 900 1308
-rect 246 1260 306 1266
-rect 246 1220 256 1260
-rect 296 1220 306 1260
-rect 246 1202 306 1220
+rect 198 1266 242 1270
+rect 198 1260 292 1266
+rect 198 1220 200 1260
+rect 240 1256 292 1260
+rect 240 1224 260 1256
+rect 240 1220 292 1224
+rect 198 1214 292 1220
 rect 362 1256 394 1266
 rect 464 1257 496 1268
 rect 394 1225 464 1256
 rect 394 1224 496 1225
 rect 362 1214 394 1224
+rect 198 1210 242 1214
+rect 350 1110 410 1112
+rect 350 1106 360 1110
+rect 301 1074 311 1106
+rect 343 1074 360 1106
+rect 350 1070 360 1074
+rect 400 1070 410 1110
+rect 350 1068 410 1070
 rect 464 800 496 1224
 rect 868 1204 900 1240
 rect 765 1140 825 1142
@@ -473,9 +507,10 @@ rect 1034 1204 1066 1240
 rect 1034 1136 1066 1172
 rect 1034 1068 1066 1104
 rect 1034 1000 1066 1036
-rect 902 880 962 882
-rect 902 840 912 880
-rect 952 868 962 880
+rect 932 880 992 882
+rect 932 868 942 880
+rect 902 840 942 868
+rect 982 868 992 880
 rect 1034 868 1066 968
 rect 1206 1000 1238 1468
 rect 1474 1340 1506 1468
@@ -499,7 +534,7 @@ rect 1206 958 1238 968
 rect 1372 1000 1404 1010
 rect 1176 888 1236 890
 rect 1176 880 1186 888
-rect 952 840 994 868
+rect 982 840 994 868
 rect 902 836 994 840
 rect 1026 836 1066 868
 rect 1113 848 1123 880
@@ -514,34 +549,47 @@ rect 1640 958 1672 968
 rect 1226 848 1404 880
 rect 1176 846 1236 848
 rect 0 772 1920 800
-rect 0 740 1289 772
+rect 0 740 261 772
+rect 293 740 1289 772
 rect 1321 740 1920 772
 rect 0 712 1920 740
-rect 902 650 962 656
+rect 932 650 992 656
 rect 578 620 610 630
 rect 568 548 578 592
 rect 744 620 776 630
 rect 610 590 628 592
 rect 618 550 628 590
 rect 610 548 628 550
-rect 902 610 912 650
-rect 952 610 962 650
-rect 902 588 962 610
-rect 1004 650 1064 656
-rect 1004 610 1014 650
-rect 1054 610 1064 650
-rect 1004 588 1064 610
-rect 1184 646 1216 656
+rect 932 610 942 650
+rect 982 610 992 650
+rect 932 588 992 610
+rect 1034 650 1094 656
+rect 1034 610 1044 650
+rect 1084 610 1094 650
+rect 1034 588 1094 610
+rect 1214 646 1246 656
 rect 744 552 776 588
+rect 194 480 204 512
+rect 236 480 246 512
 rect 578 510 610 520
+rect 78 420 122 430
+rect 78 380 80 420
+rect 120 416 122 420
+rect 194 416 246 480
 rect 744 448 776 520
 rect 726 446 786 448
 rect 726 442 736 446
+rect 120 384 246 416
+rect 120 380 122 384
+rect 78 370 122 380
+rect 194 336 246 384
+rect 194 304 204 336
+rect 236 304 246 336
 rect 582 410 736 442
 rect 582 350 614 410
 rect 726 406 736 410
 rect 776 442 786 446
-rect 1184 442 1216 614
+rect 1214 442 1246 614
 rect 776 410 1329 442
 rect 776 406 786 410
 rect 726 404 786 406
@@ -558,10 +606,10 @@ rect 1297 355 1329 410
 rect 1297 313 1329 323
 rect 1380 256 1412 712
 rect 350 240 410 242
-rect 110 236 360 240
-rect 110 204 191 236
+rect 181 236 360 240
+rect 181 204 191 236
 rect 223 204 360 236
-rect 110 200 360 204
+rect 181 200 360 204
 rect 400 200 410 240
 rect 655 224 665 256
 rect 697 224 780 256
@@ -570,11 +618,15 @@ rect 863 224 946 256
 rect 1042 224 1052 256
 rect 1084 224 1412 256
 rect 350 198 410 200
-rect 126 146 186 164
-rect 126 106 136 146
-rect 176 106 186 146
-rect 126 100 186 106
+rect 78 152 122 156
+rect 78 146 172 152
+rect 78 106 80 146
+rect 120 142 172 146
+rect 120 110 140 142
+rect 120 106 172 110
+rect 78 100 172 106
 rect 242 142 274 152
+rect 78 96 122 100
 rect 242 44 274 110
 rect 0 16 1920 44
 rect 0 -16 32 16
@@ -605,17 +657,14 @@ rect 947 1382 951 1414
 rect 951 1382 983 1414
 rect 983 1382 987 1414
 rect 947 1378 987 1382
-rect 256 1256 296 1260
-rect 256 1224 260 1256
-rect 260 1224 292 1256
-rect 292 1224 296 1256
-rect 256 1220 296 1224
+rect 200 1220 240 1260
+rect 360 1070 400 1110
 rect 775 1104 815 1140
 rect 775 1100 779 1104
 rect 779 1100 811 1104
 rect 811 1100 815 1104
 rect 578 968 618 1008
-rect 912 840 952 880
+rect 942 840 982 880
 rect 1553 1414 1593 1418
 rect 1553 1382 1557 1414
 rect 1557 1382 1589 1414
@@ -632,16 +681,17 @@ rect 610 588 618 590
 rect 578 552 618 588
 rect 578 550 610 552
 rect 610 550 618 552
-rect 912 646 952 650
-rect 912 614 916 646
-rect 916 614 948 646
-rect 948 614 952 646
-rect 912 610 952 614
-rect 1014 646 1054 650
-rect 1014 614 1018 646
-rect 1018 614 1050 646
-rect 1050 614 1054 646
-rect 1014 610 1054 614
+rect 942 646 982 650
+rect 942 614 946 646
+rect 946 614 978 646
+rect 978 614 982 646
+rect 942 610 982 614
+rect 1044 646 1084 650
+rect 1044 614 1048 646
+rect 1048 614 1080 646
+rect 1080 614 1084 646
+rect 1044 610 1084 614
+rect 80 380 120 420
 rect 736 406 776 446
 rect 1186 350 1226 354
 rect 1186 318 1190 350
@@ -649,48 +699,51 @@ rect 1190 318 1222 350
 rect 1222 318 1226 350
 rect 1186 314 1226 318
 rect 360 200 400 240
-rect 136 142 176 146
-rect 136 110 140 142
-rect 140 110 172 142
-rect 172 110 176 142
-rect 136 106 176 110
+rect 80 106 120 146
 << metal2 >>
-rect 945 1418 989 1428
-rect 945 1378 947 1418
+rect 945 1420 989 1428
+rect 78 1418 989 1420
+rect 78 1378 947 1418
 rect 987 1378 989 1418
-rect 945 1322 989 1378
-rect 134 1278 989 1322
+rect 78 1376 989 1378
+rect 78 420 122 1376
+rect 198 1260 242 1376
+rect 945 1368 989 1376
 rect 1551 1418 1595 1428
 rect 1551 1378 1553 1418
 rect 1593 1378 1595 1418
-rect 134 146 178 1278
-rect 254 1260 298 1278
-rect 254 1220 256 1260
-rect 296 1220 298 1260
-rect 1551 1232 1595 1378
-rect 254 1210 298 1220
-rect 358 1188 1595 1232
-rect 358 240 402 1188
+rect 1551 1282 1595 1378
+rect 198 1220 200 1260
+rect 240 1220 242 1260
+rect 198 1210 242 1220
+rect 358 1238 1595 1282
+rect 78 380 80 420
+rect 120 380 122 420
+rect 78 146 122 380
+rect 358 1110 402 1238
+rect 358 1070 360 1110
+rect 400 1070 402 1110
 rect 765 1140 1686 1142
 rect 765 1100 775 1140
 rect 815 1100 1636 1140
 rect 1676 1100 1686 1140
 rect 765 1098 1686 1100
+rect 358 240 402 1070
 rect 576 1008 620 1018
 rect 576 968 578 1008
 rect 618 968 620 1008
 rect 576 590 620 968
-rect 910 880 954 890
-rect 910 840 912 880
-rect 952 840 954 880
-rect 910 650 954 840
-rect 910 610 912 650
-rect 952 610 954 650
-rect 910 600 954 610
-rect 1012 650 1056 1098
-rect 1012 610 1014 650
-rect 1054 610 1056 650
-rect 1012 600 1056 610
+rect 940 880 984 890
+rect 940 840 942 880
+rect 982 840 984 880
+rect 940 650 984 840
+rect 940 610 942 650
+rect 982 610 984 650
+rect 940 600 984 610
+rect 1042 650 1086 1098
+rect 1042 610 1044 650
+rect 1084 610 1086 650
+rect 1042 600 1086 610
 rect 1184 888 1228 898
 rect 1184 848 1186 888
 rect 1226 848 1228 888
@@ -708,9 +761,9 @@ rect 1184 354 1228 848
 rect 1184 314 1186 354
 rect 1226 314 1228 354
 rect 1184 304 1228 314
-rect 134 106 136 146
-rect 176 106 178 146
-rect 134 96 178 106
+rect 78 106 80 146
+rect 120 106 122 146
+rect 78 96 122 106
 << labels >>
 rlabel metal1 0 -44 1920 44 0 VSS
 port 5 nsew ground bidirectional
@@ -718,13 +771,13 @@ rlabel metal1 0 1468 1920 1556 0 VSS
 port 5 nsew ground bidirectional
 rlabel metal1 0 712 1920 800 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 110 200 410 240 0 A
+rlabel metal1 181 200 410 240 0 A
 port 1 nsew signal input
 rlabel metal1 540 968 728 1008 0 Y
 port 2 nsew signal output
 rlabel metal2 726 160 786 596 0 VDDIO
 port 4 nsew power bidirectional
-rlabel via1 156 126 156 126 0 AN
+rlabel via1 100 126 100 126 0 AN
 rlabel metal1 1050 852 1050 852 0 Q
 rlabel polycont 795 1088 795 1088 0 QB
 rlabel metal1 1388 900 1388 900 0 VDDOFF

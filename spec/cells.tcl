@@ -26,7 +26,7 @@ namespace eval cells {
                 A {power VDD ground VSS}
                 Y {power VDDIO ground VSS function A}
             }
-            shifter {type LH data A input {1.08 1.32} output {3.00 3.60}}
+            shifter {type LH data A input {1.08 1.22} output {3.00 3.60}}
         }
     }
 }
