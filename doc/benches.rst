@@ -8,7 +8,8 @@ conditions on the CDL before a layout exists.
 Stress
 ------
 
-``stress_CELL`` (``tcl/stress.tcl``) reads ``$SIGNOFF_NETLIST`` and follows every sg13_lv and
+``stress_CELL`` (``tcl/stress.tcl -cell CELL``, LS_STK_1 when no cell is named) reads
+``$SIGNOFF_NETLIST`` and follows every sg13_lv and
 sg13_hv device with its drain, gate, source and bulk nets. Parallel fingers (same model, gate, bulk
 and length, and the same drain and source in either order) are folded into one device. The device
 takes the name of the schematic device with the same model, nets and length, and its fingers are
@@ -23,18 +24,22 @@ figure                        value
 ``vgs``, ``vgd``, ``vds``     largest \|Vgs\|, \|Vgd\| and \|Vds\| of a thin device
 ``vgb``                       largest \|Vgb\| of a thin device
 ``hv_vgs``, ``hv_vgd``,       largest \|Vgs\|, \|Vgd\| and \|Vds\| of a thick device, printed
-``hv_vds``                    only when the cell has one
+``hv_vds``                    when the netlist has one
 ``devices``                   number of thin devices after folding
 ============================  ==========================================================
 
 The bench exits non-zero when a simulation fails, a measure is missing, the netlist is missing,
-empty or unreadable, a device's nets are not found, or ``$SIGNOFF_VDD`` or ``$SIGNOFF_VDDH`` is not
-set.
+empty or unreadable, the cell's subcircuit has other ports than its schematic, a device's nets are
+not found, ``$SIGNOFF_VDD`` or the upper supply is not set, or the schematic has thick devices and
+no thick device gives a value. The upper supply is ``$SIGNOFF_VDDH`` for LS_STK_1 and
+``$SIGNOFF_VDDIO`` for LS_UP_HV_1.
 
 The decks come from the deck writer of the schematic study, with the models, temperature and
-parameters of ``$SIGNOFF_HEADER`` and the corner's VDD and VDDH. The runs are the study's edge,
-ramp, wake and start cases. Each edge case drives A through every input vector and every
-single-input edge at one of these transitions (0 to 100 %) and loads:
+parameters of ``$SIGNOFF_HEADER`` and the corner's VDD and upper supply. Each cell's ports, upper
+supply and cases are kept in its profile in ``tcl/study.tcl``. LS_STK_1 runs the study's edge,
+ramp, wake and start cases, and LS_UP_HV_1 runs the cases of its own section below. Each edge case
+drives A through every input vector and every single-input edge at one of these transitions (0 to
+100 %) and loads:
 
 ==============  ==============  ============================
 transition      load            reason
@@ -44,10 +49,10 @@ transition      load            reason
 2.5 ns          1 fF, 0.3 pF    slowest edge of the Liberty grid
 ==============  ==============  ============================
 
-The ramp cases raise VDD and VDDH together from zero in 1 us with A held low or high. The wake
-cases start both supplies at half their value and raise them in 0.5 us, and the start cases raise
-them from zero in 1 us, with XA or XB (the drains of MP2A and MP2B) started high at either input
-level. The study's hold and leakage cases are not part of the bench.
+The ramp cases of LS_STK_1 raise VDD and VDDH together from zero in 1 us with A held low or
+high. The wake cases start both supplies at half their value and raise them in 0.5 us, and the
+start cases raise them from zero in 1 us, with XA or XB (the drains of MP2A and MP2B) started high
+at either input level. The study's hold and leakage cases are not part of the bench.
 
 Each run keeps its deck, log and ``values.txt`` (every pair of every device) in its own folder
 under ``$SIGNOFF_DIR``. ``devices.txt`` there lists each device with its nets and fingers, and
@@ -73,3 +78,97 @@ Power-up
 ``powerup_LS_STK_1`` ramps VDD and VDDH from zero with A held low on one instance and high on
 another, each latch started in the state opposite to its input, and prints the number of outputs
 that do not equal A after the ramp as ``wrong_outputs``.
+
+LS_UP_HV_1
+----------
+
+LS_UP_HV_1 has a stress, a leakage and a supply-order bench. Its upper supply is VDDIO, which
+signoff gives to the decks as the parameter ``vddio`` (3.30 V at typ_1p20V_25C and 3.00 V at
+slow_1p08V_125C).
+
+Stress cases
+~~~~~~~~~~~~
+
+``stress_LS_UP_HV_1`` runs ``tclsh tcl/stress.tcl -cell LS_UP_HV_1``. MN0 and MP0 are the thin
+devices and give ``vgs``, ``vgd``, ``vds``, ``vgb`` and ``devices``, and the eleven thick devices
+give ``hv_vgs``, ``hv_vgd`` and ``hv_vds``. The bench runs the six edge cases of the table above
+and these supply cases, each with A held low (``_a0``) or tied to VDD (``_a1``) and 20 fF on Y:
+
+===============  ======================================================================
+case             supplies
+===============  ======================================================================
+ramp_*           VDD and VDDIO together from zero in 1 us from 0.1 us, held 1 us, down
+                 in 1 us
+order_vdd_*      VDD up at 0.1 to 1.1 us, VDDIO up at 2.1 to 3.1 us, VDDIO down at 4.1 to
+                 5.1 us, VDD down at 6.1 to 7.1 us
+order_upper_*    VDDIO up at 0.1 to 1.1 us, VDD up at 2.1 to 3.1 us, VDD removed at 4.1 to
+                 5.1 us while VDDIO stays, VDDIO down at 6.1 to 7.1 us
+===============  ======================================================================
+
+The latch is not forced by ``.ic``. With VDDIO first the VDD sense holds Q low until VDD arrives,
+so order_upper_a1 flips the latch from the state opposite to A. The supply cases run with a
+100 ps step. On the schematic at typ, a 1 ns step raised the largest |Vgd| of MN3 in
+order_upper_a1 by 42 mV, and a 50 ps step moved it by 1.2 mV.
+
+Leakage of LS_UP_HV_1
+~~~~~~~~~~~~~~~~~~~~~
+
+``leak_LS_UP_HV_1`` (``bench/leak_LS_UP_HV_1.sp``) holds four instances with both supplies up, two
+with A low and two with A high. In each pair one instance starts with the latch (Q and QB) at the
+state of A and the other opposite to it. One operating point prints ``vdd_na`` and ``vddio_na``
+for every instance, and an ``echo`` line with Q, QB, VDDOFF and Y. Two more instances have VDD at
+0 V and VDDIO up, started with Q low and with Q high. Their currents are echoed for the datasheet
+and "Supplies and power-up" and are not judged.
+
+While VDD is present, nearly all of ``vddio_na`` flows through the VDD sense (MP4, MP5, MP6 and
+MN4). In a copy of the schematic with a 0 V source in series with MP4, the sense drew 2.743 nA of
+the 2.744 nA from VDDIO at typ and 5.699 nA of the 5.747 nA at slow.
+
+Supply order
+~~~~~~~~~~~~
+
+``order_LS_UP_HV_1`` (``bench/order_LS_UP_HV_1.sp``) prints ``wrong_outputs``, the number of
+cases in which Y rises above 0.1 x VDDIO (the low limit of Y in the cell's ``levels``) while VDD is
+at 0 V and VDDIO is up or rising. Each supply ramps in 10 us, A is held low or tied to VDD, and Y
+carries 20 fF.
+
+===================  ====================================================  ====================
+case                 supplies                                              Y judged
+===================  ====================================================  ====================
+ramp                 VDDIO up at 1 to 11 us, VDD at 0 V                    0 to 60 us
+upper_a0, upper_a1   VDDIO up at 1 to 11 us, VDD up at 20 to 30 us and     0 to 20 us and
+                     down at 40 to 50 us                                   50 to 60 us
+lower_a0, lower_a1   VDD up at 1 to 11 us and down at 40 to 50 us, VDDIO   50 to 60 us
+                     up at 20 to 30 us
+held_q0, held_q1     VDDIO up, VDD at 0 V, started with Q low or Q high    operating point
+                     (``.nodeset``)
+===================  ====================================================  ====================
+
+The held cases are answered by an operating point, because a latch that keeps Q high settles
+there, and the others by one transient with a 20 ns step. The deck takes about 10 s a corner.
+It also echoes Y with both supplies up and A high, and prints each case's highest Y under its own
+name. On a copy of the schematic without MN5 at typ, the deck counts 3 (held_q1, upper_a1 and
+lower_a1), so a latch that keeps Y high while VDD is absent is seen.
+
+Check against a plain deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/stress_check_LS_UP_HV_1.sp`` runs the schematic at typ with 50 ps edges and 20 fF, as
+edge_50p_20f does, and takes seven pairs of thick devices by ``meas tran ... max`` of vectors that
+it forms from the saved node voltages after the run, in place of the bench's behavioural sources.
+``tests/stress.test`` runs it beside the bench, holds each pair within 1 mV of the bench's value
+and holds the deck's subcircuit equal to the schematic. On 2026-12-20
+(``tclsh tests/stress.test -match hv-check*``) the two agreed to the last digit that the bench
+prints:
+
+======  =====  =========  ==========
+device  pair   bench (V)  plain (V)
+======  =====  =========  ==========
+MP1     vgs    3.7693     3.769316
+MP1     vgd    3.6612     3.661176
+MP2     vds    3.7693     3.769316
+MN2     vds    3.4088     3.408841
+MN3     vgd    3.6300     3.630048
+MP3     vds    3.3273     3.327309
+MP6     vds    2.2117     2.211651
+======  =====  =========  ==========

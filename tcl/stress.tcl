@@ -1,35 +1,51 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tcl/stress.tcl ?-cases LIST?
+# usage: tclsh tcl/stress.tcl ?-cell NAME? ?-cases LIST?
 
 source [file join [file dirname [file normalize [info script]]] study.tcl]
 
 namespace eval stress {
-    variable cdl [file join $study::root cdl $study::cell.cdl]
-    variable kinds {edge ramp wake start}
+    variable cdl
+    variable kinds {
+        LS_STK_1   {edge ramp wake start}
+        LS_UP_HV_1 {edge ramp order}
+    }
     variable thick {sg13_hv_nmos sg13_hv_pmos}
-    variable settings {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDH}
+    variable settings {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD}
+
+    proc select {cell} {
+        variable cdl
+        variable kinds
+        if {![dict exists $kinds $cell]} {
+            error "no stress cases for cell $cell ([join [dict keys $kinds] {, }])"
+        }
+        study::use_cell $cell
+        set cdl [file join $study::root cdl $cell.cdl]
+    }
+    select LS_STK_1
 
     proc stress_cases {} {
         variable kinds
         set names {}
         dict for {name spec} $study::cases {
-            if {[dict get $spec kind] in $kinds} {
+            if {[dict get $spec kind] in [dict get $kinds $study::cell]} {
                 lappend names $name
             }
         }
         return $names
     }
 
+    # the upper supply's variable follows the cell (SIGNOFF_VDDH or SIGNOFF_VDDIO)
     proc environment {} {
         variable settings
+        set upper SIGNOFF_$study::upper
         set values {}
-        foreach name $settings {
+        foreach name [concat $settings $upper] {
             if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
                 error "$name is not set"
             }
             dict set values $name [string trim $::env($name)]
         }
-        foreach name {SIGNOFF_VDD SIGNOFF_VDDH} {
+        foreach name [list SIGNOFF_VDD $upper] {
             set value [dict get $values $name]
             if {![string is double -strict $value] || $value <= 0} {
                 error "$name is '$value', not a supply voltage"
@@ -209,15 +225,19 @@ namespace eval stress {
     }
 
     proc main {argv} {
-        set options [dict create -cases [stress_cases]]
+        set options [dict create -cell LS_STK_1]
         if {[llength $argv] % 2} {
-            error "usage: stress.tcl ?-cases LIST?"
+            error "usage: stress.tcl ?-cell NAME? ?-cases LIST?"
         }
         foreach {key value} $argv {
-            if {![dict exists $options $key]} {
+            if {$key ni {-cell -cases}} {
                 error "unknown option $key"
             }
             dict set options $key $value
+        }
+        select [dict get $options -cell]
+        if {![dict exists $options -cases]} {
+            dict set options -cases [stress_cases]
         }
         set run_cases [dict get $options -cases]
         if {![llength $run_cases]} {
@@ -241,10 +261,12 @@ namespace eval stress {
         set schematic [study::read_cdl $cdl]
         set devices [find_devices $netlist $schematic]
         set latch {}
-        foreach thesis {P2A P2B} {
+        foreach thesis $study::latch_devices {
             dict set latch $thesis [study::latch_node $schematic $thesis]
         }
-        set conditions [dict create vdd [dict get $settings SIGNOFF_VDD] vddh [dict get $settings SIGNOFF_VDDH] \
+        set rail [string tolower $study::upper]
+        set conditions [dict create vdd [dict get $settings SIGNOFF_VDD] \
+            $rail [dict get $settings SIGNOFF_$study::upper] \
             header [list ".include $header"] latch $latch checks 0 \
             label [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "signoff"}]]
         lassign [measured $devices] elements owners
@@ -297,6 +319,19 @@ namespace eval stress {
         foreach figure {vgs vgd vds vgb} {
             if {![dict exists $result $figure]} {
                 error "no thin-oxide device has a $figure value"
+            }
+        }
+        set thick_devices 0
+        foreach device $schematic {
+            if {[thick $device]} {
+                incr thick_devices
+            }
+        }
+        if {$thick_devices} {
+            foreach figure {hv_vgs hv_vgd hv_vds} {
+                if {![dict exists $result $figure]} {
+                    error "no thick-oxide device has a [string range $figure 3 end] value"
+                }
             }
         }
         set thin 0

@@ -3,9 +3,19 @@
 
 namespace eval study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable cell LS_STK_1
-    variable ports {A Y VDD VDDH VSS}
     variable jobs 2
+
+    # cells: ports, upper supply, ground of the output swing, judged models, latch devices
+    variable profiles {
+        LS_STK_1 {
+            ports {A Y VDD VDDH VSS} upper VDDH ground VDD
+            models {sg13_lv_nmos sg13_lv_pmos} latch {P2A P2B}
+        }
+        LS_UP_HV_1 {
+            ports {A Y VDD VDDIO VSS} upper VDDIO ground VSS
+            models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} latch {}
+        }
+    }
 
     # corner: models, VDD, temperature, stress margin. The specification's two corners, then every
     # model corner at both temperature ends, at the stated maximum supply unless -vdd is given.
@@ -49,6 +59,38 @@ namespace eval study {
         leak            {kind leak}
     }
     variable base_cases {edge_50p_20f edge_1n_20f ramp_a0 ramp_a1}
+
+    # the thick-oxide shifter takes the edges and ramps, and each supply first
+    variable cell_cases [dict create LS_STK_1 $cases]
+    dict set cell_cases LS_UP_HV_1 [dict merge \
+        [dict filter $cases script {name spec} {expr {[dict get $spec kind] in {edge ramp}}}] {
+            order_vdd_a0    {kind order a 0 first vdd}
+            order_vdd_a1    {kind order a 1 first vdd}
+            order_upper_a0  {kind order a 0 first upper}
+            order_upper_a1  {kind order a 1 first upper}
+        }]
+
+    proc use_cell {name} {
+        variable profiles
+        variable cell_cases
+        variable cell
+        variable ports
+        variable upper
+        variable ground
+        variable models
+        variable latch_devices
+        variable cases
+        if {![dict exists $profiles $name]} {
+            error "no profile for cell $name ([join [dict keys $profiles] {, }])"
+        }
+        set cell $name
+        foreach key {ports upper ground models} {
+            set $key [dict get $profiles $name $key]
+        }
+        set latch_devices [dict get $profiles $name latch]
+        set cases [dict get $cell_cases $name]
+    }
+    use_cell LS_STK_1
 
     # edge timing: A rises at 5 ns and every 40 ns after, falls 20 ns after each rise
     variable edge_times {5e-9 25e-9 45e-9 65e-9}
@@ -98,6 +140,7 @@ namespace eval study {
 
     proc read_cdl {path} {
         variable cell
+        variable models
         set lines [logical_lines $path]
 
         set inside 0
@@ -123,8 +166,8 @@ namespace eval study {
                 error "$path: unsupported line in $cell: $line"
             }
             lassign $words name drain gate source bulk model
-            if {$model ni {sg13_lv_nmos sg13_lv_pmos}} {
-                error "$path: $name is $model, only sg13_lv_nmos and sg13_lv_pmos are judged"
+            if {$model ni $models} {
+                error "$path: $name is $model, only [join [lrange $models 0 end-1] {, }] and [lindex $models end] are judged"
             }
             set nets [list $drain $gate $source $bulk]
             lappend devices [dict create name $name owner $name model $model \
@@ -429,18 +472,19 @@ namespace eval study {
     }
 
     proc latch_node {devices thesis} {
+        variable upper
         foreach device $devices {
             if {[string match -nocase "*$thesis" [dict get $device owner]]} {
                 set nets [dict get $device nets]
                 set nodes [dict get $device nodes]
                 foreach terminal {0 2} {
-                    if {![string equal -nocase [lindex $nets $terminal] VDDH]} {
+                    if {![string equal -nocase [lindex $nets $terminal] $upper]} {
                         return [node [lindex $nodes $terminal]]
                     }
                 }
             }
         }
-        error "no $thesis device with a drain off VDDH"
+        error "no $thesis device with a drain off $upper"
     }
 
     # models, temperature and supplies of a study corner
@@ -462,16 +506,24 @@ namespace eval study {
     }
 
     # returns deck text and the names the log must hold
-    # conditions: label, vdd, vddh, header lines, and optionally latch nodes and checks 0
+    # conditions: label, vdd, the upper supply (vddh or vddio), header lines, and optionally latch
+    # nodes and checks 0
     # subckt is the extracted cell's text, empty for the schematic
     proc deck {devices case conditions {subckt ""}} {
         variable cases
         variable edge_times
         variable edge_stop
         variable cell
+        variable ports
+        variable upper
+        variable ground
 
         set vdd [dict get $conditions vdd]
-        set vddh [dict get $conditions vddh]
+        set rail [string tolower $upper]
+        if {![dict exists $conditions $rail]} {
+            error "no $rail among the conditions"
+        }
+        set top [dict get $conditions $rail]
         set checks [expr {![dict exists $conditions checks] || [dict get $conditions checks]}]
         if {![dict exists $cases $case]} {
             error "unknown case $case"
@@ -487,7 +539,7 @@ namespace eval study {
             set subckt [subckt_text $devices]
         }
         lappend text $subckt
-        lappend text "x1 a y vdd vddh vss $cell"
+        lappend text "x1 [string tolower $ports] $cell"
         lappend text "vvss vss 0 0"
 
         lassign [measures $devices] meas names zero
@@ -505,12 +557,13 @@ namespace eval study {
                     lappend points [expr {$time + $slew}] [expr {$level * $vdd}]
                 }
                 lappend text "vvdd vdd 0 $vdd"
-                lappend text "vvddh vddh 0 $vddh"
+                lappend text "v$rail $rail 0 $top"
                 lappend text "va a 0 [pwl $points]"
                 lappend text "cload y 0 $load"
                 lappend text ".tran 5p $edge_stop"
                 set half [expr {$vdd / 2.0}]
-                set middle [expr {1.5 * $vdd}]
+                set bottom [expr {$ground eq "VDD" ? $vdd : 0.0}]
+                set middle [expr {($bottom + $top) / 2.0}]
                 lappend extra ".meas tran delay_rise trig v(a) val=$half rise=2 targ v(y) val=$middle rise=2"
                 lappend extra ".meas tran delay_fall trig v(a) val=$half fall=2 targ v(y) val=$middle fall=2"
                 set level 0
@@ -550,7 +603,7 @@ namespace eval study {
                         set start 1
                     }
                 }
-                foreach {source net scale} [list vvdd vdd $vdd vvddh vddh $vddh va a [expr {$a * $vdd}]] {
+                foreach {source net scale} [list vvdd vdd $vdd v$rail $rail $top va a [expr {$a * $vdd}]] {
                     set points {}
                     foreach {time fraction} $shape {
                         lappend points $time [expr {$fraction * $scale}]
@@ -574,13 +627,42 @@ namespace eval study {
                     if {$kind eq "start"} {
                         lappend text ".ic v($high)=0.3 v($low)=0"
                     } else {
-                        lappend text ".ic v($high)=[expr {$start * $vddh}] v($low)=[expr {$start * $vdd}]"
+                        lappend text ".ic v($high)=[expr {$start * $top}] v($low)=[expr {$start * $vdd}]"
                     }
                 }
             }
+            order {
+                # the second supply comes up 1 us after the first and goes down first, so with
+                # the upper supply first VDD is removed while it stays
+                set a [dict get $spec a]
+                set early {0 0 1e-7 0 1.1e-6 1 6.1e-6 1 7.1e-6 0 7.3e-6 0}
+                set late {0 0 2.1e-6 0 3.1e-6 1 4.1e-6 1 5.1e-6 0 7.3e-6 0}
+                switch -- [dict get $spec first] {
+                    vdd {
+                        set shapes [list $early $late]
+                    }
+                    upper {
+                        set shapes [list $late $early]
+                    }
+                    default {
+                        error "case $case: first is '[dict get $spec first]', not vdd or upper"
+                    }
+                }
+                lassign $shapes vdd_shape upper_shape
+                foreach {source net shape scale} [list vvdd vdd $vdd_shape $vdd v$rail $rail $upper_shape $top \
+                    va a $vdd_shape [expr {$a * $vdd}]] {
+                    set points {}
+                    foreach {time fraction} $shape {
+                        lappend points $time [expr {$fraction * $scale}]
+                    }
+                    lappend text "$source $net 0 [pwl $points]"
+                }
+                lappend text "cload y 0 20f"
+                lappend text ".tran 100p 7.3e-6"
+            }
             leak {
                 lappend text "vvdd vdd 0 $vdd"
-                lappend text "vvddh vddh 0 $vddh"
+                lappend text "v$rail $rail 0 $top"
                 lappend text "va a 0 0"
                 lappend text ".options gmin=1e-18"
                 lappend text ".dc va 0 $vdd $vdd"
@@ -589,7 +671,7 @@ namespace eval study {
                 set zero {}
                 foreach {name at} [list 0 0 1 $vdd] {
                     lappend extra ".meas dc leak_vdd_a$name find i(vvdd) at=$at"
-                    lappend extra ".meas dc leak_vddh_a$name find i(vvddh) at=$at"
+                    lappend extra ".meas dc leak_${rail}_a$name find i(v$rail) at=$at"
                 }
             }
             default {

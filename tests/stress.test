@@ -14,14 +14,14 @@ proc case {name} {
 }
 
 # runs the bench in its own folder and returns its exit status, figures, worst devices and errors
-proc bench {name settings {bench_cases edge_50p_20f}} {
+proc bench {name settings {bench_cases edge_50p_20f} {options {}}} {
     global root runs
     set folder [file join $runs $name]
     file delete -force $folder $folder.err
     file mkdir $runs
 
     set command [list env]
-    foreach variable $stress::settings {
+    foreach variable [concat $stress::settings SIGNOFF_VDDH SIGNOFF_VDDIO] {
         lappend command -u $variable
     }
     set settings [dict merge [dict create SIGNOFF_NETLIST [case vgs_first.spice] \
@@ -32,7 +32,7 @@ proc bench {name settings {bench_cases edge_50p_20f}} {
             lappend command $variable=$value
         }
     }
-    lappend command [info nameofexecutable] [file join $root tcl stress.tcl] -cases $bench_cases
+    lappend command [info nameofexecutable] [file join $root tcl stress.tcl] {*}$options -cases $bench_cases
     set status [catch {exec {*}$command 2> $folder.err} output]
 
     set handle [open $folder.err r]
@@ -48,6 +48,12 @@ proc bench {name settings {bench_cases edge_50p_20f}} {
         }
     }
     return [dict create status $status figures $figures worst $worst errors $errors folder $folder]
+}
+
+# the thick-oxide shifter, with dividers from VDDIO at 4.0 V so that a pair can pass 3.63 V
+proc hv_bench {name settings {bench_cases edge_50p_20f}} {
+    set settings [dict merge [dict create SIGNOFF_NETLIST [case hv_vgs_first.spice] SIGNOFF_VDDIO 4.0] $settings]
+    bench $name $settings $bench_cases {-cell LS_UP_HV_1}
 }
 
 # gating pairs over the limit in the maxima the bench keeps
@@ -156,6 +162,140 @@ foreach {name settings pattern} [list \
         list [dict get $result status] [dict get $result figures] [dict get $result errors]
     } -match glob -result [list 1 {} $pattern]
 }
+
+# thick-oxide shifter
+
+set hv_limit 3.63
+
+test hv-cases {the thick-oxide shifter runs every edge and ramp and both supply orders} -body {
+    stress::select LS_UP_HV_1
+    set names [stress::stress_cases]
+    set kinds [lsort -unique [lmap case $names {dict get $study::cases $case kind}]]
+    stress::select LS_STK_1
+    list [llength $names] $kinds [lsearch -all -inline $names order_*] [llength [stress::stress_cases]]
+} -result {12 {edge order ramp} {order_vdd_a0 order_vdd_a1 order_upper_a0 order_upper_a1} 16}
+
+test hv-schematic {the schematic's thick devices are read with its thin ones} -body {
+    stress::select LS_UP_HV_1
+    set devices [study::read_cdl $stress::cdl]
+    stress::select LS_STK_1
+    set count 0
+    foreach device $devices {
+        incr count [stress::thick $device]
+    }
+    list [llength $devices] $count
+} -result {13 11}
+
+proc hv_over {name pair} {
+    global hv_limit limit
+    set result [hv_bench $name [dict create SIGNOFF_NETLIST [case $name.spice]]]
+    set figures [dict get $result figures]
+    set others {}
+    foreach other {hv_vgs hv_vgd hv_vds} {
+        if {$other ne $pair} {
+            lappend others [expr {[dict get $figures $other] <= $hv_limit}]
+        }
+    }
+    list [dict get $result status] [dict get $figures devices] \
+        [expr {[dict get $figures $pair] > $hv_limit && [dict get $figures $pair] <= $hv_limit + 0.011}] \
+        [dict get $result worst $pair] $others \
+        [lmap thin {vgs vgd vds vgb} {expr {[dict get $figures $thin] <= $limit}}] [over $result]
+}
+
+foreach pair {vgs vgd vds} {
+    foreach order {first last} {
+        test hv-over-$pair-$order "the one thick device 10 mV over in $pair is reported as hv_$pair when it comes $order" -body {
+            hv_over hv_${pair}_$order hv_$pair
+        } -result {0 1 1 XOVER {1 1} {1 1 1 1} 0}
+    }
+}
+
+test hv-limit-exact {a thick device exactly at the limit prints the limit itself} -body {
+    set result [hv_bench hv_at_limit [dict create SIGNOFF_NETLIST [case hv_at_limit.spice]]]
+    set figures [dict get $result figures]
+    list [dict get $result status] [dict get $figures hv_vgs] [dict get $figures hv_vgd] \
+        [dict get $result worst hv_vgs] [dict get $result worst hv_vgd]
+} -result {0 3.630000 3.630000 XEXACT XEXACTD}
+
+foreach {name settings options pattern} [list \
+    vddio-missing [dict create SIGNOFF_VDDIO - SIGNOFF_VDDH 2.4] {-cell LS_UP_HV_1} {*SIGNOFF_VDDIO is not set} \
+    vddio-garbled [dict create SIGNOFF_VDDIO 3.3V] {-cell LS_UP_HV_1} {*SIGNOFF_VDDIO is '3.3V', not a supply voltage} \
+    stacked-ports [dict create SIGNOFF_NETLIST [case hv_vddh_ports.spice]] {-cell LS_UP_HV_1} \
+        {*LS_UP_HV_1 has pins 'A Y VDD VDDH VSS', expected 'A Y VDD VDDIO VSS'} \
+    stacked-netlist [dict create SIGNOFF_NETLIST [case vgs_first.spice]] {-cell LS_UP_HV_1} {*no .SUBCKT LS_UP_HV_1} \
+    thick-netlist [dict create SIGNOFF_NETLIST [case hv_vgs_first.spice]] {} {*no .SUBCKT LS_STK_1} \
+    no-thick [dict create SIGNOFF_NETLIST [case hv_thin_only.spice]] {-cell LS_UP_HV_1} \
+        {*no thick-oxide device has a vgs value} \
+    cell-unknown {} {-cell LS_DN_HV_9} {stress: no stress cases for cell LS_DN_HV_9 *} \
+    cell-case [dict create SIGNOFF_VDDIO 4.0] {-cell LS_UP_HV_1} {stress: wake_a0_xa is not a stress case*} \
+] {
+    set bench_cases [expr {$name eq "cell-case" ? "wake_a0_xa" : "edge_50p_20f"}]
+    test fail-$name "the bench fails and prints no figure: $name" -body {
+        set result [bench $name [dict merge [dict create SIGNOFF_VDDIO 4.0] $settings] $bench_cases $options]
+        list [dict get $result status] [dict get $result figures] [dict get $result errors]
+    } -match glob -result [list 1 {} $pattern]
+}
+
+# second simulation of the thick-oxide figures, at typ with 50 ps edges and 20 fF
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test hv-check-circuit {the plain check deck holds the committed schematic} -body {
+    stress::select LS_UP_HV_1
+    set subckt [study::subckt_text [study::read_cdl $stress::cdl]]
+    stress::select LS_STK_1
+    set text [read_text [file join $root bench stress_check_LS_UP_HV_1.sp]]
+    regexp {(?w)^\.subckt LS_UP_HV_1 .*?^\.ends$} $text deck_subckt
+    expr {$deck_subckt eq $subckt}
+} -result 1
+
+test hv-check-values {the bench's thick-oxide pairs equal the plain deck's within 1 mV} -body {
+    stress::select LS_UP_HV_1
+    set subckt [study::subckt_text [study::read_cdl $stress::cdl]]
+    stress::select LS_STK_1
+    file mkdir $runs
+    set netlist [file join $runs hv_schematic.spice]
+    set handle [open $netlist w]
+    puts $handle $subckt
+    close $handle
+    set result [bench hv_check [dict create SIGNOFF_NETLIST $netlist SIGNOFF_VDDIO 3.3] edge_50p_20f {-cell LS_UP_HV_1}]
+    if {[dict get $result status]} {
+        error "bench failed: [dict get $result errors]"
+    }
+
+    set folder [file join $runs hv_check_plain]
+    file delete -force $folder
+    study::prepare $folder [read_text [file join $root bench stress_check_LS_UP_HV_1.sp]]
+    set pairs {mp1_vgs mp1_vgd mp2_vds mn2_vds mn3_vgd mp3_vds mp6_vds}
+    set status [study::run_all [list $folder]]
+    if {[dict get $status $folder] ne "ok"} {
+        error "plain deck: [dict get $status $folder]"
+    }
+    set plain [study::parse_log [file join $folder run.log] [lmap pair $pairs {string cat check_ $pair}]]
+
+    set bench_values {}
+    foreach line [split [read_text [file join [dict get $result folder] edge_50p_20f values.txt]] \n] {
+        if {[regexp {^(\S+)\s+hv_(\S+)\s+(\S+)$} $line -> device pair value]} {
+            dict set bench_values [string tolower ${device}_$pair] $value
+        }
+    }
+    set far {}
+    foreach pair $pairs {
+        set difference [expr {abs([dict get $bench_values $pair] - [dict get $plain check_$pair])}]
+        if {$difference > 1e-3} {
+            lappend far "$pair [dict get $bench_values $pair] [dict get $plain check_$pair]"
+        }
+    }
+    set figures [dict get $result figures]
+    list $far [expr {abs([dict get $figures hv_vgs] - [dict get $plain check_mp1_vgs]) <= 1e-3}] \
+        [expr {abs([dict get $figures hv_vds] - [dict get $plain check_mp2_vds]) <= 1e-3}] \
+        [expr {abs([dict get $figures hv_vgd] - [dict get $plain check_mp1_vgd]) <= 1e-3}]
+} -result {{} 1 1 1}
 
 # device finding
 

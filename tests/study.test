@@ -70,6 +70,48 @@ test deck-no-checks {checks 0 leaves out the delay and level measures} -body {
     list [regexp -all -line {^\.meas tran (delay|level)_} $text] [lsearch -all -inline -regexp $measured {^(delay|level)_}] [llength $measured]
 } -result {0 {} 7}
 
+# the thick-oxide shifter
+
+proc thick_deck {case conditions} {
+    study::use_cell LS_UP_HV_1
+    set status [catch {
+        set devices [study::read_cdl [file join $::root cdl LS_UP_HV_1.cdl]]
+        lindex [study::deck $devices $case $conditions] 0
+    } text]
+    study::use_cell LS_STK_1
+    return -code $status $text
+}
+
+test deck-thick-ports {the thick-oxide shifter is placed on its own ports and supplied from VDDIO} -body {
+    set text [thick_deck edge_50p_20f {label probe vdd 1.2 vddio 3.3 header {}}]
+    list [regexp -line {^x1 a y vdd vddio vss LS_UP_HV_1$} $text] [regexp -line {^vvddio vddio 0 3.3$} $text] \
+        [regexp -all -line {vddh} $text] [regexp -line {^XMP3 Y QB VDDIO VDDIO sg13_hv_pmos } $text]
+} -result {1 1 0 1}
+
+test deck-order-upper {with VDDIO first, VDD and A come up after it and go down while it stays} -body {
+    set text [thick_deck order_upper_a1 {label probe vdd 1.2 vddio 3.3 header {}}]
+    list [lindex [regexp -line -inline {^vvddio .*$} $text] 0] [lindex [regexp -line -inline {^vvdd .*$} $text] 0] \
+        [lindex [regexp -line -inline {^va .*$} $text] 0]
+} -result {{vvddio vddio 0 pwl(0 0 1e-07 0 1.1e-06 3.3 6.1e-06 3.3 7.1e-06 0 7.3e-06 0)} {vvdd vdd 0 pwl(0 0 2.1e-06 0 3.1e-06 1.2 4.1e-06 1.2 5.1e-06 0 7.3e-06 0)} {va a 0 pwl(0 0 2.1e-06 0 3.1e-06 1.2 4.1e-06 1.2 5.1e-06 0 7.3e-06 0)}}
+
+test deck-order-vdd {with VDD first, VDDIO comes up after it and goes down first, and A low stays at 0} -body {
+    set text [thick_deck order_vdd_a0 {label probe vdd 1.08 vddio 3.0 header {}}]
+    list [lindex [regexp -line -inline {^vvddio .*$} $text] 0] [lindex [regexp -line -inline {^vvdd .*$} $text] 0] \
+        [lindex [regexp -line -inline {^va .*$} $text] 0]
+} -result {{vvddio vddio 0 pwl(0 0 2.1e-06 0 3.1e-06 3 4.1e-06 3 5.1e-06 0 7.3e-06 0)} {vvdd vdd 0 pwl(0 0 1e-07 0 1.1e-06 1.08 6.1e-06 1.08 7.1e-06 0 7.3e-06 0)} {va a 0 pwl(0 0 1e-07 0 1.1e-06 0 6.1e-06 0 7.1e-06 0 7.3e-06 0)}}
+
+test deck-no-vddio {conditions without VDDIO fail for the thick-oxide shifter} -body {
+    thick_deck edge_50p_20f {label probe vdd 1.2 vddh 2.4 header {}}
+} -returnCodes error -result {no vddio among the conditions}
+
+test cdl-thick-refused {the stacked cell's study refuses a thick-oxide device} -body {
+    study::read_cdl [case thick_device.cdl]
+} -returnCodes error -match glob -result {*MP1 is sg13_hv_pmos, only sg13_lv_nmos and sg13_lv_pmos are judged}
+
+test cell-unknown {a cell without a profile fails} -body {
+    study::use_cell LS_DN_HV_9
+} -returnCodes error -result {no profile for cell LS_DN_HV_9 (LS_STK_1, LS_UP_HV_1)}
+
 test deck-committed {the committed plain deck is what the study writes from the committed schematic} -body {
     set path [file join [tcltest::temporaryDirectory] ls_stk_1_study.sp]
     study::main [list -deck $path [file join $root cdl LS_STK_1.cdl]]
