@@ -107,8 +107,9 @@ order_upper_*    VDDIO up at 0.1 to 1.1 us, VDD up at 2.1 to 3.1 us, VDD removed
 
 The latch is not forced by ``.ic``. With VDDIO first the VDD sense holds Q low until VDD arrives,
 so order_upper_a1 flips the latch from the state opposite to A. The supply cases run with a
-100 ps step. On the schematic at typ, a 1 ns step raised the largest |Vgd| of MN3 in
-order_upper_a1 by 42 mV, and a 50 ps step moved it by 1.2 mV.
+100 ps step. In the bench's order_upper_a1 deck on the schematic at typ, run again by ngspice-45
+on 2026-12-20 with only the step changed, a 1 ns step raised the largest \|Vgd\| of MN3 by 42 mV
+and a 50 ps step moved it by 1.2 mV.
 
 Leakage of LS_UP_HV_1
 ~~~~~~~~~~~~~~~~~~~~~
@@ -121,8 +122,9 @@ for every instance, and an ``echo`` line with Q, QB, VDDOFF and Y. Two more inst
 and "Supplies and power-up" and are not judged.
 
 While VDD is present, nearly all of ``vddio_na`` flows through the VDD sense (MP4, MP5, MP6 and
-MN4). In a copy of the schematic with a 0 V source in series with MP4, the sense drew 2.743 nA of
-the 2.744 nA from VDDIO at typ and 5.699 nA of the 5.747 nA at slow.
+MN4). In an operating point of a copy of the schematic with a 0 V source in series with MP4, run
+by ngspice-45 on 2026-12-20 with the corner's models, the sense drew 2.743 nA of the 2.744 nA
+from VDDIO at typ and 5.699 nA of the 5.747 nA at slow.
 
 Supply order
 ~~~~~~~~~~~~
@@ -147,8 +149,8 @@ held_q0, held_q1     VDDIO up, VDD at 0 V, started with Q low or Q high    opera
 The held cases are answered by an operating point, because a latch that keeps Q high settles
 there, and the others by one transient with a 20 ns step. The deck takes about 10 s a corner.
 It also echoes Y with both supplies up and A high, and prints each case's highest Y under its own
-name. On a copy of the schematic without MN5 at typ, the deck counts 3 (held_q1, upper_a1 and
-lower_a1), so a latch that keeps Y high while VDD is absent is seen.
+name. On a copy of the schematic without MN5 at typ (ngspice-45, 2026-12-20), the deck counts 3
+(held_q1, upper_a1 and lower_a1), so a latch that keeps Y high while VDD is absent is seen.
 
 Check against a plain deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
