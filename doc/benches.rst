@@ -108,7 +108,7 @@ order_upper_*    VDDIO up at 0.1 to 1.1 us, VDD up at 2.1 to 3.1 us, VDD removed
 The latch is not forced by ``.ic``. With VDDIO first the VDD sense holds Q low until VDD arrives,
 so order_upper_a1 flips the latch from the state opposite to A. The supply cases run with a
 100 ps step. In the bench's order_upper_a1 deck on the schematic at typ, run again by ngspice-45
-on 2026-12-20 with only the step changed, a 1 ns step raised the largest \|Vgd\| of MN3 by 42 mV
+on 2026-12-20 with only the step changed, a 1 ns step raised the largest \|Vgd\| of MN3 by 28 mV
 and a 50 ps step moved it by 1.2 mV.
 
 Leakage of LS_UP_HV_1
