@@ -10,10 +10,11 @@ LS_UP_HV_1 thick-oxide stress at typ, 50 ps edges and 20 fF, against stress_LS_U
 .subckt LS_UP_HV_1 A Y VDD VDDIO VSS
 XMN0 AN A VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 XMP0 AN A VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+XMCAN AN VDD AN VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
 XMN1 QB A VSS VSS sg13_hv_nmos m=1 w=2.00u l=450.00n ng=1
 XMN2 Q AN VSS VSS sg13_hv_nmos m=1 w=2.00u l=450.00n ng=1
 XMP1 QB Q VDDIO VDDIO sg13_hv_pmos m=1 w=300.00n l=450.00n ng=1
-XMP2 Q QB VDDIO VDDIO sg13_hv_pmos m=1 w=300.00n l=450.00n ng=1
+XMP2 Q QB VDDIO VDDIO sg13_hv_pmos m=1 w=300.00n l=600.00n ng=1
 XMN3 Y QB VSS VSS sg13_hv_nmos m=1 w=450.00n l=450.00n ng=1
 XMP3 Y QB VDDIO VDDIO sg13_hv_pmos m=1 w=900.00n l=450.00n ng=1
 XMP4 UP1 UP1 VDDIO VDDIO sg13_hv_pmos m=1 w=300.00n l=450.00n ng=1

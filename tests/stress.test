@@ -184,7 +184,7 @@ test hv-schematic {the schematic's thick devices are read with its thin ones} -b
         incr count [stress::thick $device]
     }
     list [llength $devices] $count
-} -result {13 11}
+} -result {14 11}
 
 proc hv_over {name pair} {
     global hv_limit limit
@@ -294,7 +294,7 @@ test hv-check-values {the bench's thick-oxide pairs equal the plain deck's withi
     set figures [dict get $result figures]
     list $far [expr {abs([dict get $figures hv_vgs] - [dict get $plain check_mp1_vgs]) <= 1e-3}] \
         [expr {abs([dict get $figures hv_vds] - [dict get $plain check_mp2_vds]) <= 1e-3}] \
-        [expr {abs([dict get $figures hv_vgd] - [dict get $plain check_mp1_vgd]) <= 1e-3}]
+        [expr {abs([dict get $figures hv_vgd] - [dict get $plain check_mn3_vgd]) <= 1e-3}]
 } -result {{} 1 1 1}
 
 # device finding
