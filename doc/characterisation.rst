@@ -24,13 +24,14 @@ leakage            the operating point in every static input state, and the curr
                    supply
 edge, timing       a rail-to-rail input ramp from the operating point with the other inputs at
                    each state that lets the output follow, 10 ps steps, until the output is
-                   within 10 % of its swing from the final rail, or 8 ns after the ramp
+                   within 10 % of its swing from the final rail, or 40 ns after the ramp
 edge, energy       the same ramp with coarse steps until 40 ns after the ramp: the energy of each
                    supply, the charge into the input and the output's final level
 =================  ============================================================================
 
 The timing run is stopped by ngspice's ``stop when`` once the output has passed its last
-threshold. Stopping leaves every time step before it as it was in a run to the end of the window,
+threshold. Its window was 8 ns until LS_UP_HV_1, whose small thick-oxide output stage takes longer
+than that to swing 3.0 V into 0.3 pF at slow. Stopping leaves every time step before it as it was in a run to the end of the window,
 so the delay and transition are the same as those of the full run. Each analysis saves only the
 vectors that its measures read, and the deck uses ngspice's own sparse solver, which is faster
 than KLU on a netlist of this size.
@@ -82,6 +83,13 @@ at 2.38 V after 30 ns, and VDDH supplies 3.67 uA and then 0.26 uA at those times
 at rest. An edge that follows within a few ns is faster than one from rest
 (808 against 1127 ps for Y falling at 50 ps and 20 fF at typ, in two decks of signoff's arcs
 check), so the tables give the slower delay from rest.
+
+At slow the latch node rises more slowly. VDD and VDDH still draw 129 and 137 nA above leakage
+50 ns after Y rises, so the 40 ns window of the energy run misses part of the tail there. At
+0.1 ns and 0.02 pF the VDDH energy of the slow Liberty is 9.4 % (Y rising) and 6.1 % (Y falling)
+under that of the 150 ns windows of ``tcl/compare.tcl`` (run of 2026-12-20), while delays and
+transitions agree within 0.7 %. At typ the difference is 2.3 %. The window is not lengthened,
+because LS_STK_1's latch is to be redrawn with keepers that end the tail.
 
 The internal energy of a supply is its energy over the energy run, less its leakage (the mean of
 the states before and after the edge) over the run, and less the load's share. On a rising
@@ -152,7 +160,7 @@ both sessions              205.4           98.5            198.8           117.3
 =========================  ==============  ==============  ==============  ==============
 
 The stop of the timing run saves most of its time, because the output has settled long before
-8 ns after the ramp. It saves less at slow, where the output is later. The energy runs keep their
+the end of the window. It saves less at slow, where the output is later. The energy runs keep their
 steps, and the midpoints no longer have one. In the ``.ci/run`` of 2026-12-20 on a clean clone,
 with two sessions of LS_STK_1 at a time, LS_STK_1 took 84.2 s at typ and 98.6 s at slow, so the
 target of 80 s is not met on this machine. The same machine runs the same sessions at rates that
@@ -168,12 +176,16 @@ Of the time that is left, about 80 % is spent in the evaluation of the PSP model
 of a session's first 20 runs).
 
 ``tests/libcompare.test`` holds every table value of the Liberty from ``make lib`` within 1 %, or
-1 ps and 0.1 fJ where that is larger, of the files made before the change
-(``tests/cases/char/before/``, the committed Liberty of commit 0c68a4f), at both corners, with
-``tcl/libcompare.tcl``. Capacitance and leakage are held within 1 % and the area exactly. The
-delay and transition tables of this change are equal to those before, and the energy and
-leakage of VDD move in the sixth digit from the change of solver. The fixture follows a cell
-only while its netlist stays the same, so a change to the layout of LS_STK_1 writes it again.
+1 ps and 0.1 fJ where that is larger, of the files in ``tests/cases/char/before/``, at both
+corners, with ``tcl/libcompare.tcl``. Capacitance and leakage are held within 1 % and the area
+exactly. The files were first the committed Liberty of commit 0c68a4f, made before the
+characteriser was made faster. The delay and transition tables of the faster characteriser are
+equal to those, and the energy and leakage of VDD move in the sixth digit from the change of
+solver. The fixture follows a cell only while its netlist stays the same, so a change to a layout
+or a new cell writes it again from a Liberty of the current characteriser. It was written again
+when LS_UP_HV_1 joined the library, after the tables of LS_STK_1 and TEMPLATE_DH had been held to
+the files of 0c68a4f once more (525 values, none out of tolerance, at both corners), with the
+timing window lengthened to 40 ns (section "Runs").
 
 The library will hold ten cells. TEMPLATE_DH and FILL_DH_1 have no inputs, and LS_STK_1,
 LS_UP_HV_1, LS_DN_HV_1 and LS_UP_HV_2 have one input and one output. ISO_LO_1, ISO_HI_1 and

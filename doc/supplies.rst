@@ -10,8 +10,12 @@ supply                     typ      slow     maximum
 =========================  =======  =======  =======
 VDD                        1.20 V   1.08 V   1.22 V
 VDDH, stacked cells        2.40 V   2.16 V   2.44 V
-VDDIO, thick-oxide cells   3.30 V   3.00 V
+VDDIO, thick-oxide cells   3.30 V   3.00 V   3.60 V
 =========================  =======  =======  =======
+
+The maximum of VDDIO is that of the kit's I/O library. The thick-oxide devices are rated at
+3.3 V, and their gates see more than 3.63 V on fast edges at 3.3 V already (see "Thick-oxide
+level-up shifters").
 
 Stacked cells
 -------------
@@ -56,7 +60,19 @@ not drawn yet, that keeps the ramps and flips within the limit at every corner.
 Thick-oxide level-up shifters
 -----------------------------
 
-VDDIO and VDD may come up in either order. While VDDIO is present and VDD is absent, Y must be
-low and the cell must draw no more than its leakage from VDDIO, so a VDD sense holds one latch node
-low until VDD arrives. Y then follows A once VDD is up. The report "LS_UP_HV_1 supply order"
-describes the case and the sense circuit on a schematic sketch made before the cell is drawn.
+VDDIO and VDD may come up in either order. While VDDIO is present and VDD is absent, Y is low and
+the cell draws no more than its leakage from VDDIO: a VDD sense holds one latch node low until VDD
+arrives, and Y then follows A. A must be low while VDD is absent, as a gate on VDD leaves it. The
+report "LS_UP_HV_1 supply order" describes the case and the sense on the schematic sketch made
+before the cell was drawn, and the report "LS_UP_HV_1" the drawn cell.
+
+While VDDIO rises with VDD absent, the latch of LS_UP_HV_1 settles with Y low before the sense can
+act, because its Q side is the weaker. The bench ``order_LS_UP_HV_1`` ramps VDDIO in 10 us with VDD
+absent, brings the supplies up in both orders, removes VDD again with A high and with A low, and
+starts the latch in both states with VDD absent, and Y stays under a tenth of VDDIO in every case.
+On the extraction, ramps of VDDIO in 0.1, 10 and 1000 us left Y below 0.1 V with the tt, ss, ff, sf
+and fs models at -40 C and 125 C at VDDIO of 3.0, 3.3 and 3.6 V (plain decks, 2026-12-20).
+
+While VDD is present, the sense draws a few nanoamperes from VDDIO at the specification's corners,
+which the VDDIO leakage of the Liberty includes. The current rises steeply with temperature and
+with fast PMOS devices, to 120 nA at 125 C with the ff models on the schematic.

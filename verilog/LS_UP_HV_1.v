@@ -15,7 +15,7 @@ module LS_UP_HV_1 (
 
     // delays at 0.0966 ns input transition and 0.0234 pF load, typ_1p20V_25C
     specify
-        (A => Y) = (0.534518, 0.813349);
+        (A => Y) = (0.534405, 0.802852);
     endspecify
 
 endmodule

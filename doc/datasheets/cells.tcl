@@ -15,6 +15,6 @@ dict set cells LS_STK_1 {
 
 dict set cells LS_UP_HV_1 {
     function {LS_UP_HV_1 shifts A, which swings from VSS to VDD, to Y, which swings from VSS to VDDIO, with a cross-coupled latch of thick-oxide devices on VDDIO behind a thin-oxide input inverter on VDD. A sense on VDD holds the latch with Y low while VDD is absent.}
-    supplies {VDD may lie between 1.08 and 1.22 V and VDDIO between 3.00 and 3.60 V (doc/supplies.rst). The supplies may rise and fall in either order. While VDDIO is present and VDD is absent, Y is held low and A must be low. While VDD is present, the sense draws a few nanoamperes from VDDIO, which the VDDIO leakage figures include.}
+    supplies {VDD may lie between 1.08 and 1.22 V and VDDIO between 3.00 and 3.60 V (doc/supplies.rst). The supplies may rise and fall in either order. While VDDIO is present and VDD is absent, Y is held low and A must be low. While VDD is present, the sense draws current from VDDIO, which the VDDIO leakage figures include. It rises steeply with temperature and with fast PMOS devices, to 120 nA at 125 C with the ff models on the schematic. On fast edges the gates of the thick-oxide devices see more than 3.63 V, the rating of 3.3 V plus 10 %, already at the typical VDDIO (table of thick-oxide stress).}
     stress stress_LS_UP_HV_1
 }
