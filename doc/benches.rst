@@ -89,8 +89,8 @@ slow_1p08V_125C).
 Stress cases
 ~~~~~~~~~~~~
 
-``stress_LS_UP_HV_1`` runs ``tclsh tcl/stress.tcl -cell LS_UP_HV_1``. MN0 and MP0 are the thin
-devices and give ``vgs``, ``vgd``, ``vds``, ``vgb`` and ``devices``, and the eleven thick devices
+``stress_LS_UP_HV_1`` runs ``tclsh tcl/stress.tcl -cell LS_UP_HV_1``. MN0, MP0 and MCAN are the
+thin devices and give ``vgs``, ``vgd``, ``vds``, ``vgb`` and ``devices``, and the eleven thick devices
 give ``hv_vgs``, ``hv_vgd`` and ``hv_vds``. The bench runs the six edge cases of the table above
 and these supply cases, each with A held low (``_a0``) or tied to VDD (``_a1``) and 20 fF on Y:
 
@@ -166,11 +166,11 @@ prints:
 ======  =====  =========  ==========
 device  pair   bench (V)  plain (V)
 ======  =====  =========  ==========
-MP1     vgs    3.7693     3.769316
-MP1     vgd    3.6612     3.661176
-MP2     vds    3.7693     3.769316
-MN2     vds    3.4088     3.408841
-MN3     vgd    3.6300     3.630048
-MP3     vds    3.3273     3.327309
-MP6     vds    2.2117     2.211651
+MP1     vgs    3.7323     3.732282
+MP1     vgd    3.6329     3.632868
+MP2     vds    3.7323     3.732282
+MN2     vds    3.3890     3.389024
+MN3     vgd    3.6435     3.643524
+MP3     vds    3.3272     3.327178
+MP6     vds    2.2132     2.213193
 ======  =====  =========  ==========

@@ -72,9 +72,11 @@ First review
        bound to NW.d1 and the kit's NWell reach (``template-hv-nactiv-side``,
        ``template-hv-nactiv-y``). ``tests/island.test`` holds every ``mag/*.mag`` to both
        bounds (``island-drawn-cells``), with cases at and just past each (``island-hv-side-*``,
-       ``island-hvn-*``). The abutment check names sg13g2_and2_1 and sg13g2_fill_1, but no
-       thick-oxide cell is drawn yet, so the abutment of LS_UP_HV_1 that completes this row has
-       not run (``brief:review:R4``).
+       ``island-hvn-*``). LS_UP_HV_1, the first thick-oxide cell, keeps its thick Activ 2.82 um
+       from the left side and its thick N+ Activ 1.17 um from the right, and passes drc and the
+       abutment with the nine locked neighbours, sg13g2_and2_1 and sg13g2_fill_1 among them, on
+       129 side-by-side junctions in 15 rows (``signoff run signoff/ifstack.toml``,
+       2026-12-20).
    * - R5
      - high
      - LS_STK_1 on rows 0 and 1 with its VDDH island up to y = 7.17 um, and LS_UP_HV_1 flipped on
@@ -132,7 +134,7 @@ Second review
 -------------
 
 Every case below held for the plan as it stood. S1 to S3 were simulated on the schematic of
-LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, which is not drawn yet.
+LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, drawn since as LS_UP_HV_1.
 
 .. list-table::
    :header-rows: 1
@@ -185,9 +187,14 @@ LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, which is not 
        latch node low (see "Supplies and power-up"). In the sketch Y is 0 V in every
        VDD-absent case, and the sense draws 6.41 nA from VDDIO at typ while VDD is up, within
        the 10 nA leakage row. The slow corner is not part of the sketch's run.
-     - Report "LS_UP_HV_1 supply order". The rows ``order_LS_UP_HV_1`` and
-       ``order_LS_UP_HV_2`` wait for the cells (``ifstack:spec:*LS_UP_HV_1*`` and
-       ``ifstack:spec:*LS_UP_HV_2*``).
+     - The bench ``order_LS_UP_HV_1`` (``doc/benches.rst``) ramps VDDIO with VDD absent, brings
+       the supplies up in both orders, removes VDD again and starts the latch in both states,
+       and finds 0 wrong outputs at both corners on the extraction of the drawn cell
+       (``signoff run signoff/ifstack.toml``, 2026-12-20). On the first layout it found 3 at
+       slow, because the wiring tipped the latch towards Y high while VDDIO rose, and a longer
+       MP2 repaired it (report "LS_UP_HV_1"). The sense draws 2.74 nA at typ and 5.74 nA at slow
+       from VDDIO (``leak_LS_UP_HV_1``). The row ``order_LS_UP_HV_2`` waits for its cell
+       (``ifstack:spec:*LS_UP_HV_2*``).
 
 Later findings
 --------------
@@ -195,7 +202,8 @@ Later findings
 R12 came from simulating the schematic of LS_STK_1 with the net between N2A and its clamp cut,
 R13 from abutting TEMPLATE_DH with kit cells beyond the first list of neighbours, R14 from running
 the stated maximum supply over every model corner, R15 from characterising LS_STK_1, and R22 from
-the run time of that characterisation in CI.
+the run time of that characterisation in CI. R20 and R21 came from a review of the plan before
+LS_UP_HV_1 was drawn, as faults of the template that it would be the first to meet.
 
 .. list-table::
    :header-rows: 1
@@ -291,8 +299,9 @@ the run time of that characterisation in CI.
        ``island-pin-band-bottom-short``, ``island-pin-band-top-short``). TEMPLATE_DH with the
        moved pin passes drc, lvs, pex, lef and abutment, and its LEF and both Liberty files equal
        the rebuilt ones (``signoff run signoff/ifstack.toml --only
-       drc,lvs,pex,lef,abutment,original,rebuilt``, 2026-12-20). The block's check_power_grid
-       waits for the block.
+       drc,lvs,pex,lef,abutment,original,rebuilt``, 2026-12-20). LS_UP_HV_1 has its VDDIO pin on
+       the band (x = 3.63 to 3.93 um) and passes ``island-drawn-cells``. The block's
+       check_power_grid waits for the block.
    * - R21
      - medium
      - The template kept thick-oxide Activ 0.70 um from a side. NW.d1 asks 0.62 um from NWell to
@@ -311,8 +320,9 @@ the run time of that characterisation in CI.
        (``island-hvn-*``), and to NW.c1 with cases at 0.62 and 0.61 um, an island of two rects,
        the worse side on either hand and thick P+ outside NWell (``island-hvp-*``). The type
        lists and the 0.62 um of both rules are held to the kit's Magic tech file and DRC deck
-       (``island-kit-*``). No thick-oxide cell is drawn yet, so the kit's DRC has not seen the
-       bound beside a neighbour.
+       (``island-kit-*``). LS_UP_HV_1 passes the kit's DRC beside the nine neighbours, but its
+       thick N+ Activ comes no nearer a side than 1.17 um, so the DRC has not yet seen a thick
+       NMOS at the bound itself.
    * - R22
      - medium
      - ``make lib`` took 261 s in a CI run of 2026-12-20 for the two drawn cells, with 254 s of
