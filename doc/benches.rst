@@ -151,6 +151,10 @@ there, and the others by one transient with a 20 ns step. The deck takes about 1
 It also echoes Y with both supplies up and A high, and prints each case's highest Y under its own
 name. On a copy of the schematic without MN5 at typ (ngspice-45, 2026-12-20), the deck counts 3
 (held_q1, upper_a1 and lower_a1), so a latch that keeps Y high while VDD is absent is seen.
+The planted fault ``vddoff_via_open`` (``tests/faults/vddoff_via_open.patch``) leaves out the
+via1 that joins VDDOFF to the gate of MN5 in the layout, and the row ``order_LS_UP_HV_1`` fails
+under it with 3 wrong outputs at both corners (``signoff run signoff/ifstack.toml --only
+faults``, 2026-12-20).
 
 Check against a plain deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

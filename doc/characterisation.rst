@@ -195,5 +195,7 @@ corner, 28 in all. The slowest session of LS_STK_1 seen before the change was 25
 CI run of 2026-12-20 on another machine of this kind. At 0.59 of that, a unit takes about 150 s
 there, and 28 units two at a time on two cores take about 35 minutes. The thick-oxide shifters
 and isolation cells have far fewer devices than LS_STK_1, and the time goes mostly into the
-device models, so the figure is expected to be high. The routed block is not built yet, and its
+device models, so the figure is expected to be high. LS_UP_HV_1, with 14 devices against
+LS_STK_1's 28 in its extraction, took 49.7 s at typ and 61.6 s at slow beside 82.7 and 93.9 s for
+LS_STK_1 in the ``.ci/run`` of 2026-12-20 on a clean clone of 306f5da. The routed block is not built yet, and its
 share of the budget is not measured.

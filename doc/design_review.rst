@@ -95,8 +95,8 @@ First review
        its time. Liberty runs one ngspice session a cell and corner.
      - ``.ci/run`` prints each stage's time, and ``tcl/char.tcl`` the time of each session with
        its split and each cell and corner's total against its budget (R22). ``make lib`` took
-       105 s for TEMPLATE_DH and LS_STK_1 at both corners in the ``.ci/run`` of 2026-12-20 on a
-       clean clone, and the whole run 540 s. The ten cells are projected at about 35
+       103 s for TEMPLATE_DH, LS_STK_1 and LS_UP_HV_1 at both corners in the ``.ci/run`` of
+       2026-12-20 on a clean clone, and the whole run 673 s. The ten cells are projected at about 35
        minutes of characterisation on two cores of the slowest machine seen
        (``doc/characterisation.rst``, section "Run time"). The routed block is not built yet, so
        the budget is not yet measured with it (``brief:review:R6``).

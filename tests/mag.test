@@ -70,4 +70,16 @@ test mag-fault-p2a-n2a-cut {tests/faults/p2a_n2a_cut.patch is what its script wr
     list $status [expr {[string trimright $output] eq [string trimright $committed]}]
 } -result {0 1}
 
+# the planted open via of vddoff follows the committed layout
+test mag-fault-vddoff-via-open {tests/faults/vddoff_via_open.patch is what its script writes} -body {
+    set here [pwd]
+    cd $root
+    set status [catch {exec bash tests/faults/vddoff_via_open.sh < /dev/null} output]
+    cd $here
+    set in [open [file join $root tests faults vddoff_via_open.patch]]
+    set committed [read $in]
+    close $in
+    list $status [expr {[string trimright $output] eq [string trimright $committed]}]
+} -result {0 1}
+
 cleanupTests
