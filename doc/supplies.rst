@@ -70,8 +70,10 @@ While VDDIO rises with VDD absent, the latch of LS_UP_HV_1 settles with Y low be
 act, because its Q side is the weaker. The bench ``order_LS_UP_HV_1`` ramps VDDIO in 10 us with VDD
 absent, brings the supplies up in both orders, removes VDD again with A high and with A low, and
 starts the latch in both states with VDD absent, and Y stays under a tenth of VDDIO in every case.
-On the extraction, ramps of VDDIO in 0.1, 10 and 1000 us left Y below 0.1 V with the tt, ss, ff, sf
-and fs models at -40 C and 125 C at VDDIO of 3.0, 3.3 and 3.6 V (plain decks, 2026-12-20).
+On the extraction, a ramp of VDDIO in 10 us left Y below 0.05 V with the tt, ss, ff, sf and fs
+models at -40 C and 125 C and VDDIO of 3.0, 3.3 and 3.6 V, and ramps in 0.1 and 1000 us to 3.3 V
+left it below 0.06 V with tt at 25 C, ss and fs at 125 C, and ff and sf at -40 C (plain decks,
+2026-12-20).
 
 While VDD is present, the sense draws a few nanoamperes from VDDIO at the specification's corners,
 which the VDDIO leakage of the Liberty includes. The current rises steeply with temperature and
