@@ -545,11 +545,7 @@ namespace eval char {
         set number 0
         foreach line [split [read_file $path] \n] {
             incr number
-            foreach pattern $study::error_patterns {
-                if {[regexp -- $pattern $line]} {
-                    error "$path:$number: ngspice reports: [string trim $line]"
-                }
-            }
+            study::check_line $path:$number $line
             if {![regexp {^char (\d+) (.*)$} $line -> id rest]} continue
             if {![dict exists $expected $id]} {
                 error "$path:$number: unknown run $id"

@@ -672,11 +672,7 @@ layout.write(target, options)
         set number 0
         foreach line [split [char::read_file $path] \n] {
             incr number
-            foreach pattern $study::error_patterns {
-                if {[regexp -- $pattern $line]} {
-                    error "$path:$number: ngspice reports: [string trim $line]"
-                }
-            }
+            study::check_line $path:$number $line
             if {![regexp {^compare (\S+) (.*)$} $line -> label rest]} continue
             if {![dict exists $expected $label]} {
                 error "$path:$number: unknown cell $label"

@@ -702,8 +702,17 @@ namespace eval study {
         {[Uu]nknown}
     }
 
-    proc parse_log {path names} {
+    # a line in which ngspice reports an error, a failure or a time step too small stops the caller
+    proc check_line {where line} {
         variable error_patterns
+        foreach pattern $error_patterns {
+            if {[regexp -- $pattern $line]} {
+                error "$where: ngspice reports: [string trim $line]"
+            }
+        }
+    }
+
+    proc parse_log {path names} {
         if {![file exists $path]} {
             error "$path: no ngspice log"
         }
@@ -712,11 +721,7 @@ namespace eval study {
         close $handle
 
         foreach line [split $text \n] {
-            foreach pattern $error_patterns {
-                if {[regexp -- $pattern $line]} {
-                    error "$path: ngspice reports: [string trim $line]"
-                }
-            }
+            check_line $path $line
         }
 
         set values {}
