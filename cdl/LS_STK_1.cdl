@@ -18,6 +18,8 @@ MP2A XA XB VDDH VDDH sg13_lv_pmos m=1 w=150.00n l=1.00u ng=1
 MP2B XB XA VDDH VDDH sg13_lv_pmos m=1 w=150.00n l=1.00u ng=1
 MNKA XA XB VDD VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MNKB XB XA VDD VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MPQA VDD JA XA VDDH sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MPQB VDD JB XB VDDH sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MCKA MA XA MA VSS sg13_lv_nmos m=1 w=8.86u l=1.00u ng=1
 MCKB MB XB MB VSS sg13_lv_nmos m=1 w=9.66u l=1.00u ng=1
 MPBUF XBN XB VDDH VDDH sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
