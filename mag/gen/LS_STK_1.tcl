@@ -1,237 +1,224 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set ports {A Y VDD VDDH VSS}
-set sites 36
+set sites 28
 set width [expr {$sites * $::template::site_width}]
-
-# two fingers of 1.00 um length in the upper row pair, the rows joined by a spine at x spine.
-# The bottom row keeps cuts near the spine only, so that its metal runs under 1 um beside the rail.
-proc kick_capacitor {source gate x width spine poly_from poly_to rows_to} {
-    chain n v 4.11 $x 1 [list [list c $source] [list g $gate $width 1.0] [list c $source] [list g $gate $width 1.0] [list c $source]]
-    foreach y {4.45 5.83} {
-        rect poly $poly_from $y $poly_to [expr {$y + 1.0}]
-    }
-    rect metal1 $spine 4.18 [expr {$spine + 0.16}] 7.06
-    foreach y {4.18 5.56 6.90} {
-        rect metal1 $spine $y $rows_to [expr {$y + 0.16}]
-    }
-    box [expr {$x + 0.74}] 4.11 [expr {$x + $width}] 4.45
-    erase ndc
-    erase metal1
-    paint ndiff
-}
 
 load LS_STK_1 -silent
 snap internal
 
-# vdd logic: inverter and the cross-coupled nands
-chain n h 0.31 0.48 1 {{c AN} {g A 0.15 0.13} {c VSS} {g A 0.30 0.13} {s 0.41} {g MB 0.30 0.13} {c MA}}
-chain n h 2.44 0.48 1 {{c MB} {g MA 0.30 0.13} {s 0.60} {g AN 0.30 0.13} {c VSS}}
-chain p h 0.31 3.38 -1 {{c AN} {g A 0.22 0.13} {c VDD} {g A 1.0 0.13} {c MA} {g MB 0.6 0.13} {c VDD 0.89} {g MA 0.6 0.13} {c MB 0.60} {g AN 1.0 0.13} {c VDD}}
+# vdd pmos: one column at the left side, its nwell joined to the neighbour's, the middle source
+# under the rail
+chain p v 2.01 1.28 -1 {{c AN} {g A 0.22 0.13} {c VDD} {g A 1.0 0.13} {c MA} {g MB 0.6 0.13} {c VDD} {g MA 0.6 0.13} {c MB} {g AN 1.0 0.13} {c VDD}}
+rect nwell -0.05 1.70 1.59 1.90
+rect nwell -0.30 1.90 1.59 5.73
+rect nsd 0.80 5.19 1.21 5.49
+rect nsc 0.925 5.26 1.085 5.42
+rect metal1 0.87 4.75 1.14 5.47
+rect metal1 1.00 1.96 1.26 2.31
 
-# gates through the gap between the rows
-rect poly 0.68 0.80 0.81 2.98
-rect poly 1.22 0.80 1.35 2.20
-rect poly 1.76 0.80 1.89 2.60
-rect poly 2.78 0.80 2.91 2.60
-rect poly 3.51 0.80 3.64 2.20
-rect poly 0.68 0.96 1.35 1.35
-
-# supplies
-foreach x {1.03 3.83} {
-    rect metal1 [expr {$x - 0.08}] 0 [expr {$x + 0.08}] 0.76
-}
-foreach x {1.03 2.335 3.83} {
-    rect metal1 [expr {$x - 0.08}] 2.41 [expr {$x + 0.08}] 3.78
+# the two sources off the rail reach it on Metal2, which carries VDD only
+rect metal2 0.40 2.62 0.60 4.94
+foreach y {2.73 3.78 4.83} {
+    via 0.50 $y horizontal vertical
 }
 
-# A
-poly_contact 1.015 1.20
-rect metal1 0.75 1.10 1.30 1.30
+# vdd nmos: the nands and the inverter in one column, gates joined to the pmos across the gap
+chain n v 1.63 2.10 1 {{c AN} {g A 0.15 0.13} {c VSS} {g A 0.3 0.13} {s} {g MB 0.3 0.13} {c MA}}
+chain n v 4.37 2.10 1 {{c MB} {g MA 0.3 0.13} {s 0.66} {g AN 0.3 0.13} {c VSS}}
+rect metal1 1.46 2.27 2.38 2.43
+rect metal1 1.46 0 1.62 2.43
+rect metal1 2.12 5.74 2.38 7.56
 
-# AN, from the inverter across to the nand B gate
-rect metal1 0.38 0.50 0.54 3.36
-via 0.46 1.60 vertical horizontal
-wire metal2 0.20 0.46 1.60 3.70 1.60
-via 3.70 1.60 vertical horizontal
-poly_contact 3.575 1.85 vertical
-rect metal1 3.495 1.60 3.81 1.80
+# A: both gate rows joined beside the pmos, contacted for the pin
+rect poly 1.42 2.00 1.72 3.05
+rect poly 1.42 2.00 1.92 2.13
+rect poly 1.42 2.54 1.92 2.67
+poly_contact 1.57 2.85
+rect metal1 1.43 2.77 2.40 2.93
 
-# MA
-rect metal1 2.00 0.50 2.16 2.08
-rect metal1 1.46 1.92 2.925 2.08
-rect metal1 1.46 1.92 1.62 3.35
-poly_contact 2.845 2.00 vertical
-via 1.54 2.09 vertical horizontal
+# MB: gate row down to the nmos, then a lane past the rail to the MB drains above
+rect poly 1.46 3.46 2.03 3.59
+rect poly 1.90 2.92 2.03 3.59
+rect poly 1.90 2.92 2.89 3.05
+rect poly 2.76 2.05 2.89 4.47
+poly_contact 2.825 2.20 vertical
+poly_contact 2.825 4.32 vertical
+rect metal1 0.29 4.24 1.60 4.40
+rect metal1 1.44 4.24 1.60 4.60
+rect metal1 1.44 4.44 2.905 4.60
 
-# MB, with its gate contact beside the gate to keep clear of MA
-rect metal1 2.51 0.50 2.67 1.38
-rect metal1 2.51 1.22 3.305 1.38
-rect metal1 3.145 1.22 3.305 3.35
-rect poly 1.53 1.30 1.89 1.60
-poly_contact 1.68 1.45 vertical
-rect metal1 1.60 1.00 1.76 1.58
-via 1.68 1.15 vertical horizontal
-via 2.59 1.15 vertical horizontal
-wire metal2 0.20 1.68 1.15 2.59 1.15
+# MA: gate row up to the nmos, then a lane down past the rail to the MA drains below
+rect poly 1.46 3.97 1.90 4.10
+rect poly 1.77 3.97 1.90 4.84
+rect poly 1.77 4.71 3.285 4.84
+rect poly 3.155 3.09 3.285 5.32
+poly_contact 3.22 3.24
+poly_contact 3.22 5.17
+rect metal1 0.29 3.16 3.35 3.32
 
-# drawn from x = 0.31, then moved clear of the tie at the side
-box -1 -1 5 3.78
-select area
-move e 0.10
-select clear
+# AN: gate row up to the nmos, then a lane down to the inverter output on Metal2
+rect poly 1.46 4.51 1.59 5.63
+rect poly 1.46 5.50 3.68 5.63
+rect poly 3.55 1.19 3.68 5.63
+poly_contact 3.615 1.34 vertical
+via 1.13 2.16 horizontal vertical
+rect metal2 1.02 1.23 1.24 2.31
+rect metal1 2.12 1.23 2.38 1.93
+via 2.25 1.34 vertical horizontal
+via 3.615 1.34 vertical horizontal
+rect metal2 1.02 1.23 3.765 1.45
+rect metal1 3.505 1.12 3.725 1.56
+
+# MA and MB down to the stacked nmos under the island on Metal2
+rect metal1 3.14 0.76 3.30 3.32
+via 3.22 0.91 vertical horizontal
+rect metal2 3.07 0.80 5.07 1.02
+rect metal1 2.745 1.66 2.905 2.33
+via 2.825 1.77 vertical horizontal
+rect metal2 2.675 1.66 6.17 1.88
+rect metal2 5.95 0.80 6.17 1.88
+
+# MB up to MCKB on Metal2
+rect metal1 2.745 4.19 2.905 5.35
+via 2.78 5.20 vertical horizontal
+
+# vddh island: P3A, the keepers, P3B, then the two P2 and the output stage
+rect nwell 3.44 1.29 10.68 3.71
+rect nwell 7.51 1.09 10.68 1.29
+rect nwell 7.51 0.90 8.40 1.09
+chain p h 3.75 3.40 -1 {{c XA} {g VDD 1.75 0.13} {c JA} {g VDD 1.75 0.13} {c XA} {g JA 0.15 0.13} {c VDD} {g JB 0.15 0.13} {c XB} {g VDD 1.75 0.13} {c JB} {g VDD 1.75 0.13} {c XB}}
+chain p v 1.66 7.50 1 {{c VDDH} {g XA 0.15 1.0} {c XB}}
+chain p v 1.66 8.19 1 {{c VDDH} {g XB 0.15 1.0} {c XA}}
+set cut_window {1.51 3.33}
+chain p h 9.02 3.40 -1 {{c XBN} {g XB 0.3 0.13} {c VDDH} {g XBN 2.0 0.13} {c Y}}
+unset cut_window
+
+# P3 gates to the vdd rail, the keeper source up to it
+foreach {x1 x2 xc} {4.09 4.73 4.41 6.25 6.89 6.57} {
+    rect poly $x1 3.54 $x2 3.84
+    rect pc [expr {$xc - 0.08}] 3.61 [expr {$xc + 0.08}] 3.77
+}
+rect metal1 5.41 3.12 5.57 3.78
+
+# keeper gates: JA and JB picked up under the row
+rect poly 5.14 1.21 5.27 3.07
+rect poly 5.71 1.21 5.84 3.07
+poly_contact 5.205 1.36
+poly_contact 5.775 1.36
+rect metal1 4.33 1.28 5.335 1.44
+rect metal1 5.645 1.28 6.65 1.44
+
+# stacked nmos N2A and N2B: the P3A and P3B gates carried down to them
+chain n h 4.26 0.48 1 {{c JA} {g VDD 0.5 0.13} {c MA}}
+chain n h 5.91 0.48 1 {{c MB} {g VDD 0.5 0.13} {c JB}}
+rect poly 4.60 1.06 4.73 1.47
+rect poly 6.25 1.06 6.38 1.47
+rect metal1 4.33 0.55 4.49 1.72
+rect metal1 6.49 0.55 6.65 1.72
+via 4.92 0.91 vertical horizontal
+via 6.06 0.91 vertical horizontal
+
+# XA: the P2A gate, carried up to MCKA and down to its contact
+rect poly 7.30 1.21 7.43 4.10
+poly_contact 7.365 1.36 vertical
+via 7.365 1.36 vertical vertical
+rect metal1 7.255 1.05 7.475 1.51
+rect metal2 7.255 1.25 7.475 2.51
+rect metal2 3.79 2.29 8.45 2.51
+foreach x {3.90 4.92 8.34} {
+    via $x 2.40 horizontal horizontal
+}
+rect metal1 8.26 2.29 8.42 3.38
+
+# XB: the P2B gate, carried up to MCKB, over to MPBUF and down to its contact
+rect poly 8.34 2.03 8.69 3.03
+rect poly 8.56 2.03 8.69 4.10
+rect poly 8.56 2.62 9.49 3.03
+poly_contact 8.80 2.80 vertical
+rect metal2 5.95 2.74 8.95 2.96
+foreach x {6.06 7.08 7.65} {
+    via $x 2.85 horizontal horizontal
+}
+via 8.80 2.85 vertical horizontal
+rect metal1 8.69 2.55 8.91 3.00
+rect metal1 7.57 2.74 7.73 3.38
+
+# vddh: the P2 sources and the tie, over to the pin on the output stage source
+rect nsd 7.75 1.14 8.16 1.44
+rect nsc 7.875 1.21 8.035 1.37
+rect metal1 7.57 1.73 8.42 1.89
+rect metal1 7.875 1.16 8.035 1.89
+via 8.00 1.81 horizontal horizontal
+rect metal2 7.85 1.70 9.81 1.92
+rect metal2 9.51 0.80 9.81 2.98
+via 9.66 1.81 horizontal horizontal
+via 9.66 2.60 horizontal horizontal
+
+# XBN: the MPBUF drain down and under the output stage to a lane off the MPOUT and MNOUT gates
+rect metal1 9.09 1.12 9.25 3.38
+rect metal1 9.09 1.12 10.875 1.28
+rect metal1 10.715 1.12 10.875 2.58
+rect metal1 10.715 2.42 11.78 2.58
+rect poly 9.90 3.48 13.01 3.61
+rect poly 10.73 1.85 10.86 3.61
+poly_contact 10.795 2.00 vertical
+
+# XA and XB under the output stage on Metal1, out to the side nmos
+rect metal1 7.285 0.44 7.445 1.51
+rect metal1 7.285 0.44 12.82 0.60
+rect metal1 8.72 0.78 8.88 2.88
+rect metal1 8.72 0.78 11.32 0.94
+
+# side nmos: MNOUT on the rail, MNKA and MNBUF on one gate pair, MNKB below
+chain n v 2.86 11.83 1 {{c Y 0.62} {g XBN 1.0 0.13} {c VDD}}
+chain n v 1.21 11.50 1 {{c XA} {g XB 0.15 0.13} {c VDD} {g XB 0.15 0.13} {c XBN}}
+chain n v 0.85 12.15 1 {{c XB} {g XA 0.15 0.13} {c VDD}}
+rect poly 11.30 1.10 11.43 2.28
+poly_contact 11.21 1.10 vertical
+rect metal1 11.10 0.78 11.32 1.25
+via 11.21 1.10 vertical horizontal
+via 12.30 1.00 vertical horizontal
+rect metal1 12.17 0.85 12.43 1.20
+rect metal2 11.06 0.89 12.45 1.21
+rect metal1 11.57 0.44 11.73 1.44
+rect poly 12.45 1.22 12.74 1.35
+poly_contact 12.74 1.285 vertical
+rect metal1 12.66 0.44 12.82 1.415
+
+# vdd of the side nmos on Metal2 from the rail
+via 11.65 1.93 vertical vertical
+via 12.30 1.57 vertical vertical
+rect metal1 11.52 1.76 11.78 2.12
+rect metal1 12.17 1.40 12.43 1.76
+via 11.65 3.78 vertical vertical
+rect metal2 11.54 1.82 11.76 3.89
+rect metal2 11.54 1.82 12.41 2.04
+rect metal2 12.19 1.46 12.41 2.08
+
+# Y: the MPOUT drain over to MNOUT
+rect metal1 10.14 3.07 11.90 3.23
+
+# kick capacitors MCKA (MA to XA) and MCKB (MB to XB), fingers across the upper row
+chain n h 3.75 4.20 1 {{c MA} {g XA 2.88 1.48} {c MA} {g XA 2.88 1.48} {c MA}}
+chain n h 7.98 4.20 1 {{c MB} {g XB 2.88 1.60} {c MB} {g XB 2.88 1.60} {c MB}}
+rect metal1 3.09 5.09 4.00 5.25
+rect metal1 3.82 6.80 7.70 6.96
+rect poly 4.09 7.15 7.43 7.28
+rect metal1 8.05 6.80 12.17 6.96
+rect poly 8.32 7.15 11.90 7.28
+rect metal2 2.67 5.09 8.26 5.31
+via 8.15 5.20 vertical horizontal
+
 cell_frame $width
-property MASKHINTS_PSD -0.07 1.76 4.20 3.60 -0.07 3.96 0.30 5.80 16.42 1.76 17.35 3.60 16.54 3.96 17.35 5.80
-
-# vdd nwell, with a tie under the rail at the left side as the kit cells have it
-rect nwell -0.24 1.75 4.39 3.73
-rect nwell -0.24 3.39 0.65 4.17
-rect nsd 0 3.63 0.41 3.93
-rect nsc 0.125 3.70 0.285 3.86
-
-# stacked nmos N2A and N2B, gates at VDD
-chain n v 0.49 4.70 1 {{c JB} {g VDD 0.5 0.13} {c MB}}
-chain n v 1.94 4.70 1 {{c MA} {g VDD 0.5 0.13} {c JA}}
-rect poly 4.38 0.83 4.70 0.96
-rect poly 4.38 2.28 4.70 2.41
-rect poly 4.38 0.83 4.52 3.00
-poly_contact 4.45 2.85 vertical
-rect metal1 4.37 2.72 4.53 3.78
-foreach y {1.15 2.09 2.60} {
-    via 4.95 $y horizontal
-    rect metal1 4.72 [expr {$y - 0.11}] 5.18 [expr {$y + 0.11}]
-}
-wire metal2 0.20 1.68 1.15 4.95 1.15
-wire metal2 0.20 1.64 2.09 4.95 2.09
-
-# vddh island: P3A, the P2 latch, P3B, then the output stage
-chain p h 6.50 3.38 -1 {{c XA} {g VDD 1.75 0.13} {c JA} {g VDD 1.75 0.13} {c XA} {g XB 0.15 1.0} {c VDDH} {g XA 0.15 1.0} {c XB} {g VDD 1.75 0.13} {c JB} {g VDD 1.75 0.13} {c XB}}
-chain p h 11.93 3.38 -1 {{c XBN} {g XB 0.30 0.13} {c VDDH} {g XBN 2.0 0.13} {c Y}}
-rect nwell 6.19 0.90 13.59 3.73
-
-# P3 gates to the vdd rail
-rect poly 6.84 3.53 7.48 3.83
-rect poly 10.74 3.53 11.38 3.83
-rect pc 7.08 3.60 7.24 3.76
-rect pc 10.98 3.60 11.14 3.76
-
-# JA and JB to the stacked nmos
-via 7.16 2.60 vertical horizontal
-wire metal2 0.20 4.95 2.60 7.16 2.60
-rect metal1 10.98 0.56 11.14 1.80
-rect metal1 4.87 0.56 11.14 0.72
-
-# XA: both P3A sources, and the gate of P2B
-rect metal1 6.57 1.27 6.73 1.80
-rect metal1 7.59 1.27 7.75 1.80
-rect metal1 6.57 1.27 7.75 1.43
-rect metal1 7.59 2.27 9.78 2.43
-rect poly 9.33 2.20 10.33 3.10
-poly_contact 9.70 2.35 horizontal
-
-# XB: both P3B sources, the gate of P2A, and on to the output stage
-rect poly 7.89 1.70 8.89 3.10
-poly_contact 8.25 1.85 horizontal
-rect metal1 8.12 1.77 10.63 1.93
-via 10.55 2.00 vertical horizontal
-via 11.57 2.00 vertical horizontal
-wire metal2 0.20 10.55 2.00 14.755 2.00
-
-# vddh: the P2 sources, the output stage and the island tie, to the pin
-rect metal1 9.03 2.74 9.39 3.36
-via 9.24 2.85 horizontal
-rect nsd 9.02 1.14 9.47 1.44
-rect nsc 9.16 1.21 9.32 1.37
-via 9.24 1.29 horizontal
-rect metal1 9.02 1.18 9.47 1.40
-wire metal2 0.20 9.24 2.85 12.62 2.85
-via 12.62 2.85 vertical horizontal
-rect metal2 9.09 0.80 9.39 2.98
-
-# PBUF gate from the P3B source beside it
-rect poly 12.27 0.95 12.40 3.10
-rect poly 11.42 0.95 12.40 1.25
-poly_contact 11.57 1.10 vertical
-rect metal1 11.49 0.97 11.65 1.80
-
-# XBN: PBUF drain to the POUT, MNOUT and MNBUF gates and the MNBUF drain
-rect metal1 12.00 0.90 12.16 3.36
-rect metal1 12.00 0.90 15.21 1.06
-rect poly 12.81 0.83 12.94 1.20
-poly_contact 12.875 0.98 horizontal
-
-# output nmos MNOUT and MNBUF
-chain n h 13.90 3.38 -1 {{c Y} {g XBN 1.0 0.13} {c VDD} {g XB 0.15 0.13} {c XBN}}
-rect poly 14.24 1.20 14.37 2.20
-rect poly 14.24 1.20 14.70 1.50
-poly_contact 14.55 1.35 vertical
-rect metal1 14.47 0.90 14.63 1.40
-rect poly 14.78 1.70 14.91 3.05
-rect poly 14.60 1.70 14.91 2.00
-poly_contact 14.755 1.85 vertical
-via 14.755 1.85 vertical
-rect metal1 14.62 1.66 14.87 2.03
-rect metal1 14.48 2.41 14.64 3.78
-rect metal1 15.05 0.90 15.21 3.35
-
-# Y
-rect metal1 13.05 1.52 14.13 1.68
-rect metal1 13.05 1.45 13.21 1.68
-rect metal1 13.97 1.52 14.13 3.35
-
-# gate lanes under the vdd rail: MB and MA from the nands, XB and XA from the P2 gates
-rect poly 1.86 3.56 1.99 4.45
-poly_contact 1.925 4.30 horizontal
-rect poly 2.88 3.56 3.01 5.05
-poly_contact 2.945 4.90 vertical
-rect poly 8.59 3.05 8.89 6.83
-rect poly 10.03 3.05 10.33 6.83
-
-# kick capacitor MCKB: MB to XB
-kick_capacitor MB XB 3.56 4.83 3.31 8.39 8.89 3.80
-rect metal1 1.795 4.22 3.47 4.38
-
-# kick capacitor MCKA: MA to XA
-kick_capacitor MA XA 10.53 4.43 10.35 10.20 10.53 10.83
-rect metal1 2.865 4.77 3.025 5.35
-via 2.945 5.20 vertical horizontal
-wire metal2 0.20 2.945 5.20 10.43 5.20
-via 10.43 5.20 vertical horizontal
-
-# keepers MNKB and MNKA beside MCKA
-chain n v 4.11 15.36 1 {{c VDD} {g XA 0.15 0.13} {c XB}}
-chain n v 4.11 16.06 1 {{c VDD} {g XB 0.15 0.13} {c XA}}
-rect poly 14.96 4.48 15.36 4.61
-rect poly 16.21 4.48 16.75 4.61
-poly_contact 16.60 4.545 vertical
-foreach x {15.51 16.21} {
-    rect metal1 [expr {$x - 0.08}] 3.78 [expr {$x + 0.08}] 4.34
-}
-
-# XB over to the keepers
-rect poly 8.89 6.15 9.35 6.45
-poly_contact 9.20 6.30 vertical
-via 9.20 6.55 vertical horizontal
-wire metal2 0.20 9.20 6.55 16.60 6.55
-via 15.51 6.55 vertical horizontal
-via 16.60 6.55 vertical horizontal
-rect metal1 15.43 4.75 15.59 6.70
-rect metal1 16.52 4.42 16.68 6.70
-
-# XA over to the MNKA drain
-rect poly 14.96 5.83 16.36 6.00
-poly_contact 16.21 5.915 vertical
-rect metal1 16.13 4.75 16.29 6.04
+set right [expr {$width - 0.30}]
+set past [expr {$width + 0.07}]
+property MASKHINTS_PSD -0.07 1.76 1.00 3.60 -0.07 3.96 0.58 5.80 $right 1.76 $past 3.60 $right 3.96 $past 5.80
 
 # pins
-pin A metal1 signal 0.85 1.10 1.40 1.30 input
-pin Y metal1 signal 13.05 1.52 14.13 1.68 output
-pin VDDH metal2 power 9.09 0.80 9.39 2.98
-
-# schematic net names where the devices sit
-foreach {name x y} {AN 0.56 2.0 MA 2.2 2.0 MB 3.0 1.30 XA 6.65 2.2 JA 7.16 2.2 XB 10.55 2.5 JB 11.06 2.2 XBN 12.08 2.0} {
-    tag $name metal1 $x $y
-}
+pin A metal1 signal 1.41 2.77 2.40 2.93 input
+pin Y metal1 signal 10.35 3.07 11.45 3.23 output
+pin VDDH metal2 power 9.51 0.80 9.81 2.98
 
 select clear
 save mag/LS_STK_1

@@ -127,6 +127,7 @@ proc cut_positions {low high} {
 #   type n or p (thin), hvn or hvp (thick), orient h (gates vertical) or v (gates horizontal)
 #   u0 where the strip starts, v0 the edge it grows from, direction +1 or -1
 #   items {c NET ?LENGTH?} contacted, {s ?LENGTH?} shared without contact, {g NET W L}
+# an h chain keeps its cuts inside ::cut_window {low high} when that is set
 # a contact between a wide gate and a narrow one keeps 0.07 um of the narrow width
 # next to the narrow gate, so that its poly end cap keeps Gat.d from the wide part
 proc chain {type orient u0 v0 direction items} {
@@ -203,7 +204,13 @@ proc chain {type orient u0 v0 direction items} {
                 set c1 [expr {$centre - 0.08}]
                 set c2 [expr {$centre + 0.08}]
                 lassign [ordered $v0 [expr {$v0 + $across * $height}]] low high
-                set cuts [cut_positions [expr {$low + 0.07}] [expr {$high - 0.07}]]
+                set low [expr {$low + 0.07}]
+                set high [expr {$high - 0.07}]
+                if {$orient eq "h" && [info exists ::cut_window]} {
+                    set low [expr {max($low, [lindex $::cut_window 0])}]
+                    set high [expr {min($high, [lindex $::cut_window 1])}]
+                }
+                set cuts [cut_positions $low $high]
                 foreach position $cuts {
                     chain_rect $orient $cut $c1 $position $c2 [expr {$position + 0.16}]
                 }
