@@ -1,14 +1,14 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797808214
+timestamp 1797808473
 << checkpaint >>
-rect -2000 3146 4688 3556
-rect -2060 -1620 4688 3146
+rect -2000 3058 4688 3556
+rect -2060 -1620 4688 3058
 rect -2010 -1660 4688 -1620
 rect -2000 -2044 4688 -1660
 << nwell >>
-rect -60 380 318 1146
+rect -60 380 318 1058
 rect -10 340 318 380
 rect 688 258 2136 742
 rect 1502 218 2136 258
@@ -666,10 +666,10 @@ rect 2560 -16 2624 16
 rect 2656 -16 2688 16
 rect 0 -30 2688 -16
 << nsubdiff >>
-rect 160 1084 242 1098
-rect 160 1052 185 1084
-rect 217 1052 242 1084
-rect 160 1038 242 1052
+rect 0 772 82 786
+rect 0 740 25 772
+rect 57 740 82 772
+rect 0 726 82 740
 rect 1550 274 1632 288
 rect 1550 242 1575 274
 rect 1607 242 1632 274
@@ -732,7 +732,7 @@ rect 2432 -16 2464 16
 rect 2528 -16 2560 16
 rect 2624 -16 2656 16
 << nsubdiffcont >>
-rect 185 1052 217 1084
+rect 25 740 57 772
 rect 1575 242 1607 274
 << poly >>
 rect 818 1430 1486 1456
@@ -930,13 +930,6 @@ rect 764 1314 796 1350
 rect 764 1246 796 1282
 rect 764 1178 796 1214
 rect 764 1110 796 1146
-rect 174 1084 228 1094
-rect 174 1052 185 1084
-rect 217 1052 228 1084
-rect 70 986 130 988
-rect 70 982 80 986
-rect 120 982 130 986
-rect 174 982 228 1052
 rect 534 1060 581 1070
 rect 534 1020 536 1060
 rect 576 1020 581 1060
@@ -950,6 +943,9 @@ rect 534 1010 581 1020
 rect 618 1018 628 1050
 rect 660 1042 800 1050
 rect 660 1018 764 1042
+rect 70 986 130 988
+rect 70 982 80 986
+rect 120 982 130 986
 rect 62 950 72 982
 rect 120 950 140 982
 rect 172 950 208 982
@@ -1015,7 +1011,10 @@ rect 2402 906 2434 942
 rect 2402 864 2434 874
 rect 549 838 581 848
 rect 0 776 2688 800
-rect 0 736 80 776
+rect 0 772 80 776
+rect 0 740 25 772
+rect 57 740 80 772
+rect 0 736 80 740
 rect 120 772 2310 776
 rect 120 740 180 772
 rect 212 754 2310 772
@@ -1285,8 +1284,8 @@ rect 2560 -16 2624 16
 rect 2656 -16 2688 16
 rect 0 -44 2688 -16
 << via1 >>
-rect 80 982 120 986
 rect 536 1020 576 1060
+rect 80 982 120 986
 rect 80 950 104 982
 rect 104 950 120 982
 rect 80 946 120 950

@@ -11,10 +11,9 @@ snap internal
 # under the rail
 chain p v 2.01 1.28 -1 {{c AN} {g A 0.22 0.13} {c VDD} {g A 1.0 0.13} {c MA} {g MB 0.6 0.13} {c VDD} {g MA 0.6 0.13} {c MB} {g AN 1.0 0.13} {c VDD}}
 rect nwell -0.05 1.70 1.59 1.90
-rect nwell -0.30 1.90 1.59 5.73
-rect nsd 0.80 5.19 1.21 5.49
-rect nsc 0.925 5.26 1.085 5.42
-rect metal1 0.87 4.75 1.14 5.47
+rect nwell -0.30 1.90 1.59 5.29
+rect nsd 0 3.63 0.41 3.93
+rect nsc 0.125 3.70 0.285 3.86
 rect metal1 1.00 1.96 1.26 2.31
 
 # the two sources off the rail reach it on Metal2, which carries VDD only
