@@ -5,11 +5,11 @@ MPINV AN A VDD VDD sg13_lv_pmos m=1 w=220.00n l=130.00n ng=1
 MN1A SA A VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MNSEQA MA MB SA VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP1A MA A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
-MPSEQA MA MB VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MPSEQA MA MB VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
 MN1B SB AN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MNSEQB MB MA SB VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP1B MB AN VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
-MPSEQB MB MA VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MPSEQB MB MA VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
 MN2A JA VDD MA VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MN2B JB VDD MB VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MP3A JA VDD XA VDDH sg13_lv_pmos m=1 w=3.50u l=130.00n ng=1

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797808473
+timestamp 1797808577
 << checkpaint >>
 rect -2000 3058 4688 3556
 rect -2060 -1620 4688 3058
@@ -31,8 +31,8 @@ rect 920 96 946 196
 rect 1250 96 1276 196
 << pmos >>
 rect 56 902 256 928
-rect 136 794 256 820
-rect 136 692 256 718
+rect 148 794 256 820
+rect 148 692 256 718
 rect 56 584 256 610
 rect 212 476 256 502
 rect 818 330 844 680
@@ -287,12 +287,12 @@ rect 104 848 140 880
 rect 172 848 208 880
 rect 240 848 256 880
 rect 56 834 256 848
-rect 136 820 256 834
-rect 136 772 256 794
-rect 136 740 180 772
-rect 212 740 256 772
-rect 136 718 256 740
-rect 136 678 256 692
+rect 148 820 256 834
+rect 148 772 256 794
+rect 148 740 186 772
+rect 218 740 256 772
+rect 148 718 256 740
+rect 148 678 256 692
 rect 56 664 256 678
 rect 56 632 72 664
 rect 104 632 140 664
@@ -548,7 +548,7 @@ rect 208 950 240 982
 rect 72 848 104 880
 rect 140 848 172 880
 rect 208 848 240 880
-rect 180 740 212 772
+rect 186 740 218 772
 rect 72 632 104 664
 rect 140 632 172 664
 rect 208 632 240 664
@@ -758,9 +758,9 @@ rect 535 880 595 894
 rect 535 848 549 880
 rect 581 848 595 880
 rect 535 834 595 848
-rect 100 794 136 820
+rect 112 794 148 820
 rect 256 794 380 820
-rect 100 692 136 718
+rect 112 692 148 718
 rect 256 692 406 718
 rect 380 610 406 692
 rect 552 610 578 834
@@ -1016,9 +1016,9 @@ rect 0 740 25 772
 rect 57 740 80 772
 rect 0 736 80 740
 rect 120 772 2310 776
-rect 120 740 180 772
-rect 212 754 2310 772
-rect 212 740 866 754
+rect 120 740 186 772
+rect 218 754 2310 772
+rect 218 740 866 754
 rect 120 736 866 740
 rect 0 722 866 736
 rect 898 722 1298 754

@@ -9,7 +9,7 @@ snap internal
 
 # vdd pmos: one column at the left side, its nwell joined to the neighbour's, the middle source
 # under the rail
-chain p v 2.01 1.28 -1 {{c AN} {g A 0.22 0.13} {c VDD} {g A 1.0 0.13} {c MA} {g MB 0.6 0.13} {c VDD} {g MA 0.6 0.13} {c MB} {g AN 1.0 0.13} {c VDD}}
+chain p v 2.01 1.28 -1 {{c AN} {g A 0.22 0.13} {c VDD} {g A 1.0 0.13} {c MA} {g MB 0.54 0.13} {c VDD} {g MA 0.54 0.13} {c MB} {g AN 1.0 0.13} {c VDD}}
 rect nwell -0.05 1.70 1.59 1.90
 rect nwell -0.30 1.90 1.59 5.29
 rect nsd 0 3.63 0.41 3.93
