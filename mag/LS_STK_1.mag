@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797808577
+timestamp 1797809125
 << checkpaint >>
 rect -2000 3058 4688 3556
 rect -2060 -1620 4688 3058
@@ -19,10 +19,10 @@ rect 420 942 480 968
 rect 420 584 480 610
 rect 420 508 480 534
 rect 420 400 450 426
-rect 818 840 1114 1416
-rect 1190 840 1486 1416
-rect 1664 840 1984 1416
-rect 2060 840 2380 1416
+rect 818 840 1126 1416
+rect 1202 840 1510 1416
+rect 1688 840 2024 1416
+rect 2100 840 2436 1416
 rect 2366 696 2566 722
 rect 2300 430 2330 456
 rect 2300 316 2330 342
@@ -95,131 +95,131 @@ rect 750 906 818 942
 rect 750 874 764 906
 rect 796 874 818 906
 rect 750 840 818 874
-rect 1114 1382 1190 1416
-rect 1114 1350 1136 1382
-rect 1168 1350 1190 1382
-rect 1114 1314 1190 1350
-rect 1114 1282 1136 1314
-rect 1168 1282 1190 1314
-rect 1114 1246 1190 1282
-rect 1114 1214 1136 1246
-rect 1168 1214 1190 1246
-rect 1114 1178 1190 1214
-rect 1114 1146 1136 1178
-rect 1168 1146 1190 1178
-rect 1114 1110 1190 1146
-rect 1114 1078 1136 1110
-rect 1168 1078 1190 1110
-rect 1114 1042 1190 1078
-rect 1114 1010 1136 1042
-rect 1168 1010 1190 1042
-rect 1114 974 1190 1010
-rect 1114 942 1136 974
-rect 1168 942 1190 974
-rect 1114 906 1190 942
-rect 1114 874 1136 906
-rect 1168 874 1190 906
-rect 1114 840 1190 874
-rect 1486 1382 1554 1416
-rect 1486 1350 1508 1382
-rect 1540 1350 1554 1382
-rect 1486 1314 1554 1350
-rect 1486 1282 1508 1314
-rect 1540 1282 1554 1314
-rect 1486 1246 1554 1282
-rect 1486 1214 1508 1246
-rect 1540 1214 1554 1246
-rect 1486 1178 1554 1214
-rect 1486 1146 1508 1178
-rect 1540 1146 1554 1178
-rect 1486 1110 1554 1146
-rect 1486 1078 1508 1110
-rect 1540 1078 1554 1110
-rect 1486 1042 1554 1078
-rect 1486 1010 1508 1042
-rect 1540 1010 1554 1042
-rect 1486 974 1554 1010
-rect 1486 942 1508 974
-rect 1540 942 1554 974
-rect 1486 906 1554 942
-rect 1486 874 1508 906
-rect 1540 874 1554 906
-rect 1486 840 1554 874
-rect 1596 1382 1664 1416
-rect 1596 1350 1610 1382
-rect 1642 1350 1664 1382
-rect 1596 1314 1664 1350
-rect 1596 1282 1610 1314
-rect 1642 1282 1664 1314
-rect 1596 1246 1664 1282
-rect 1596 1214 1610 1246
-rect 1642 1214 1664 1246
-rect 1596 1178 1664 1214
-rect 1596 1146 1610 1178
-rect 1642 1146 1664 1178
-rect 1596 1110 1664 1146
-rect 1596 1078 1610 1110
-rect 1642 1078 1664 1110
-rect 1596 1042 1664 1078
-rect 1596 1010 1610 1042
-rect 1642 1010 1664 1042
-rect 1596 974 1664 1010
-rect 1596 942 1610 974
-rect 1642 942 1664 974
-rect 1596 906 1664 942
-rect 1596 874 1610 906
-rect 1642 874 1664 906
-rect 1596 840 1664 874
-rect 1984 1382 2060 1416
-rect 1984 1350 2006 1382
-rect 2038 1350 2060 1382
-rect 1984 1314 2060 1350
-rect 1984 1282 2006 1314
-rect 2038 1282 2060 1314
-rect 1984 1246 2060 1282
-rect 1984 1214 2006 1246
-rect 2038 1214 2060 1246
-rect 1984 1178 2060 1214
-rect 1984 1146 2006 1178
-rect 2038 1146 2060 1178
-rect 1984 1110 2060 1146
-rect 1984 1078 2006 1110
-rect 2038 1078 2060 1110
-rect 1984 1042 2060 1078
-rect 1984 1010 2006 1042
-rect 2038 1010 2060 1042
-rect 1984 974 2060 1010
-rect 1984 942 2006 974
-rect 2038 942 2060 974
-rect 1984 906 2060 942
-rect 1984 874 2006 906
-rect 2038 874 2060 906
-rect 1984 840 2060 874
-rect 2380 1382 2448 1416
-rect 2380 1350 2402 1382
-rect 2434 1350 2448 1382
-rect 2380 1314 2448 1350
-rect 2380 1282 2402 1314
-rect 2434 1282 2448 1314
-rect 2380 1246 2448 1282
-rect 2380 1214 2402 1246
-rect 2434 1214 2448 1246
-rect 2380 1178 2448 1214
-rect 2380 1146 2402 1178
-rect 2434 1146 2448 1178
-rect 2380 1110 2448 1146
-rect 2380 1078 2402 1110
-rect 2434 1078 2448 1110
-rect 2380 1042 2448 1078
-rect 2380 1010 2402 1042
-rect 2434 1010 2448 1042
-rect 2380 974 2448 1010
-rect 2380 942 2402 974
-rect 2434 942 2448 974
-rect 2380 906 2448 942
-rect 2380 874 2402 906
-rect 2434 874 2448 906
-rect 2380 840 2448 874
+rect 1126 1382 1202 1416
+rect 1126 1350 1148 1382
+rect 1180 1350 1202 1382
+rect 1126 1314 1202 1350
+rect 1126 1282 1148 1314
+rect 1180 1282 1202 1314
+rect 1126 1246 1202 1282
+rect 1126 1214 1148 1246
+rect 1180 1214 1202 1246
+rect 1126 1178 1202 1214
+rect 1126 1146 1148 1178
+rect 1180 1146 1202 1178
+rect 1126 1110 1202 1146
+rect 1126 1078 1148 1110
+rect 1180 1078 1202 1110
+rect 1126 1042 1202 1078
+rect 1126 1010 1148 1042
+rect 1180 1010 1202 1042
+rect 1126 974 1202 1010
+rect 1126 942 1148 974
+rect 1180 942 1202 974
+rect 1126 906 1202 942
+rect 1126 874 1148 906
+rect 1180 874 1202 906
+rect 1126 840 1202 874
+rect 1510 1382 1578 1416
+rect 1510 1350 1532 1382
+rect 1564 1350 1578 1382
+rect 1510 1314 1578 1350
+rect 1510 1282 1532 1314
+rect 1564 1282 1578 1314
+rect 1510 1246 1578 1282
+rect 1510 1214 1532 1246
+rect 1564 1214 1578 1246
+rect 1510 1178 1578 1214
+rect 1510 1146 1532 1178
+rect 1564 1146 1578 1178
+rect 1510 1110 1578 1146
+rect 1510 1078 1532 1110
+rect 1564 1078 1578 1110
+rect 1510 1042 1578 1078
+rect 1510 1010 1532 1042
+rect 1564 1010 1578 1042
+rect 1510 974 1578 1010
+rect 1510 942 1532 974
+rect 1564 942 1578 974
+rect 1510 906 1578 942
+rect 1510 874 1532 906
+rect 1564 874 1578 906
+rect 1510 840 1578 874
+rect 1620 1382 1688 1416
+rect 1620 1350 1634 1382
+rect 1666 1350 1688 1382
+rect 1620 1314 1688 1350
+rect 1620 1282 1634 1314
+rect 1666 1282 1688 1314
+rect 1620 1246 1688 1282
+rect 1620 1214 1634 1246
+rect 1666 1214 1688 1246
+rect 1620 1178 1688 1214
+rect 1620 1146 1634 1178
+rect 1666 1146 1688 1178
+rect 1620 1110 1688 1146
+rect 1620 1078 1634 1110
+rect 1666 1078 1688 1110
+rect 1620 1042 1688 1078
+rect 1620 1010 1634 1042
+rect 1666 1010 1688 1042
+rect 1620 974 1688 1010
+rect 1620 942 1634 974
+rect 1666 942 1688 974
+rect 1620 906 1688 942
+rect 1620 874 1634 906
+rect 1666 874 1688 906
+rect 1620 840 1688 874
+rect 2024 1382 2100 1416
+rect 2024 1350 2046 1382
+rect 2078 1350 2100 1382
+rect 2024 1314 2100 1350
+rect 2024 1282 2046 1314
+rect 2078 1282 2100 1314
+rect 2024 1246 2100 1282
+rect 2024 1214 2046 1246
+rect 2078 1214 2100 1246
+rect 2024 1178 2100 1214
+rect 2024 1146 2046 1178
+rect 2078 1146 2100 1178
+rect 2024 1110 2100 1146
+rect 2024 1078 2046 1110
+rect 2078 1078 2100 1110
+rect 2024 1042 2100 1078
+rect 2024 1010 2046 1042
+rect 2078 1010 2100 1042
+rect 2024 974 2100 1010
+rect 2024 942 2046 974
+rect 2078 942 2100 974
+rect 2024 906 2100 942
+rect 2024 874 2046 906
+rect 2078 874 2100 906
+rect 2024 840 2100 874
+rect 2436 1382 2504 1416
+rect 2436 1350 2458 1382
+rect 2490 1350 2504 1382
+rect 2436 1314 2504 1350
+rect 2436 1282 2458 1314
+rect 2490 1282 2504 1314
+rect 2436 1246 2504 1282
+rect 2436 1214 2458 1246
+rect 2490 1214 2504 1246
+rect 2436 1178 2504 1214
+rect 2436 1146 2458 1178
+rect 2490 1146 2504 1178
+rect 2436 1110 2504 1146
+rect 2436 1078 2458 1110
+rect 2490 1078 2504 1110
+rect 2436 1042 2504 1078
+rect 2436 1010 2458 1042
+rect 2490 1010 2504 1042
+rect 2436 974 2504 1010
+rect 2436 942 2458 974
+rect 2490 942 2504 974
+rect 2436 906 2504 942
+rect 2436 874 2458 906
+rect 2490 874 2504 906
+rect 2436 840 2504 874
 rect 2366 776 2566 790
 rect 2366 744 2382 776
 rect 2414 744 2450 776
@@ -486,46 +486,46 @@ rect 764 1078 796 1110
 rect 764 1010 796 1042
 rect 764 942 796 974
 rect 764 874 796 906
-rect 1136 1350 1168 1382
-rect 1136 1282 1168 1314
-rect 1136 1214 1168 1246
-rect 1136 1146 1168 1178
-rect 1136 1078 1168 1110
-rect 1136 1010 1168 1042
-rect 1136 942 1168 974
-rect 1136 874 1168 906
-rect 1508 1350 1540 1382
-rect 1508 1282 1540 1314
-rect 1508 1214 1540 1246
-rect 1508 1146 1540 1178
-rect 1508 1078 1540 1110
-rect 1508 1010 1540 1042
-rect 1508 942 1540 974
-rect 1508 874 1540 906
-rect 1610 1350 1642 1382
-rect 1610 1282 1642 1314
-rect 1610 1214 1642 1246
-rect 1610 1146 1642 1178
-rect 1610 1078 1642 1110
-rect 1610 1010 1642 1042
-rect 1610 942 1642 974
-rect 1610 874 1642 906
-rect 2006 1350 2038 1382
-rect 2006 1282 2038 1314
-rect 2006 1214 2038 1246
-rect 2006 1146 2038 1178
-rect 2006 1078 2038 1110
-rect 2006 1010 2038 1042
-rect 2006 942 2038 974
-rect 2006 874 2038 906
-rect 2402 1350 2434 1382
-rect 2402 1282 2434 1314
-rect 2402 1214 2434 1246
-rect 2402 1146 2434 1178
-rect 2402 1078 2434 1110
-rect 2402 1010 2434 1042
-rect 2402 942 2434 974
-rect 2402 874 2434 906
+rect 1148 1350 1180 1382
+rect 1148 1282 1180 1314
+rect 1148 1214 1180 1246
+rect 1148 1146 1180 1178
+rect 1148 1078 1180 1110
+rect 1148 1010 1180 1042
+rect 1148 942 1180 974
+rect 1148 874 1180 906
+rect 1532 1350 1564 1382
+rect 1532 1282 1564 1314
+rect 1532 1214 1564 1246
+rect 1532 1146 1564 1178
+rect 1532 1078 1564 1110
+rect 1532 1010 1564 1042
+rect 1532 942 1564 974
+rect 1532 874 1564 906
+rect 1634 1350 1666 1382
+rect 1634 1282 1666 1314
+rect 1634 1214 1666 1246
+rect 1634 1146 1666 1178
+rect 1634 1078 1666 1110
+rect 1634 1010 1666 1042
+rect 1634 942 1666 974
+rect 1634 874 1666 906
+rect 2046 1350 2078 1382
+rect 2046 1282 2078 1314
+rect 2046 1214 2078 1246
+rect 2046 1146 2078 1178
+rect 2046 1078 2078 1110
+rect 2046 1010 2078 1042
+rect 2046 942 2078 974
+rect 2046 874 2078 906
+rect 2458 1350 2490 1382
+rect 2458 1282 2490 1314
+rect 2458 1214 2490 1246
+rect 2458 1146 2490 1178
+rect 2458 1078 2490 1110
+rect 2458 1010 2490 1042
+rect 2458 942 2490 974
+rect 2458 874 2490 906
 rect 2382 744 2414 776
 rect 2450 744 2482 776
 rect 2518 744 2550 776
@@ -735,12 +735,12 @@ rect 2624 -16 2656 16
 rect 25 740 57 772
 rect 1575 242 1607 274
 << poly >>
-rect 818 1430 1486 1456
-rect 818 1416 1114 1430
-rect 1190 1416 1486 1430
-rect 1664 1430 2380 1456
-rect 1664 1416 1984 1430
-rect 2060 1416 2380 1430
+rect 818 1430 1510 1456
+rect 818 1416 1126 1430
+rect 1202 1416 1510 1430
+rect 1688 1430 2436 1456
+rect 1688 1416 2024 1430
+rect 2100 1416 2436 1430
 rect 292 1100 420 1126
 rect 480 1100 736 1126
 rect 292 928 318 1100
@@ -791,10 +791,10 @@ rect 535 424 549 456
 rect 581 424 595 456
 rect 535 410 595 424
 rect 710 298 736 1100
-rect 818 804 1114 840
-rect 1190 804 1486 840
-rect 1664 804 1984 840
-rect 2060 804 2380 840
+rect 818 804 1126 840
+rect 1202 804 1510 840
+rect 1688 804 2024 840
+rect 2100 804 2436 840
 rect 818 754 946 768
 rect 818 722 866 754
 rect 898 722 946 754
@@ -924,8 +924,8 @@ rect 0 1468 2688 1496
 rect 424 1180 476 1468
 rect 424 1148 434 1180
 rect 466 1148 476 1180
-rect 764 1382 1540 1392
-rect 796 1360 1136 1382
+rect 764 1382 1564 1392
+rect 796 1360 1148 1382
 rect 764 1314 796 1350
 rect 764 1246 796 1282
 rect 764 1178 796 1214
@@ -934,11 +934,11 @@ rect 534 1060 581 1070
 rect 534 1020 536 1060
 rect 576 1020 581 1060
 rect 764 1050 796 1078
-rect 1168 1360 1508 1382
-rect 1136 1314 1168 1350
-rect 1136 1246 1168 1282
-rect 1136 1178 1168 1214
-rect 1136 1110 1168 1146
+rect 1180 1360 1532 1382
+rect 1148 1314 1180 1350
+rect 1148 1246 1180 1282
+rect 1148 1178 1180 1214
+rect 1148 1110 1180 1146
 rect 534 1010 581 1020
 rect 618 1018 628 1050
 rect 660 1042 800 1050
@@ -963,52 +963,53 @@ rect 172 848 208 880
 rect 240 848 320 880
 rect 549 880 581 888
 rect 796 1018 800 1042
-rect 1136 1042 1168 1078
+rect 1148 1042 1180 1078
 rect 764 974 796 1010
 rect 764 906 796 942
 rect 764 864 796 874
-rect 1136 974 1168 1010
-rect 1136 906 1168 942
-rect 1136 864 1168 874
-rect 1508 1314 1540 1350
-rect 1508 1246 1540 1282
-rect 1508 1178 1540 1214
-rect 1508 1110 1540 1146
-rect 1508 1042 1540 1078
-rect 1610 1382 2434 1392
-rect 1642 1360 2006 1382
-rect 1610 1314 1642 1350
-rect 1610 1246 1642 1282
-rect 1610 1178 1642 1214
-rect 1610 1110 1642 1146
-rect 1610 1070 1642 1078
-rect 2038 1360 2402 1382
-rect 2006 1314 2038 1350
-rect 2006 1246 2038 1282
-rect 2006 1178 2038 1214
-rect 2006 1110 2038 1146
-rect 1608 1060 1652 1070
-rect 1608 1010 1610 1060
-rect 1650 1020 1652 1060
-rect 1642 1010 1652 1020
-rect 2006 1042 2038 1078
-rect 1508 974 1540 1010
-rect 1508 906 1540 942
-rect 1508 864 1540 874
-rect 1610 974 1642 1010
-rect 1610 906 1642 942
-rect 1610 864 1642 874
-rect 2006 974 2038 1010
-rect 2006 906 2038 942
-rect 2006 864 2038 874
-rect 2402 1314 2434 1350
-rect 2402 1246 2434 1282
-rect 2402 1178 2434 1214
-rect 2402 1110 2434 1146
-rect 2402 1042 2434 1078
-rect 2402 974 2434 1010
-rect 2402 906 2434 942
-rect 2402 864 2434 874
+rect 1148 974 1180 1010
+rect 1148 906 1180 942
+rect 1148 864 1180 874
+rect 1532 1314 1564 1350
+rect 1532 1246 1564 1282
+rect 1532 1178 1564 1214
+rect 1532 1110 1564 1146
+rect 1532 1042 1564 1078
+rect 1634 1382 2490 1392
+rect 1666 1360 2046 1382
+rect 1634 1314 1666 1350
+rect 1634 1246 1666 1282
+rect 1634 1178 1666 1214
+rect 1634 1110 1666 1146
+rect 1634 1070 1666 1078
+rect 2078 1360 2458 1382
+rect 2046 1314 2078 1350
+rect 2046 1246 2078 1282
+rect 2046 1178 2078 1214
+rect 2046 1110 2078 1146
+rect 1628 1060 1672 1070
+rect 1628 1020 1630 1060
+rect 1670 1020 1672 1060
+rect 1628 1010 1634 1020
+rect 1666 1010 1672 1020
+rect 2046 1042 2078 1078
+rect 1532 974 1564 1010
+rect 1532 906 1564 942
+rect 1532 864 1564 874
+rect 1634 974 1666 1010
+rect 1634 906 1666 942
+rect 1634 864 1666 874
+rect 2046 974 2078 1010
+rect 2046 906 2078 942
+rect 2046 864 2078 874
+rect 2458 1314 2490 1350
+rect 2458 1246 2490 1282
+rect 2458 1178 2490 1214
+rect 2458 1110 2490 1146
+rect 2458 1042 2490 1078
+rect 2458 974 2490 1010
+rect 2458 906 2490 942
+rect 2458 864 2490 874
 rect 549 838 581 848
 rect 0 776 2688 800
 rect 0 772 80 776
@@ -1289,9 +1290,10 @@ rect 80 982 120 986
 rect 80 950 104 982
 rect 104 950 120 982
 rect 80 946 120 950
-rect 1610 1042 1650 1060
-rect 1610 1020 1642 1042
-rect 1642 1020 1650 1042
+rect 1630 1042 1670 1060
+rect 1630 1020 1634 1042
+rect 1634 1020 1666 1042
+rect 1666 1020 1670 1042
 rect 80 736 120 776
 rect 2310 736 2350 776
 rect 80 562 120 566
@@ -1370,11 +1372,11 @@ rect 2444 184 2476 216
 rect 2476 184 2480 216
 rect 2440 180 2480 184
 << metal2 >>
-rect 526 1060 1660 1062
+rect 526 1060 1680 1062
 rect 526 1020 536 1060
-rect 576 1020 1610 1060
-rect 1650 1020 1660 1060
-rect 526 1018 1660 1020
+rect 576 1020 1630 1060
+rect 1670 1020 1680 1060
+rect 526 1018 1680 1020
 rect 78 986 122 996
 rect 78 946 80 986
 rect 120 946 122 986

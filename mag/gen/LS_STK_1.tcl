@@ -199,15 +199,15 @@ rect metal2 12.19 1.46 12.41 2.08
 rect metal1 10.14 3.07 11.90 3.23
 
 # kick capacitors MCKA (MA to XA) and MCKB (MB to XB), fingers across the upper row
-chain n h 3.75 4.20 1 {{c MA} {g XA 2.88 1.48} {c MA} {g XA 2.88 1.48} {c MA}}
-chain n h 7.98 4.20 1 {{c MB} {g XB 2.88 1.60} {c MB} {g XB 2.88 1.60} {c MB}}
+chain n h 3.75 4.20 1 {{c MA} {g XA 2.88 1.54} {c MA} {g XA 2.88 1.54} {c MA}}
+chain n h 8.10 4.20 1 {{c MB} {g XB 2.88 1.68} {c MB} {g XB 2.88 1.68} {c MB}}
 rect metal1 3.09 5.09 4.00 5.25
-rect metal1 3.82 6.80 7.70 6.96
-rect poly 4.09 7.15 7.43 7.28
-rect metal1 8.05 6.80 12.17 6.96
-rect poly 8.32 7.15 11.90 7.28
-rect metal2 2.67 5.09 8.26 5.31
-via 8.15 5.20 vertical horizontal
+rect metal1 3.82 6.80 7.82 6.96
+rect poly 4.09 7.15 7.55 7.28
+rect metal1 8.17 6.80 12.45 6.96
+rect poly 8.44 7.15 12.18 7.28
+rect metal2 2.67 5.09 8.40 5.31
+via 8.25 5.20 vertical horizontal
 
 cell_frame $width
 set right [expr {$width - 0.30}]
