@@ -282,6 +282,39 @@ LS_UP_HV_1 was drawn, as faults of the template that it would be the first to me
        60 ns after each edge (``doc/characterisation.rst``). Signoff's arcs check integrates
        until Y settles and finds 110 fJ against the Liberty's 212 fJ for rise and fall at
        18.6 ps and 1 fF at typ, which stays on ``signoff/pending`` as a 'tool:' row.
+   * - R16
+     - high
+     - A random draw of 24 edge cases on signoff's extraction of LS_STK_1 as drawn at 36 sites
+       (seed 70311) held 1.32 V in 23 runs, and one stopped: mos_ff at 97 C, VDD 1.217 V, a
+       92.5 ps input transition (0 to 100 %) and 23.2 fF ended in "timestep too small" on the
+       input source, with gear and with trap, with reltol 1e-4 and at 96 C, and the same case
+       stopped on the schematic. A run that stops judges nothing, and the stress bench writes its
+       decks with the study's writer.
+     - The fault is in the timing of the deck, not in the circuit. The edge decks ran with a
+       largest time step of 5 ps. Between two input corners ngspice takes full steps on a grid
+       half a step off the last corner, so a transition of an odd multiple of 2.5 ps puts the next
+       corner exactly on that grid, about 4000 steps later. The sum of the steps ended 9.2e-22 s
+       before the corner at 25 ns, more than ngspice's smallest step of 5e-23 s, and the step left
+       to reach the corner did not converge. The deck writer now cuts the step to a whole fraction
+       of the transition (19 steps of 4.868 ps at 92.5 ps) and moves the corners to whole steps,
+       so that each corner is reached with half a step. Transitions of whole 5 ps steps keep their
+       decks, and the 18.6 ps edges now run with 4.65 ps steps. The case is the study's
+       ``edge_92p5_23p2f``, which runs at its own corner, and a case of the stress bench.
+     - Before the change the case stopped at 25 ns, the first falling corner and not the 45 ns
+       reported, with a step of 6.25e-24 s: on the schematic with and without the keepers, with
+       trap and at 96 C, and on signoff's extraction of the 36-site layout (built from the netlist
+       before the keepers) in the study's deck and in the stress bench's. On the schematic without
+       the keepers at the same corner, the transitions 17.5, 22.5, 47.5, 92.5, 97.5, 152.5, 502.5
+       and 1002.5 ps all stopped at 25 ns, and 18.6, 50, 92.4 and 95 ps ran. After the change all
+       twelve run to the end. The case reaches 1.250 V (MNSEQB vgs) on the schematic with and
+       without the keepers, 1.254 V (MN2A vgd) on the old extraction in the study, and 1.2541 V
+       (MP3A vgs, MN2A vgd and MNKA vds) in the stress bench on the same extraction (2026-12-20).
+       ``tclsh tcl/study.tcl -corners "typ slow" -cases all cdl/LS_STK_1.cdl`` (2026-12-20) runs
+       it with delays of 462 ps rising and 650 ps falling. The finer step raises the 18.6 ps edges
+       from 1.253 to 1.255 V at typ and from 1.144 to 1.146 V at slow (MNINV vds), with equal
+       delays. ``tests/study.test`` holds the timing (``timing-*``) and the case, its deck and a
+       run of it (``r16-*``), and ``tests/stress.test`` the bench's deck and a run
+       (``cases-r16*``). The stress bench on the redrawn layout has not run the case.
    * - R20
      - medium
      - TEMPLATE_DH had its VDDH pin in the upper row pair (y = 4.58 to 6.76 um) and LS_STK_1 in
@@ -338,3 +371,32 @@ LS_UP_HV_1 was drawn, as faults of the template that it would be the first to me
        by side and the ``.ci/run`` of 2026-12-20 on a clean clone measure the time
        (``doc/characterisation.rst``, section "Run time"). LS_STK_1 takes about half of its time
        before, and meets the 80 s at neither corner in either run.
+   * - R23
+     - high
+     - With the keepers MPQA and MPQB in the schematic, the operating point at the start of some
+       edge and leak decks did not converge from ngspice's all-zero start, and the stepping that
+       followed printed notes that the study counts as a stopped run. At ss_cold and 1.22 V gmin
+       stepping, true gmin stepping and source stepping all failed before ngspice's transient
+       operating point found the state, and at ff_cold dynamic gmin stepping failed. The leak deck
+       at tt_cold failed gmin stepping at A high, where its sweep from A low had to find the
+       flipped latch. The study's measuring sources also hold each voltage difference to 1 uV
+       while Newton converges, and without them the ss_cold start completes in gmin stepping. With
+       the study as committed before the change, ``edge_50p_20f`` at ss_cold and ff_cold and the
+       leak deck at ss_hot and tt_cold stopped this way (1.22 V, 2026-12-20).
+     - The operating point is unique, and only its start was at fault. Every deck that begins
+       with the supplies up (edge and leak, at every corner, on the schematic and on the
+       extraction) gives ngspice a ``.nodeset`` of XA, XB, XBN and Y at the levels that A holds
+       them. The leak deck takes A high in a second copy of the cell with its own supplies and its
+       own guess, in place of a sweep from A low. Ramps start from zero supplies, and the forced
+       starts keep their ``.ic``. The log scan is unchanged.
+     - At typ, slow and the ten model corners at 1.22 V, the start of the edge deck ends in the
+       same XA, XB and Y to 10 uV with no guess, with the guess and with the guess of A high.
+       Without a guess 5 of the 12 needed stepping and 2 of those printed a failure, and with the
+       guess none needed it. The leak deck with two copies converges without stepping at all 12 and gives the
+       currents of the sweep within 0.4 % (2026-12-20). With the keepers, ``tclsh tcl/study.tcl
+       -corners "typ slow" -cases all cdl/LS_STK_1.cdl`` judges all 43 decks, worst 1.255 V at
+       typ and 1.146 V at slow (MNINV vds), and ``-corners models -vdd 1.22 -cases all`` judges
+       all 211, worst 1.314 V (MN2A vds at ss_cold, in the edges that had stopped), with every
+       ramp and flip within 1.221 V (2026-12-20). Six hold decks at -40 C still complete a gmin
+       stepping. ``tests/study.test`` holds the guesses and runs the guess and the opposite guess
+       at ss_cold and the leak deck at tt_cold (``start-*``).

@@ -5,15 +5,17 @@ namespace eval study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable jobs 2
 
-    # cells: ports, upper supply, ground of the output swing, judged models, latch devices
+    # cells: ports, upper supply, ground of the output swing, judged models, latch devices, and the
+    # nets of the latch and output with the side of the swing each takes while A is low
     variable profiles {
         LS_STK_1 {
             ports {A Y VDD VDDH VSS} upper VDDH ground VDD
             models {sg13_lv_nmos sg13_lv_pmos} latch {P2A P2B}
+            island_a0 {XA upper XB ground XBN upper Y ground}
         }
         LS_UP_HV_1 {
             ports {A Y VDD VDDIO VSS} upper VDDIO ground VSS
-            models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} latch {}
+            models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} latch {} island_a0 {}
         }
     }
 
@@ -34,7 +36,8 @@ namespace eval study {
         models {tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot}
     }
 
-    # case: kind, input transition (0 to 100 %), load
+    # case: kind, input transition (0 to 100 %), load. A case that names its own corner, VDD and
+    # temperature runs once at those, whatever corners the run is given.
     variable cases {
         edge_50p_20f    {kind edge slew 50e-12   load 20e-15}
         edge_1n_20f     {kind edge slew 1e-9     load 20e-15}
@@ -42,6 +45,7 @@ namespace eval study {
         edge_18p6_300f  {kind edge slew 18.6e-12 load 300e-15}
         edge_2n5_1f     {kind edge slew 2.5e-9   load 1e-15}
         edge_2n5_300f   {kind edge slew 2.5e-9   load 300e-15}
+        edge_92p5_23p2f {kind edge slew 92.5e-12 load 23.2e-15 corner ff_hot vdd 1.217 temp 97}
         ramp_a0         {kind ramp a 0}
         ramp_a1         {kind ramp a 1}
         wake_a0_xa      {kind wake a 0 high P2A}
@@ -79,6 +83,7 @@ namespace eval study {
         variable ground
         variable models
         variable latch_devices
+        variable island_a0
         variable cases
         if {![dict exists $profiles $name]} {
             error "no profile for cell $name ([join [dict keys $profiles] {, }])"
@@ -88,13 +93,38 @@ namespace eval study {
             set $key [dict get $profiles $name $key]
         }
         set latch_devices [dict get $profiles $name latch]
+        set island_a0 [dict get $profiles $name island_a0]
         set cases [dict get $cell_cases $name]
     }
     use_cell LS_STK_1
 
-    # edge timing: A rises at 5 ns and every 40 ns after, falls 20 ns after each rise
+    # edge timing: A rises at 5 ns and every 40 ns after, falls 20 ns after each rise, time steps of
+    # at most 5 ps
     variable edge_times {5e-9 25e-9 45e-9 65e-9}
     variable edge_stop 85e-9
+    variable edge_step 5e-12
+
+    # Between input corners ngspice takes full steps on a grid half a step off the last corner, so
+    # a transition of an odd multiple of 2.5 ps puts the next corner on that grid, thousands of
+    # steps later, and the summed steps end about 1e-21 s short of it. The last step is then too
+    # short to converge and the run stops. The step is cut to a whole fraction of the transition
+    # and the corners are moved to whole steps, so that the grid ends half a step before a corner.
+    proc edge_timing {slew} {
+        variable edge_times
+        variable edge_stop
+        variable edge_step
+        if {![string is double -strict $slew] || $slew <= 0} {
+            error "transition '$slew' is not a time"
+        }
+        set count [expr {max(1, int(ceil($slew / $edge_step * (1 - 1e-9))))}]
+        set step [expr {$slew / $count}]
+        if {abs($step - $edge_step) <= 1e-9 * $edge_step} {
+            return [list 5p $edge_times $edge_stop]
+        }
+        set times [lmap time $edge_times {expr {round($time / $step) * $step}}]
+        set stop [expr {round($edge_stop / $step) * $step}]
+        return [list [format %.12g $step] $times [format %.12g $stop]]
+    }
 
     proc limit_for {corner} {
         variable corners
@@ -466,9 +496,36 @@ namespace eval study {
     proc pwl {points} {
         set numbers {}
         foreach point $points {
-            lappend numbers [format %.6g $point]
+            lappend numbers [format %.12g $point]
         }
         return "pwl([join $numbers { }])"
+    }
+
+    # .nodeset of the latch and output nets at the levels that A holds them, on one copy of the cell
+    proc guess {devices a top bottom {instance x1} {suffix ""}} {
+        variable island_a0
+        variable ports
+        set pairs {}
+        foreach {net side} $island_a0 {
+            set name ""
+            if {[lsearch -exact -nocase $ports $net] >= 0} {
+                set name [string tolower $net]$suffix
+            }
+            foreach device $devices {
+                foreach found [dict get $device nodes] {
+                    if {$name eq "" && [string equal -nocase [base_net $found] $net]} {
+                        set name $instance.[string tolower $found]
+                    }
+                }
+            }
+            if {$name ne ""} {
+                lappend pairs "v($name)=[expr {($side eq "upper") != $a ? $top : $bottom}]"
+            }
+        }
+        if {![llength $pairs]} {
+            return {}
+        }
+        return [list ".nodeset [join $pairs]"]
     }
 
     proc latch_node {devices thesis} {
@@ -511,8 +568,6 @@ namespace eval study {
     # subckt is the extracted cell's text, empty for the schematic
     proc deck {devices case conditions {subckt ""}} {
         variable cases
-        variable edge_times
-        variable edge_stop
         variable cell
         variable ports
         variable upper
@@ -545,10 +600,17 @@ namespace eval study {
         lassign [measures $devices] meas names zero
         set extra {}
 
+        # With the keepers, Newton from ngspice's all-zero start does not converge at some
+        # corners, and gmin stepping can fail after it. Decks that begin with the supplies up
+        # therefore start the latch and the output where A holds them. The guess only starts
+        # Newton, which reaches the same state from the opposite guess.
+        set bottom [expr {$ground eq "VDD" ? $vdd : 0.0}]
+
         switch -- $kind {
             edge {
                 set slew [dict get $spec slew]
                 set load [dict get $spec load]
+                lassign [edge_timing $slew] step edge_times edge_stop
                 set points {0 0}
                 set level 0
                 foreach time $edge_times {
@@ -560,9 +622,9 @@ namespace eval study {
                 lappend text "v$rail $rail 0 $top"
                 lappend text "va a 0 [pwl $points]"
                 lappend text "cload y 0 $load"
-                lappend text ".tran 5p $edge_stop"
+                lappend text {*}[guess $devices 0 $top $bottom]
+                lappend text ".tran $step $edge_stop"
                 set half [expr {$vdd / 2.0}]
-                set bottom [expr {$ground eq "VDD" ? $vdd : 0.0}]
                 set middle [expr {($bottom + $top) / 2.0}]
                 lappend extra ".meas tran delay_rise trig v(a) val=$half rise=2 targ v(y) val=$middle rise=2"
                 lappend extra ".meas tran delay_fall trig v(a) val=$half fall=2 targ v(y) val=$middle fall=2"
@@ -661,17 +723,27 @@ namespace eval study {
                 lappend text ".tran 100p 7.3e-6"
             }
             leak {
+                # A high in a second copy of the cell with its own supplies, so that each copy
+                # starts in its own state. A sweep from A low has to find the flipped latch from the
+                # other state, and at -40 C ngspice did not.
+                set copy [lmap port $ports {expr {$port eq "VSS" ? "vss" : "[string tolower $port]_a1"}}]
                 lappend text "vvdd vdd 0 $vdd"
                 lappend text "v$rail $rail 0 $top"
                 lappend text "va a 0 0"
+                lappend text "x2 $copy $cell"
+                lappend text "vvdd_a1 vdd_a1 0 $vdd"
+                lappend text "v${rail}_a1 ${rail}_a1 0 $top"
+                lappend text "va_a1 a_a1 0 $vdd"
                 lappend text ".options gmin=1e-18"
-                lappend text ".dc va 0 $vdd $vdd"
+                lappend text {*}[guess $devices 0 $top $bottom] {*}[guess $devices 1 $top $bottom x2 _a1]
+                # a sweep of one point, read with max, so that .meas takes the operating point
+                lappend text ".dc va 0 0 1"
                 set meas {}
                 set names {}
                 set zero {}
-                foreach {name at} [list 0 0 1 $vdd] {
-                    lappend extra ".meas dc leak_vdd_a$name find i(vvdd) at=$at"
-                    lappend extra ".meas dc leak_${rail}_a$name find i(v$rail) at=$at"
+                foreach {name suffix} {0 "" 1 _a1} {
+                    lappend extra ".meas dc leak_vdd_a$name max i(vvdd$suffix)"
+                    lappend extra ".meas dc leak_${rail}_a$name max i(v$rail$suffix)"
                 }
             }
             default {
@@ -865,6 +937,53 @@ namespace eval study {
         file delete -force [file join $folder run.log]
     }
 
+    # corner, VDD, temperature, case, folder tag and summary group of each run. A case with its own
+    # corner runs once, after the others, and is summed up under its tag.
+    proc runs {chosen names vdd temp} {
+        variable corners
+        variable cases
+        foreach corner $chosen {
+            if {![dict exists $corners $corner]} {
+                error "unknown corner $corner"
+            }
+        }
+        foreach case $names {
+            if {![dict exists $cases $case]} {
+                error "unknown case $case"
+            }
+        }
+
+        set runs {}
+        foreach corner $chosen {
+            foreach case $names {
+                if {![dict exists $cases $case corner]} {
+                    lappend runs [list $corner $vdd $temp $case]
+                }
+            }
+        }
+        foreach case $names {
+            set spec [dict get $cases $case]
+            if {[dict exists $spec corner]} {
+                lappend runs [list [dict get $spec corner] [dict get $spec vdd] [dict get $spec temp] $case]
+            }
+        }
+
+        set result {}
+        foreach run $runs {
+            lassign $run corner run_vdd run_temp case
+            set tag $corner
+            if {$run_vdd ne ""} {
+                append tag _[string map {. p} $run_vdd]
+            }
+            if {$run_temp ne ""} {
+                append tag _[string map {- m . p} $run_temp]C
+            }
+            set group [expr {[dict exists $cases $case corner] ? $tag : $corner}]
+            lappend result [list $corner $run_vdd $run_temp $case $tag $group]
+        }
+        return $result
+    }
+
     proc format_worst {entry} {
         if {$entry eq ""} {
             return "-"
@@ -943,26 +1062,13 @@ namespace eval study {
                 lappend chosen $name
             }
         }
-        foreach corner $chosen {
-            if {![dict exists $corners $corner]} {
-                error "unknown corner $corner"
-            }
-            foreach case $cases_run {
-                if {![dict exists $cases $case]} {
-                    error "unknown case $case"
-                }
-                set tag $corner
-                if {$vdd ne ""} {
-                    append tag _[string map {. p} $vdd]
-                }
-                if {$temp ne ""} {
-                    append tag _[string map {- m . p} $temp]C
-                }
-                set folder [file join $out $tag $case]
-                lassign [deck $devices $case [conditions $corner $vdd $temp] $subckt] text names zero
-                prepare $folder $text
-                dict set plan $folder [list $corner $case $names $zero $tag]
-            }
+        foreach run [runs $chosen $cases_run $vdd $temp] {
+            lassign $run corner run_vdd run_temp case tag group
+            set folder [file join $out $tag $case]
+            set condition [conditions $corner $run_vdd $run_temp]
+            lassign [deck $devices $case $condition $subckt] text names zero
+            prepare $folder $text
+            dict set plan $folder [list $corner $case $names $zero $tag [dict get $condition vdd] $group]
         }
 
         set status [run_all [dict keys $plan]]
@@ -970,9 +1076,10 @@ namespace eval study {
         set errors 0
         set misses 0
         set summary {}
+        set group_corners {}
         set maxima {}
         dict for {folder entry} $plan {
-            lassign $entry corner case names zero tag
+            lassign $entry corner case names zero tag corner_vdd group
             if {[dict get $status $folder] ne "ok"} {
                 puts stderr "$folder: [dict get $status $folder]"
                 incr errors
@@ -990,9 +1097,8 @@ namespace eval study {
             }
             close $handle
 
-            set corner_vdd [expr {$vdd eq "" ? [dict get $corners $corner vdd] : $vdd}]
             set limit [limit_for $corner]
-            set line [format "%-8s %-15s" $corner $case]
+            set line [format "%-8s %-15s" $group $case]
             if {$case eq "leak"} {
                 dict for {name value} $values {
                     append line [format " %s %.3g nA" $name [expr {-1e9 * $value}]]
@@ -1022,7 +1128,8 @@ namespace eval study {
             }
             puts $line
             if {$judged} {
-                dict lappend summary $corner $top
+                dict set group_corners $group $corner
+                dict lappend summary $group $top
                 dict for {name value} $values {
                     if {![regexp {_(vgs|vgd|vds|vgb)$} $name]} continue
                     if {![dict exists $maxima $tag $name] || $value > [lindex [dict get $maxima $tag $name] 0]} {
@@ -1042,9 +1149,10 @@ namespace eval study {
             close $handle
         }
 
-        dict for {corner tops} $summary {
+        dict for {group tops} $summary {
             set top [lindex [lsort -real -decreasing -index 2 $tops] 0]
-            set line [format "%-8s devices %d worst %s limit %.2f" $corner $schematic_count [format_worst $top] [limit_for $corner]]
+            set line [format "%-8s devices %d worst %s limit %.2f" $group $schematic_count [format_worst $top] \
+                [limit_for [dict get $group_corners $group]]]
             if {$netlist ne ""} {
                 append line " extracted [llength $devices]"
             }

@@ -89,7 +89,20 @@ proc one_over {name pair} {
 test cases-judged {the bench runs every edge, ramp, wake and start case and no hold or leak case} -body {
     set kinds [lmap case [stress::stress_cases] {dict get $study::cases $case kind}]
     list [llength $kinds] [lsort -unique $kinds]
-} -result {16 {edge ramp start wake}}
+} -result {17 {edge ramp start wake}}
+
+test cases-r16 {the bench writes the 92.5 ps edge at signoff's conditions with the cut step and the guess} -body {
+    set conditions [dict create label probe vdd 1.2 vddh 2.4 header {{.include /tmp/header.spice}} checks 0]
+    lassign [study::deck [study::read_cdl $stress::cdl] edge_92p5_23p2f $conditions ".include /tmp/cells.spice"] text
+    list [expr {"edge_92p5_23p2f" in [stress::stress_cases]}] [regexp -all -line {^\.(?:lib|temp) } $text] \
+        [regexp -line -inline {^\.tran .*$} $text] [regexp -line -inline {^\.nodeset .*$} $text] \
+        [regexp -line -inline {^cload .*$} $text]
+} -result {1 0 {{.tran 4.86842105263e-12 8.49977631579e-08}} {{.nodeset v(x1.xa)=2.4 v(x1.xb)=1.2 v(x1.xbn)=2.4 v(y)=1.2}} {{cload y 0 23.2e-15}}}
+
+test cases-r16-run {the bench runs the 92.5 ps edge to its end} -body {
+    set result [bench r16 {} edge_92p5_23p2f]
+    list [dict get $result status] [dict get $result figures devices] [dict get $result errors]
+} -result {0 3 {}}
 
 test cases-other {a case outside the stress set fails} -body {
     set result [bench cases_other {} leak]
@@ -173,7 +186,7 @@ test hv-cases {the thick-oxide shifter runs every edge and ramp and both supply 
     set kinds [lsort -unique [lmap case $names {dict get $study::cases $case kind}]]
     stress::select LS_STK_1
     list [llength $names] $kinds [lsearch -all -inline $names order_*] [llength [stress::stress_cases]]
-} -result {12 {edge order ramp} {order_vdd_a0 order_vdd_a1 order_upper_a0 order_upper_a1} 16}
+} -result {13 {edge order ramp} {order_vdd_a0 order_vdd_a1 order_upper_a0 order_upper_a1} 17}
 
 test hv-schematic {the schematic's thick devices are read with its thin ones} -body {
     stress::select LS_UP_HV_1

@@ -135,6 +135,166 @@ test deck-limits {typ keeps the margin, slow takes the limit} -body {
     list [study::limit_for typ] [study::limit_for slow]
 } -result {1.27 1.32}
 
+# edge timing against ngspice's time grid
+
+# every input corner of an edge deck, in steps of the deck's own .tran step
+proc corner_steps {text} {
+    regexp -line {^\.tran (\S+) (\S+)$} $text -> step stop
+    regexp -line {^va a 0 pwl\((.*)\)$} $text -> points
+    set steps {}
+    foreach {time value} [lrange $points 2 end] {
+        lappend steps [expr {$time / [study::number $step]}]
+    }
+    return $steps
+}
+
+proc off_whole {steps} {
+    set worst 0.0
+    foreach count $steps {
+        set worst [expr {max($worst, abs($count - round($count)))}]
+    }
+    return $worst
+}
+
+test timing-plain {a transition of whole 5 ps steps keeps the plain timing} -body {
+    study::edge_timing 50e-12
+} -result {5p {5e-9 25e-9 45e-9 65e-9} 85e-9}
+
+test timing-past {transitions just over and just under whole 5 ps steps get a shorter step} -body {
+    list [lindex [study::edge_timing 50.1e-12] 0] [lindex [study::edge_timing 49.9e-12] 0]
+} -result {4.55454545455e-12 4.99e-12}
+
+test timing-r16 {the 92.5 ps transition takes 19 steps and every corner moves to a whole step} -body {
+    lassign [study::edge_timing 92.5e-12] step times stop
+    list $step [lmap time $times {format %.9g $time}] $stop
+} -result {4.86842105263e-12 {4.99986842e-09 2.49993421e-08 4.49988158e-08 6.49982895e-08} 8.49977631579e-08}
+
+test timing-garbled {a transition that is not a positive time fails} -body {
+    list [catch {study::edge_timing 92.5p} one] $one [catch {study::edge_timing 0} two] $two
+} -result {1 {transition '92.5p' is not a time} 1 {transition '0' is not a time}}
+
+test timing-every-edge {every edge case puts its corners whole steps apart} -body {
+    set devices [study::read_cdl [case one_device.cdl]]
+    set far {}
+    dict for {name spec} $study::cases {
+        if {[dict get $spec kind] ne "edge"} continue
+        lassign [study::deck $devices $name [study::conditions typ]] text
+        if {[off_whole [corner_steps $text]] > 1e-6} {
+            lappend far $name
+        }
+    }
+    set far
+} -result {}
+
+# the case of design review R16
+
+test r16-case {the 92.5 ps, 23.2 fF edge is a case at mos_ff, 97 C and 1.217 V} -body {
+    dict get $study::cases edge_92p5_23p2f
+} -result {kind edge slew 92.5e-12 load 23.2e-15 corner ff_hot vdd 1.217 temp 97}
+
+test r16-runs {the case runs once at its own corner, after the cases of the corners given} -body {
+    study::runs {typ slow} {edge_92p5_23p2f edge_50p_20f} 1.22 ""
+} -result {{typ 1.22 {} edge_50p_20f typ_1p22 typ} {slow 1.22 {} edge_50p_20f slow_1p22 slow} {ff_hot 1.217 97 edge_92p5_23p2f ff_hot_1p217_97C ff_hot_1p217_97C}}
+
+test r16-unknown {an unknown case or corner fails before any run} -body {
+    list [catch {study::runs {typ} {edge_92p5_23p3f} "" ""} one] $one [catch {study::runs {ff_warm} {leak} "" ""} two] $two
+} -result {1 {unknown case edge_92p5_23p3f} 1 {unknown corner ff_warm}}
+
+test r16-deck {the case's deck holds its models, temperature, supplies, load and the cut step} -body {
+    set devices [study::read_cdl [file join $root cdl LS_STK_1.cdl]]
+    lassign [study::deck $devices edge_92p5_23p2f [study::conditions ff_hot 1.217 97]] text
+    set steps [corner_steps $text]
+    list [regexp -line {^\.lib cornerMOSlv.lib mos_ff$} $text] [regexp -line {^\.temp 97$} $text] \
+        [regexp -line {^vvdd vdd 0 1.217$} $text] [regexp -line {^vvddh vddh 0 2.434$} $text] \
+        [regexp -line {^cload y 0 23.2e-15$} $text] [regexp -line -inline {^\.tran .*$} $text] \
+        [expr {[off_whole $steps] < 1e-6}] [expr {round([lindex $steps 1] - [lindex $steps 0])}]
+} -result {1 1 1 1 1 {{.tran 4.86842105263e-12 8.49977631579e-08}} 1 19}
+
+# the latch and output state guessed at the operating point
+
+test start-edge {an edge deck guesses the latch and output where A low holds them} -body {
+    set devices [study::read_cdl [file join $root cdl LS_STK_1.cdl]]
+    lassign [study::deck $devices edge_1n_20f [study::conditions slow]] text
+    regexp -all -line -inline {^\.(?:nodeset|ic) .*$} $text
+} -result {{.nodeset v(x1.xa)=2.16 v(x1.xb)=1.08 v(x1.xbn)=2.16 v(y)=1.08}}
+
+test start-leak {the leak deck holds A high in a second copy, each copy guessed at its own state} -body {
+    set devices [study::read_cdl [file join $root cdl LS_STK_1.cdl]]
+    lassign [study::deck $devices leak [study::conditions typ]] text measured
+    list [regexp -all -line -inline {^\.nodeset .*$} $text] [regexp -all -line -inline {^x2 .*$} $text] \
+        [regexp -all -line -inline {^v\w+_a1 .*$} $text] [regexp -all -line -inline {^\.dc .*$} $text] \
+        [regexp -all -line -inline {^\.meas dc leak_vddh_a1 .*$} $text] $measured
+} -result {{{.nodeset v(x1.xa)=2.4 v(x1.xb)=1.2 v(x1.xbn)=2.4 v(y)=1.2} {.nodeset v(x2.xa)=1.2 v(x2.xb)=2.4 v(x2.xbn)=1.2 v(y_a1)=2.4}} {{x2 a_a1 y_a1 vdd_a1 vddh_a1 vss LS_STK_1}} {{vvdd_a1 vdd_a1 0 1.20} {vvddh_a1 vddh_a1 0 2.4} {va_a1 a_a1 0 1.20}} {{.dc va 0 0 1}} {{.meas dc leak_vddh_a1 max i(vvddh_a1)}} {leak_vdd_a0 leak_vddh_a0 leak_vdd_a1 leak_vddh_a1}}
+
+test start-others {ramps start from zero supplies and forced starts keep their own .ic only} -body {
+    set devices [study::read_cdl [file join $root cdl LS_STK_1.cdl]]
+    lmap case {ramp_a1 start_a1_xa wake_a0_xb hold_a1_xa} {
+        lassign [study::deck $devices $case [study::conditions typ]] text
+        regexp -all -line -inline {^\.(?:nodeset|ic) .*$} $text
+    }
+} -result {{} {{.ic v(x1.xa)=0.3 v(x1.xb)=0}} {{.ic v(x1.xb)=1.2 v(x1.xa)=0.6}} {{.ic v(x1.xa)=2.4 v(x1.xb)=1.2}}}
+
+test start-thick {the thick-oxide shifter has no latch to guess} -body {
+    set text [thick_deck edge_50p_20f {label probe vdd 1.2 vddio 3.3 header {}}]
+    regexp -all -line {^\.nodeset } $text
+} -result 0
+
+# runs a deck in its own folder and returns the path of its log
+proc simulate {name text} {
+    global root
+    set folder [file join $root build tests study $name]
+    study::prepare $folder $text
+    set here [pwd]
+    cd $folder
+    catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b -o run.log deck.sp 2>@1}
+    cd $here
+    return [file join $folder run.log]
+}
+
+test r16-run {the case's deck runs to its end on the schematic and Y holds its levels} -body {
+    set devices [study::read_cdl [file join $root cdl LS_STK_1.cdl]]
+    lassign [study::deck $devices edge_92p5_23p2f [study::conditions ff_hot 1.217 97]] text measured
+    set values [study::parse_log [simulate r16 $text] $measured]
+    list [study::level_failures $values 1.217] [study::over_limit $values [study::limit_for ff_hot]]
+} -result {{} {}}
+
+# the operating point of the edge deck at ss_cold, where it failed to converge from zero
+proc operating_point {name guess} {
+    global root
+    set devices [study::read_cdl [file join $root cdl LS_STK_1.cdl]]
+    lassign [study::deck $devices edge_50p_20f [study::conditions ss_cold 1.22]] text
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^(\.meas|\.tran|\.nodeset|\.end$)}]
+    lappend lines {*}$guess .op .end
+    set handle [open [simulate $name [join $lines \n]\n] r]
+    set log [read $handle]
+    close $handle
+    set state {}
+    foreach node {x1.xa x1.xb y} {
+        if {![regexp -line "^\\s+[string map {. \\.} $node]\\s+(\\S+)" $log -> value]} {
+            error "$folder: no operating point of $node"
+        }
+        lappend state [format %.3f $value]
+    }
+    list $state [regexp -all -line {gmin|source stepping|Transient op} $log]
+}
+
+test start-opposite {the guess and the opposite guess end in the same latch state, the guess without stepping} -body {
+    lassign [operating_point guess {{.nodeset v(x1.xa)=2.44 v(x1.xb)=1.22 v(x1.xbn)=2.44 v(y)=1.22}}] state notes
+    lassign [operating_point opposite {{.nodeset v(x1.xa)=1.22 v(x1.xb)=2.44 v(x1.xbn)=1.22 v(y)=2.44}}] opposite
+    list $state $notes $opposite
+} -result {{2.440 1.220 1.220} 0 {2.440 1.220 1.220}}
+
+test start-leak-cold {the leak deck at tt_cold, where the sweep from A low stopped, runs without stepping} -body {
+    set devices [study::read_cdl [file join $root cdl LS_STK_1.cdl]]
+    lassign [study::deck $devices leak [study::conditions tt_cold 1.22]] text measured
+    set log [simulate leak_cold $text]
+    set values [study::parse_log $log $measured]
+    set handle [open $log r]
+    set notes [regexp -all -line {gmin|source stepping|Transient op} [read $handle]]
+    close $handle
+    list [dict size $values] $notes [expr {[dict get $values leak_vddh_a0] < 0 && [dict get $values leak_vddh_a1] < 0}]
+} -result {4 0 1}
+
 # log parsing
 
 test parse-over {one pair just over the typ limit is the only one reported} -body {
@@ -225,6 +385,12 @@ test extracted-latch-given {latch nodes given as conditions replace the devices'
     lassign [study::deck $devices wake_a1_xb $conditions $subckt] text
     regexp -line -inline {^\.ic .*$} $text
 } -result {{.ic v(x1.xb)=1.2 v(x1.xa)=0.6}}
+
+test start-extracted {on a resistive extraction the guess takes a node of the net itself and skips absent nets} -body {
+    lassign [extracted four_devices_rc.spice] devices subckt
+    lassign [study::deck $devices edge_50p_20f [study::conditions typ] $subckt] text
+    regexp -all -line -inline {^\.nodeset .*$} $text
+} -result {{.nodeset v(x1.xa__a_180_40t1)=2.4 v(x1.xb)=1.2 v(y)=1.2}}
 
 test extracted-plain-nets {a netlist without resistors is read} -body {
     lassign [extracted plain.spice] devices
