@@ -39,6 +39,34 @@ vdd_a1_both vdd_a1_both 0 {vdd}
 vddh_a1_both vddh_a1_both 0 {vddh}
 xa1_both a1 y_a1_both vdd_a1_both vddh_a1_both vss LS_STK_1
 
+* vddh below vdd
+* VDDH at 0 V and at 0.3 V, and at VDD less 0.3 V, the least that the supply rule allows. The
+* figures carry the VDDH level in their names, so that the leakage rows, which read vdd_na and
+* vddh_na, do not take them.
+vdd_vddh_0v_a0 vdd_vddh_0v_a0 0 {vdd}
+vddh_vddh_0v_a0 vddh_vddh_0v_a0 0 0
+xvddh_0v_a0 0 y_vddh_0v_a0 vdd_vddh_0v_a0 vddh_vddh_0v_a0 vss LS_STK_1
+
+vdd_vddh_0v_a1 vdd_vddh_0v_a1 0 {vdd}
+vddh_vddh_0v_a1 vddh_vddh_0v_a1 0 0
+xvddh_0v_a1 a1 y_vddh_0v_a1 vdd_vddh_0v_a1 vddh_vddh_0v_a1 vss LS_STK_1
+
+vdd_vddh_0v3_a0 vdd_vddh_0v3_a0 0 {vdd}
+vddh_vddh_0v3_a0 vddh_vddh_0v3_a0 0 0.3
+xvddh_0v3_a0 0 y_vddh_0v3_a0 vdd_vddh_0v3_a0 vddh_vddh_0v3_a0 vss LS_STK_1
+
+vdd_vddh_0v3_a1 vdd_vddh_0v3_a1 0 {vdd}
+vddh_vddh_0v3_a1 vddh_vddh_0v3_a1 0 0.3
+xvddh_0v3_a1 a1 y_vddh_0v3_a1 vdd_vddh_0v3_a1 vddh_vddh_0v3_a1 vss LS_STK_1
+
+vdd_vddh_vdd_less_0v3_a0 vdd_vddh_vdd_less_0v3_a0 0 {vdd}
+vddh_vddh_vdd_less_0v3_a0 vddh_vddh_vdd_less_0v3_a0 0 {vdd-0.3}
+xvddh_vdd_less_0v3_a0 0 y_vddh_vdd_less_0v3_a0 vdd_vddh_vdd_less_0v3_a0 vddh_vddh_vdd_less_0v3_a0 vss LS_STK_1
+
+vdd_vddh_vdd_less_0v3_a1 vdd_vddh_vdd_less_0v3_a1 0 {vdd}
+vddh_vddh_vdd_less_0v3_a1 vddh_vddh_vdd_less_0v3_a1 0 {vdd-0.3}
+xvddh_vdd_less_0v3_a1 a1 y_vddh_vdd_less_0v3_a1 vdd_vddh_vdd_less_0v3_a1 vddh_vddh_vdd_less_0v3_a1 vss LS_STK_1
+
 * latch starts
 * The suffix names what starts opposite to the held input: none, the VDDH latch (XA, XB), the
 * NAND latch (MA, MB) or both. ngspice releases the nodesets after its first solution, so a start
@@ -64,5 +92,23 @@ foreach start a0_none a0_latch a0_nand a0_both a1_none a1_latch a1_nand a1_both
   let mb = v(x{$start}.mb)
   let y = v(y_$start)
   echo start $start ends at xa $&xa xb $&xb ma $&ma mb $&mb y $&y
+end
+
+* vddh below vdd, in uA at 0 and 0.3 V and in nA at vdd less 0.3 V
+foreach case 0v_a0 0v_a1 0v3_a0 0v3_a1
+  let vddh_{$case}_vdd_ua = -1e6 * i(vdd_vddh_$case)
+  let vddh_{$case}_vddh_ua = -1e6 * i(vddh_vddh_$case)
+  print vddh_{$case}_vdd_ua vddh_{$case}_vddh_ua
+end
+foreach case vdd_less_0v3_a0 vdd_less_0v3_a1
+  let vddh_{$case}_vdd_na = -1e9 * i(vdd_vddh_$case)
+  let vddh_{$case}_vddh_na = -1e9 * i(vddh_vddh_$case)
+  print vddh_{$case}_vdd_na vddh_{$case}_vddh_na
+end
+foreach case 0v_a0 0v_a1 0v3_a0 0v3_a1 vdd_less_0v3_a0 vdd_less_0v3_a1
+  let xa = v(xvddh_{$case}.xa)
+  let xb = v(xvddh_{$case}.xb)
+  let y = v(y_vddh_$case)
+  echo vddh case $case ends at xa $&xa xb $&xb y $&y
 end
 .endc

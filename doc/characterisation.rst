@@ -78,18 +78,42 @@ Start state and energy
 
 Each edge starts from rest, as signoff's arcs decks do. After an edge, the latch node that goes
 high (XB on a rising Y) is kicked only part of the way and rises to VDDH through the weak MP2 of
-its side. In the plain deck of ``tests/lib.test`` at typ, XB is at 2.08 V 2 ns after Y rises and
-at 2.38 V after 30 ns, and VDDH supplies 3.67 uA and then 0.26 uA at those times, against 4.6 nA
-at rest. An edge that follows within a few ns is faster than one from rest
+its side. The keepers MPQA and MPQB do not shorten this, because the keeper of the rising node is
+off while its stack is off. An edge that follows within a few ns is faster than one from rest
 (808 against 1127 ps for Y falling at 50 ps and 20 fF at typ, in two decks of signoff's arcs
 check), so the tables give the slower delay from rest.
 
-At slow the latch node rises more slowly. VDD and VDDH still draw 129 and 137 nA above leakage
-50 ns after Y rises, so the 40 ns window of the energy run misses part of the tail there. At
-0.1 ns and 0.02 pF the VDDH energy of the slow Liberty is 9.4 % (Y rising) and 6.1 % (Y falling)
-under that of the 150 ns windows of ``tcl/compare.tcl`` (run of 2026-12-20), while delays and
-transitions agree within 0.7 %. At typ the difference is 2.3 %. The window is not lengthened,
-because LS_STK_1's latch is to be redrawn with keepers that end the tail.
+The plain deck ``bench/char_check_LS_STK_1.sp`` measures the tail of XB after Y rises at
+0.0966 ns and 0.0234 pF, and the energy that VDDH delivers from the start of the input ramp over
+4 ns (signoff's window), until 40 ns after the ramp (the energy run's window) and over 150 ns. Run
+on the schematic of ``cdl/LS_STK_1.cdl`` with the keepers, converted for ngspice as
+``tcl/study.tcl`` converts it, at both corners (``ngspice -b`` in a scratch folder, 2026-12-20),
+and by ``tclsh tests/lib.test`` on the extraction of the layout as drawn before the keepers
+(2026-12-20):
+
+======================================  ===============  ================  ===============
+figure                                  schematic, typ   schematic, slow   extraction, typ
+======================================  ===============  ================  ===============
+XB within 10 mV of VDDH after Y rises   33.0 ns          51.5 ns           34.6 ns
+XB within 1 mV of VDDH after Y rises    57.4 ns          87.6 ns           58.8 ns
+VDDH energy over 4 ns                   106.9 fJ         76.9 fJ           105.2 fJ
+VDDH energy until 40 ns after the ramp  175.4 fJ         132.5 fJ          187.1 fJ
+VDDH energy over 150 ns                 178.2 fJ         139.4 fJ          190.2 fJ
+======================================  ===============  ================  ===============
+
+The energies include the charge put on the load, 67.4 fJ at typ and 54.6 fJ at slow, and the
+leakage. Less both, a 4 ns window holds 36 % of the internal energy of VDDH over 150 ns at typ
+and 27 % at slow on the schematic, and the energy run's window holds 98.5 % and 92.6 %. A scratch
+copy of the deck, run to 321 ns on a copy of the schematic without MPQA and MPQB, puts XB within
+10 mV of VDDH 31.1 ns after Y rises at typ (2026-12-20), so the keepers lengthen the tail slightly
+and do not end it. The figures on the extraction must be taken again on the layout with the
+keepers.
+
+At slow the 40 ns window of the energy run therefore still misses part of the tail. At 0.1 ns
+and 0.02 pF the VDDH energy of the slow Liberty of the layout before the keepers is 9.4 % (Y
+rising) and 6.1 % (Y falling) under that of the 150 ns windows of ``tcl/compare.tcl`` (run of
+2026-12-20), while delays and transitions agree within 0.7 %. At typ the difference is 2.3 %.
+The window has not been lengthened, so the slow Liberty keeps this shortfall.
 
 The internal energy of a supply is its energy over the energy run, less its leakage (the mean of
 the states before and after the edge) over the run, and less the load's share. On a rising
@@ -100,8 +124,9 @@ negative internal energy on LS_STK_1, because it takes back current from VDDH. A
 load the tail of the latch node is about half of the energy of an edge.
 
 Signoff's arcs check integrates the supplies only until Y settles, about 4 ns after the edge, and
-finds 110 fJ for rise and fall together where the Liberty holds 212 fJ. This item stays on
-``signoff/pending`` as a 'tool:' row, and ``tests/lib.test`` holds the Liberty to a plain deck.
+finds 110 fJ for rise and fall together where the Liberty holds 212 fJ (18.6 ps and 1 fF at typ,
+on the layout before the keepers). This item stays on ``signoff/pending`` as a 'tool:' row, and
+``tests/lib.test`` holds the Liberty to a plain deck.
 
 Leakage is given for each input state and each supply (``related_pg_pin``), and
 ``cell_leakage_power`` is the mean of the states. The leakage of VDD on LS_STK_1 is negative with
@@ -113,10 +138,12 @@ Check against a plain deck
 --------------------------
 
 ``tests/lib.test`` runs ``bench/char_check_LS_STK_1.sp``, a plain deck with ``.meas``
-statements, on the extraction at typ, with A rising at 1 ns and falling at 61 ns, and reads the
+statements, on the extraction at typ, with A rising at 1 ns and falling at 161 ns, and reads the
 Liberty at 0.0966 ns and 0.0234 pF. The delays must agree within 1 %, the transitions within 2 %,
 the input capacitance within 3 %, and the energy of each supply within 3 % of the edge's whole
-energy. Run on 2026-12-20 with the Liberty of that day's ``make lib``:
+energy. XB must also come within 10 mV of VDDH within 40 ns of the input's midpoint, and the VDDH
+energy of the rise must agree within 3 % with that of the deck over 150 ns, less leakage and the
+load's share. Run on 2026-12-20 with the Liberty of that day's ``make lib``:
 
 =====================  ===========  ===========
 figure                 Liberty      plain deck
@@ -131,7 +158,10 @@ capacitance of A       2.831 fF     2.842 fF
 =====================  ===========  ===========
 
 The deck's energy runs to 60 ns after each edge, and the rest of the tail after 40 ns accounts for
-the difference. The rising and falling energies lie within 3 % of each other, so a swap of the two
+the difference. Over 150 ns the VDDH energy of the rise is 121.3 fJ, 2.2 % above the Liberty's
+118.6 fJ (``tclsh tests/lib.test``, 2026-12-20, on the extraction and Liberty of the layout before
+the keepers, where the fall at 161 ns left the table above unchanged). All of these figures must
+be taken again on the layout with the keepers. The rising and falling energies lie within 3 % of each other, so a swap of the two
 tables would pass this check. A swap of the supplies would not.
 
 Run time

@@ -279,9 +279,53 @@ LS_UP_HV_1 was drawn, as faults of the template that it would be the first to me
        edge from rest, so the tables hold the whole energy and the slower delay. MP2A and MP2B
        stay weak, because the on stack must flip the latch (S3).
      - ``tests/lib.test`` against the plain deck ``bench/char_check_LS_STK_1.sp``, which runs
-       60 ns after each edge (``doc/characterisation.rst``). Signoff's arcs check integrates
-       until Y settles and finds 110 fJ against the Liberty's 212 fJ for rise and fall at
-       18.6 ps and 1 fF at typ, which stays on ``signoff/pending`` as a 'tool:' row.
+       60 ns after each edge and 150 ns after the rise (``doc/characterisation.rst``). The keepers
+       do not end the tail. On the schematic with them, XB comes within 10 mV of VDDH 33.0 ns
+       after Y rises at typ and 51.5 ns at slow, and a 4 ns window holds 36 % and 27 % of the
+       internal VDDH energy of 150 ns, the 40 ns window 98.5 % and 92.6 % (``ngspice -b`` on the
+       converted schematic, 2026-12-20). On the extraction before the keepers XB takes 34.6 ns at
+       typ and the Liberty's VDDH energy of the rise is 2.2 % under that of 150 ns, within the
+       3 % of ``lib-tail-energy`` (``tclsh tests/lib.test``, 2026-12-20). These figures are to be
+       taken again on the layout with the keepers, and the slow Liberty keeps its shortfall of
+       6 to 9 %. Signoff's arcs check integrates until Y settles and finds 110 fJ against the
+       Liberty's 212 fJ for rise and fall at 18.6 ps and 1 fF at typ, which stays on
+       ``signoff/pending`` as a 'tool:' row.
+   * - R17
+     - high
+     - The datasheet of LS_STK_1 gives VDD 1.08 to 1.22 V and leaves out that a power-up from the
+       wrong latch state at -40 C reaches 1.459 V with the typical models and 1.679 V with the slow
+       ones, the rows ``stress_*_vmax_LS_STK_1``. A user reads the range as safe at every
+       temperature.
+     - The datasheet states the range of supply and temperature over which the stress proof
+       holds, from the rows at the maximum supply and their values in the run, and the keepers
+       gated by the stack, which remove the case, are drawn.
+     - ``tcl/datasheet.tcl`` takes the rows of the configuration whose ``at`` sets vdd and temp for
+       the cell's stress bench and their values from ``values.csv``, prints the largest pair at
+       each corner and temperature against the limit, and states the range that holds
+       (``tests/datasheet.test``, cases ``at-*``, with a point at the limit and one 0.1 mV past).
+       On a copy of the spec folder of the signoff run of 2026-12-20 (layout before the keepers)
+       it states that at 1.22 V the proof holds at 125 C only, with 1.4591 V at typ and 1.6792 V
+       at slow at -40 C. The committed datasheet is written again after the signoff run of the
+       layout with the keepers, and the rows stay on ``signoff/pending`` until they pass.
+   * - R18
+     - high
+     - The keepers MPQA and MPQB of LS_STK_1 put P+ Activ on VDD inside the VDDH island. With VDD
+       at 1.2 V and VDDH at 0 V the schematic with the keepers carries 35.2 mA from VDD into
+       VDDH, and 25.1 uA with VDDH at 0.3 V (tt, 25 C), against 0.19 uA and 1.2 nA without them.
+       The island's vertical PNP then injects into the substrate, a trigger of latch-up, and the
+       plan let VDD stand without VDDH.
+     - No arrangement without the path is used, because a well of their own for the keepers would
+       take back the area that the denser layout saves. VDDH must never be more than 0.3 V below
+       VDD, besides VDD being present whenever VDDH is (see "Supplies and power-up"), and the
+       datasheet states the rule with the currents of the leakage bench.
+     - ``bench/leak_LS_STK_1.sp`` holds instances at VDDH 0 V, 0.3 V and VDD less 0.3 V with A at
+       0 and at VDD, printed under names of their own apart from the leakage rows. On the
+       schematic VDD delivers 35.22 mA and 25.11 uA at typ and 15.45 mA and 30.57 uA at slow, and
+       at VDD less 0.3 V at most 10.65 nA, of which at most 4.0 nA flows into VDDH (``signoff sim
+       signoff/ifstack.toml leak_LS_STK_1 --schematic``, both corners, 2026-12-20).
+       ``tcl/datasheet.tcl`` prints the rule and these currents for every cell with VDDH and
+       devices, and fails without them (``tests/datasheet.test``, cases ``lag-*``). The figures on
+       the extraction wait for the drawn keepers, and no specification row judges them.
    * - R20
      - medium
      - TEMPLATE_DH had its VDDH pin in the upper row pair (y = 4.58 to 6.76 um) and LS_STK_1 in

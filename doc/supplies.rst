@@ -24,6 +24,41 @@ VDD must be present whenever VDDH is, and VDDH follows twice VDD while both rise
 cell whose VDDH is up without VDD is outside its rating, because its thin-oxide devices then see
 VDDH across a single gate oxide. This case is stated in each datasheet and is not claimed.
 
+VDDH must also never be more than 0.3 V below VDD, so VDD may not stand without VDDH either.
+The keepers MPQA and MPQB of LS_STK_1 have their drains on VDD in P+ Activ inside the VDDH well,
+and tie the latch nodes XA and XB, which are P+ drains in the same well, to VDD. With VDDH lower
+than VDD these junctions are forward biased, VDD drives current into the well, and the well's
+vertical PNP injects it into the substrate, which can trigger latch-up. A well of their own for
+the keepers would remove the path but would take back the area that the denser layout saves, so
+the keepers stay in the island and the rule is stated instead.
+
+The bench ``leak_LS_STK_1`` holds instances with VDD at the corner's own voltage and VDDH at 0 V,
+at 0.3 V and at VDD less 0.3 V, each with A at 0 and at VDD. It prints the current of each
+supply under names such as ``vddh_0v3_a1_vdd_ua`` (VDDH at 0.3 V, A at VDD, current from VDD in
+uA), apart from the leakage figures that the rows judge. On the schematic the figures are as
+follows (``signoff sim signoff/ifstack.toml leak_LS_STK_1 --schematic --corner typ_1p20V_25C
+-j 1`` and ``--corner slow_1p08V_125C``, 2026-12-20). A positive current is drawn from the supply,
+and a negative one flows back into it:
+
+=============  =======  ==================  ==================  ==================  ==================
+VDDH           supply   typ, A = 0          typ, A = VDD        slow, A = 0         slow, A = VDD
+=============  =======  ==================  ==================  ==================  ==================
+0 V            VDD      35.22 mA            35.22 mA            15.45 mA            15.45 mA
+0 V            VDDH     -35.22 mA           -35.22 mA           -15.45 mA           -15.45 mA
+0.3 V          VDD      25.11 uA            25.11 uA            30.57 uA            30.57 uA
+0.3 V          VDDH     -25.11 uA           -25.11 uA           -30.57 uA           -30.56 uA
+VDD - 0.3 V    VDD      5.288 nA            4.909 nA            10.65 nA            10.56 nA
+VDD - 0.3 V    VDDH     -0.013 nA           -0.013 nA           -3.996 nA           -3.971 nA
+=============  =======  ==================  ==================  ==================  ==================
+
+At the least VDDH that the rule allows, VDDH takes back no more than 4 nA, against 15 to 35 mA
+with VDDH at 0 V. The same instances on a copy of ``cdl/LS_STK_1.cdl`` without MPQA and MPQB,
+converted for ngspice as ``tcl/study.tcl`` converts it, draw 0.188 uA from VDD with VDDH at 0 V
+and 1.23 nA with VDDH at 0.3 V at typ, and 0.741 uA and 19.9 nA at slow (``ngspice -b`` on a
+scratch deck, 2026-12-20), so nearly all of the current flows through the keepers. The figures
+on the extraction follow from the first signoff run of the drawn keepers, and the datasheet of
+LS_STK_1 prints them with the rule.
+
 The maximum of 1.22 V is the highest VDD at which every thin-oxide device of LS_STK_1 stays
 within 1.32 V on every input edge over the whole range of input transition and load, with the tt,
 ss, ff, sf and fs models at -40 C and at 125 C, on the schematic and on the extraction of the
@@ -54,8 +89,9 @@ mos_fs      from 75 C
 The specification's corners (typ at 25 C, slow at 125 C) lie in these ranges, so the stress rows
 of LS_STK_1 hold there. The rows at the maximum supply fail at -40 C and stay on
 ``signoff/pending`` with their values. The runs and their values are in the report "LS_STK_1
-topology study", section "Maximum supply and temperature", which also describes a pair of keepers,
-not drawn yet, that keeps the ramps and flips within the limit at every corner.
+topology study", section "Maximum supply and temperature". The keepers MPQA and MPQB of the
+section "Keepers gated by the stack" keep the ramps and flips within the limit at every corner on
+the schematic. The netlist holds them, and the drawn cell does not yet.
 
 Thick-oxide level-up shifters
 -----------------------------

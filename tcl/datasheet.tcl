@@ -159,7 +159,7 @@ namespace eval datasheet {
                 lappend includes {*}[lmap {- name} [regexp -all -inline {"([^"\\]*)"} $value] {set name}]
             } elseif {$table ne "spec"} {
                 continue
-            } elseif {$key in {name about}} {
+            } elseif {$key in {name about figure}} {
                 if {![regexp {^"((?:[^"\\]|\\.)*)"\s*(#.*)?$} $value -> string]} {
                     error "$path:$number: unreadable $key: $line"
                 }
@@ -174,6 +174,11 @@ namespace eval datasheet {
                     error "$path:$number: unreadable stretch: $line"
                 }
                 dict set row stretch $flag
+            } elseif {$key eq "at"} {
+                if {[catch {inline_table $value} at]} {
+                    error "$path:$number: unreadable at: $line"
+                }
+                dict set row at $at
             }
         }
         set rows [config_row $rows $table $row]
@@ -187,6 +192,35 @@ namespace eval datasheet {
             }
         }
         return $rows
+    }
+
+    # an inline table of numbers and lists of numbers, as the at key of a row holds it
+    proc inline_table {text} {
+        if {![regexp {^\{(.*)\}\s*(#.*)?$} $text -> rest]} {
+            error "no inline table"
+        }
+        set table {}
+        set rest [string trim $rest]
+        while {$rest ne ""} {
+            if {![regexp {^(\w+)\s*=\s*(\[[^\]]*\]|[^,\[\]]+?)\s*(?:,\s*(.*))?$} $rest -> key value rest]} {
+                error "unreadable entry"
+            }
+            set values [split [string trim $value {[] }] ,]
+            set numbers {}
+            foreach number $values {
+                set number [string trim $number]
+                if {![regexp $liberty::number_pattern $number]} {
+                    error "'$number' is no number"
+                }
+                lappend numbers $number
+            }
+            if {[llength $numbers] == 0 || [dict exists $table $key]} {
+                error "unreadable entry $key"
+            }
+            dict set table $key $numbers
+            set rest [string trim $rest]
+        }
+        return $table
     }
 
     proc config_row {rows table row} {
@@ -340,6 +374,208 @@ namespace eval datasheet {
             lappend used $folder
         }
         dict create rows $rows folders [join [lsort -unique $used] { and }]
+    }
+
+    # rows of the configuration that judge the bench's pairs at other settings than the corner's,
+    # with their common settings and limit, or {} where there are none
+    proc at_rows {limits config bench pairs} {
+        set names {}
+        set settings {}
+        dict for {name row} $limits {
+            if {![dict exists $row figure] || ![dict exists $row at]} continue
+            if {![regexp {^(.+)\.(\w+)$} [dict get $row figure] -> figure_bench pair]
+                || $figure_bench ne $bench || $pair ni $pairs} continue
+            if {![dict exists $row max]} {
+                error "[dict get $row line]: spec row $name has no max"
+            }
+            dict set names $pair $name
+            lappend settings [list [dict get $row at] [dict get $row max]]
+        }
+        if {[dict size $names] == 0} {
+            return {}
+        }
+        set found [lmap pair $pairs {expr {[dict exists $names $pair] ? [dict get $names $pair] : "no $pair"}}]
+        if {[dict size $names] != [llength $pairs] || [llength [lsort -unique $settings]] != 1} {
+            error "$config: the rows at other settings of $bench differ in their pairs, at or max ([join $found {, }])"
+        }
+        lassign [lindex $settings 0] at limit
+        if {![dict exists $at temp] || ![dict exists $at vdd]} {
+            error "$config: the rows [join $found {, }] set no vdd or no temp"
+        }
+        dict for {key values} $at {
+            if {$key ne "temp" && [llength $values] != 1} {
+                error "$config: the rows [join $found {, }] set more than one $key"
+            }
+        }
+        dict create names $found at $at max $limit
+    }
+
+    # the corner and settings of a values.csv where, as "corner key=value ..."
+    proc where_settings {where} {
+        set words [split $where " "]
+        set settings {}
+        foreach word [lrange $words 1 end] {
+            if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                error "unreadable where '$where'"
+            }
+            dict set settings $key $value
+        }
+        list [lindex $words 0] $settings
+    }
+
+    # worst of the pairs at each corner and temperature of the at rows, and whether it meets the limit
+    proc at_summary {folders judged corners} {
+        set names [dict get $judged names]
+        set at [dict get $judged at]
+        set limit [dict get $judged max]
+        set rows {}
+        set used {}
+        set failed {}
+        foreach corner $corners {
+            foreach temp [dict get $at temp] {
+                set want [dict replace $at temp $temp]
+                set found {}
+                foreach folder $folders {
+                    foreach entry [values_csv [file join $folder values.csv]] {
+                        if {[dict get $entry row] ni $names} continue
+                        lassign [where_settings [dict get $entry where]] where settings
+                        if {$where ne $corner || [lsort [dict keys $settings]] ne [lsort [dict keys $want]]} continue
+                        set match 1
+                        dict for {key value} $want {
+                            if {![regexp $liberty::number_pattern [dict get $settings $key]]
+                                || [dict get $settings $key] != $value} {
+                                set match 0
+                            }
+                        }
+                        if {!$match} continue
+                        if {[dict exists $found [dict get $entry row]]} {
+                            error "[dict get $entry line]: a second row [dict get $entry row] at $corner, temp $temp"
+                        }
+                        if {[dict get $entry unit] ne "V"} {
+                            error "[dict get $entry line]: unit '[dict get $entry unit]', not V"
+                        }
+                        dict set found [dict get $entry row] $entry
+                        lappend used $folder
+                    }
+                }
+                foreach name $names {
+                    if {![dict exists $found $name]} {
+                        error "no row $name at $corner, temp $temp in [join $folders {, }]"
+                    }
+                }
+                set value [tcl::mathfunc::max {*}[lmap name $names {dict get $found $name value}]]
+                set netlists [lsort -unique [lmap name $names {dict get $found $name netlist}]]
+                set met [expr {$value <= $limit}]
+                if {!$met} {
+                    dict lappend failed $temp "$corner [format %.4f $value] V"
+                }
+                lappend rows [list $corner "$temp C" [format "%.4f V" $value] [join $netlists {, }] \
+                    [expr {$met ? "met" : "not met"}]]
+            }
+        }
+        dict create rows $rows failed $failed folders [join [lsort -unique $used] { and }]
+    }
+
+    # currents with VDDH below VDD, from the leakage bench's run.log at each corner
+
+    proc current {amperes} {
+        foreach {scale unit} {1e-3 mA 1e-6 uA 1e-9 nA 1e-12 pA} {
+            if {abs($amperes) >= $scale || $unit eq "pA"} {
+                return "[figure [expr {$amperes / $scale}]] $unit"
+            }
+        }
+    }
+
+    # a VDDH level of a figure's name: 0v3 is 0.3 V, and vdd_less_0v3 is VDD less 0.3 V
+    proc level_volts {text} {
+        regexp {^(\d+)v(\d*)$} $text -> whole decimals
+        expr {$decimals eq "" ? $whole : "$whole.$decimals"}
+    }
+
+    proc lag_figures {folders bench corners} {
+        set figures {}
+        set used {}
+        foreach corner $corners {
+            set logs {}
+            foreach folder $folders {
+                set path [file join $folder $bench $corner run.log]
+                if {[file isfile $path]} {
+                    lappend logs $path
+                    lappend used $folder
+                }
+            }
+            if {[llength $logs] != 1} {
+                error "[llength $logs] run.log of $bench at $corner in [join $folders {, }]"
+            }
+            set path [lindex $logs 0]
+            set found {}
+            set number 0
+            foreach line [split [read_text $path] \n] {
+                incr number
+                if {![regexp {^vddh_((?:vdd_less_)?\d+v\d*)_a([01])_(vdd|vddh)_(ua|na)\s*=\s*(\S*)\s*$} $line \
+                        -> level state supply unit value]} continue
+                if {![regexp $liberty::number_pattern $value]} {
+                    error "$path:$number: unreadable figure: $line"
+                }
+                set key [list $level $state $supply]
+                if {[dict exists $found $key]} {
+                    error "$path:$number: a second figure for VDDH $level, A $state, $supply"
+                }
+                dict set found $key [expr {$value * ($unit eq "ua" ? 1e-6 : 1e-9)}]
+            }
+            if {[dict size $found] == 0} {
+                error "$path: no figures with VDDH below VDD"
+            }
+            foreach level [lsort -unique [lmap key [dict keys $found] {lindex $key 0}]] {
+                foreach state {0 1} {
+                    foreach supply {vdd vddh} {
+                        if {![dict exists $found [list $level $state $supply]]} {
+                            error "$path: no figure of $supply at VDDH $level with A $state"
+                        }
+                    }
+                }
+            }
+            dict set figures $corner $found
+        }
+        set keys [lsort [dict keys [dict get $figures [lindex $corners 0]]]]
+        foreach corner $corners {
+            if {[lsort [dict keys [dict get $figures $corner]]] ne $keys} {
+                error "$bench: the figures with VDDH below VDD differ between [join $corners { and }]"
+            }
+        }
+
+        # absolute levels from the lowest, then the rule's least
+        set absolute {}
+        set least {}
+        foreach level [lsort -unique [lmap key $keys {lindex $key 0}]] {
+            if {[regexp {^vdd_less_(.+)$} $level -> margin]} {
+                lappend least $level [level_volts $margin]
+            } else {
+                lappend absolute [list $level [level_volts $level]]
+            }
+        }
+        if {[llength $least] != 2} {
+            error "$bench: [expr {[llength $least] / 2}] levels of VDDH below VDD by a margin, not one"
+        }
+        set levels [lmap entry [lsort -real -index 1 $absolute] {
+            list [lindex $entry 0] "[lindex $entry 1] V"
+        }]
+        lassign $least level margin
+        lappend levels [list $level "VDD - $margin V"]
+        set rows {}
+        foreach entry $levels {
+            lassign $entry level label
+            foreach state {0 1} {
+                foreach supply {vdd vddh} {
+                    set row [list $label [expr {$state ? "VDD" : "0"}] [string toupper $supply]]
+                    foreach corner $corners {
+                        lappend row [current [dict get $figures $corner [list $level $state $supply]]]
+                    }
+                    lappend rows $row
+                }
+            }
+        }
+        dict create rows $rows margin $margin folders [join [lsort -unique $used] { and }]
     }
 
     # pins and arcs
@@ -525,17 +761,14 @@ namespace eval datasheet {
             set thick [has_rows $spec [lmap pair $thick_pairs {string cat stress_ $pair _ $cell}]]
             set order [has_rows $spec [list order_$cell]]
         }
-        if {$thick || $order} {
+        if {$bench ne "none"} {
             set limits [config_rows $config]
         }
 
         # sources and the run behind each
         set sources [list [dict get $options -typ] [dict get $options -slow] $lef]
         if {$bench ne "none"} {
-            lappend sources {*}$spec
-        }
-        if {$thick || $order} {
-            lappend sources $config
+            lappend sources {*}$spec $config
         }
         lappend sources [dict get $options -cells]
         set liberty_names "[file tail [dict get $options -typ]] and [file tail [dict get $options -slow]]"
@@ -575,6 +808,11 @@ namespace eval datasheet {
         }
         lappend text Supplies -------- "" "The voltages are the voltage_map entries of $liberty_names." ""
         lappend text [table [list supply type {*}$corners] $rows] ""
+
+        # the currents with VDDH below VDD are read last and go here, so that a missing stress
+        # figure is reported first
+        set lag [expr {$bench ne "none" && "VDDH" in [lmap row $rows {lindex $row 0}]}]
+        set lag_at [llength $text]
 
         # area
         set sites [expr {$width / $site_width}]
@@ -650,6 +888,59 @@ namespace eval datasheet {
                 extraction of the layout." ""
             lappend text [table {corner pair value netlist} [dict get $summary rows]] ""
             lappend text "The worst pair over both corners is [dict get $summary worst]." ""
+
+            # the range of supply and temperature that the specification's rows judge
+            set judged [at_rows $limits $config $bench $thin_pairs]
+            if {$judged eq ""} {
+                lappend text "The specification judges these figures only at each corner's own supply and\
+                    temperature, so the stress proof covers no other supply or temperature." ""
+            } else {
+                set at [dict get $judged at]
+                set temps [dict get $at temp]
+                set supplies [join [lmap {key value} $at {
+                    if {$key eq "temp"} continue
+                    string cat [string toupper $key] " " $value " V"
+                }] " and "]
+                set vdd "VDD [dict get $at vdd] V"
+                if {[llength $temps] == 1} {
+                    set range "at $temps C"
+                    set points "at $temps C"
+                } else {
+                    set range "from [tcl::mathfunc::min {*}$temps] to [tcl::mathfunc::max {*}$temps] C"
+                    set points "at [join [lrange $temps 0 end-1] {, }] and [lindex $temps end] C"
+                }
+                set names [dict get $judged names]
+                set at_summary [at_summary $spec $judged $corners]
+                lappend text "The specification also judges vgs, vgd and vds at $supplies, $points with the\
+                    models of each corner, against [dict get $judged max] V (rows [join [lrange $names 0 end-1] {, }]\
+                    and [lindex $names end]). The largest of the three at each point comes from the same run,\
+                    read from [dict get $at_summary folders] (values.csv)." ""
+                lappend text [table {corner temperature value netlist limit} [dict get $at_summary rows]] ""
+                set failed [dict get $at_summary failed]
+                if {[dict size $failed] == 0} {
+                    lappend text "The limit is met at every point, so the stress proof holds for VDD up to\
+                        [dict get $at vdd] V $range, as judged at each corner's own supply and temperature\
+                        and at the points above." ""
+                } else {
+                    set missed [join [lmap {temp values} $failed {
+                        string cat "$temp C (" [join $values {, }] ")"
+                    }] " and "]
+                    set held {}
+                    foreach temp $temps {
+                        if {![dict exists $failed $temp]} {
+                            lappend held "$temp C"
+                        }
+                    }
+                    set sentence "The limit is not met at $missed, so the stress proof does not hold for VDD up\
+                        to [dict get $at vdd] V $range."
+                    if {[llength $held]} {
+                        append sentence " At $vdd it holds at [join $held { and }] only."
+                    } else {
+                        append sentence " At $vdd it holds at none of the judged temperatures."
+                    }
+                    lappend text $sentence ""
+                }
+            }
         }
         if {$thick} {
             set summary [stress_summary $spec $bench $cell $corners $thick_pairs "thick-oxide stress rows of $cell"]
@@ -682,6 +973,18 @@ namespace eval datasheet {
                 corner's own supply and temperature, and the specification allows at most\
                 [config_value $limits $config order_$cell max]." ""
             lappend text [table {corner "wrong outputs" netlist} [dict get $summary rows]] ""
+        }
+
+        # VDDH below VDD, in the supplies section
+        if {$lag} {
+            set summary [lag_figures $spec leak_$cell $corners]
+            set paragraph [list "VDDH must never be more than [dict get $summary margin] V below VDD. The table gives the\
+                current that each supply delivers with VDD at each corner's own voltage and VDDH held lower,\
+                with A at 0 and at VDD. The figures come from ``[dict get $options -run]``, read from\
+                [dict get $summary folders] (run.log of the bench leak_$cell at each corner), and a negative\
+                current flows back into its supply." ""]
+            lappend paragraph [table [list VDDH A supply {*}$corners] [dict get $summary rows]] ""
+            set text [linsert $text $lag_at {*}$paragraph]
         }
 
         return "[string trimright [join $text \n] \n]\n"

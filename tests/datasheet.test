@@ -65,6 +65,32 @@ proc thick {text} {
     expr {$start < 0 ? "no thick-oxide table" : [string range $text $start end]}
 }
 
+# the text from the paragraph of VDDH below VDD to the next section
+proc lag {text} {
+    set start [string first "VDDH must never be" $text]
+    set end [string first "\nArea\n" $text]
+    expr {$start < 0 ? "no VDDH below VDD" : [string range $text $start $end]}
+}
+
+# the rows of the table of the maximum supply, each as its cells
+proc at_table {text} {
+    set start [string first "The specification also judges" $text]
+    if {$start < 0} {
+        return "no maximum supply"
+    }
+    set rows {}
+    foreach line [split [string range $text $start end] \n] {
+        if {[regexp {^(typ|slow)_} $line]} {
+            lappend rows [regexp -all -inline {\S+(?: \S+)*} $line]
+        }
+    }
+    return $rows
+}
+
+proc at_verdict {text} {
+    regexp -inline -line {^The limit is .*$} $text
+}
+
 proc order {text} {
     set start [string first "Supply order\n" $text]
     expr {$start < 0 ? "no supply order" : [string range $text $start end]}
@@ -87,10 +113,9 @@ test sheet-thick {a cell with thick-oxide stress and supply-order figures} -body
     list $status $output [expr {$text eq [read_text [file join $root $cases expected LS_UP_HV_1.rst]]}]
 } -result {0 {} 1}
 
-# the folder also holds the thick-oxide and order rows of LS_UP_HV_1, and the configuration is
-# not read at all for LS_STK_1
+# the folder also holds the thick-oxide and order rows of LS_UP_HV_1
 test sheet-thin-only {a cell without thick-oxide or order rows comes out as before} -body {
-    lassign [sheet thin_only LS_STK_1 -spec spec_both_cells -config $cases/no_such.toml] status output text
+    lassign [sheet thin_only LS_STK_1 -spec spec_both_cells] status output text
     set expected [string map {spec_typ_worse spec_both_cells} [read_text [file join $root $cases expected LS_STK_1.rst]]]
     list $status $output [expr {$text eq $expected}]
 } -result {0 {} 1}
@@ -211,6 +236,70 @@ test order-none {no supply-order section without an order row} -body {
     list $status [order $text] [string match "*of the thick-oxide devices to*" $text]
 } -result {0 {no supply order} 1}
 
+# VDDH below VDD, from run.log of the leakage bench
+
+# the log lists the least level first, and 1000 uA, 999.9 uA, 1000 nA and 999.9 nA sit at and
+# under the steps of the unit
+test lag-table {levels from 0 V up and then the least, each state and supply at both corners} -body {
+    lassign [sheet lag_table LS_STK_1 -spec spec_stress_only -spec spec_lag_order] status output text
+    set rows {}
+    foreach line [split [lag $text] \n] {
+        if {[regexp {^(0 V|0\.3 V|VDD - 0\.3 V)\s+(0|VDD)\s+(VDDH?)\s+(\S+ \S+)\s+(\S+ \S+)$} $line -> level state supply typ slow]} {
+            lappend rows [list $level $state $supply $typ $slow]
+        }
+    }
+    list $status $rows
+} -result [list 0 [list \
+    {{0 V} 0 VDD {35.22 mA} {15.46 mA}} {{0 V} 0 VDDH {-35.22 mA} {-15.46 mA}} \
+    {{0 V} VDD VDD {35.10 mA} {15.40 mA}} {{0 V} VDD VDDH {-35.10 mA} {-15.40 mA}} \
+    {{0.3 V} 0 VDD {25.11 uA} {30.57 uA}} {{0.3 V} 0 VDDH {-25.11 uA} {-30.57 uA}} \
+    {{0.3 V} VDD VDD {1.000 mA} {30.57 uA}} {{0.3 V} VDD VDDH {-999.9 uA} {-30.56 uA}} \
+    {{VDD - 0.3 V} 0 VDD {5.288 nA} {10.65 nA}} {{VDD - 0.3 V} 0 VDDH {-12.69 pA} {-3.996 nA}} \
+    {{VDD - 0.3 V} VDD VDD {1.000 uA} {10.56 nA}} {{VDD - 0.3 V} VDD VDDH {999.9 nA} {-3.971 nA}}]]
+
+test lag-rule {the rule takes its margin from the least level, and names its run and folder} -body {
+    set text [lag [lindex [sheet lag_rule LS_STK_1 -spec spec_stress_only -spec spec_lag_order -run "a run"] 2]]
+    list [regexp -inline {^VDDH must never be more than \S+ V below VDD\.} $text] \
+        [regexp -inline {from ``a run``, read from \S+} $text]
+} -result {{{VDDH must never be more than 0.3 V below VDD.}} {{from ``a run``, read from tests/cases/datasheet/spec_lag_order}}}
+
+test lag-none {a cell without VDDH and a cell without devices have no such paragraph} -body {
+    list [lag [lindex [sheet lag_hv LS_UP_HV_1 -spec spec_hv_typ_worse] 2]] \
+        [lag [lindex [sheet lag_empty TEMPLATE_DH] 2]]
+} -result {{no VDDH below VDD} {no VDDH below VDD}}
+
+# the range of supply and temperature of the stress proof
+
+test at-none {without at rows the stress proof is stated for the corners alone} -body {
+    set text [lindex [sheet at_none LS_STK_1 -spec spec_typ_worse] 2]
+    list [at_table $text] [regexp -inline {The specification judges these [^.]*\.} $text]
+} -result {{no maximum supply} {{The specification judges these figures only at each corner's own supply and temperature, so the stress proof covers no other supply or temperature.}}}
+
+# 1.32 V at typ and -40 C is at the limit, and the largest pair is vgs, vgd, vds or vgs by point
+test at-met {every point within the limit, one at it} -body {
+    set text [lindex [sheet at_met LS_STK_1 -spec spec_slow_worse -spec spec_vmax_met \
+        -config $cases/config_vmax.toml] 2]
+    list [at_table $text] [at_verdict $text]
+} -result {{{typ_1p20V_25C {-40 C} {1.3200 V} layout met} {typ_1p20V_25C {125 C} {1.2594 V} layout met} {slow_1p08V_125C {-40 C} {1.2900 V} layout met} {slow_1p08V_125C {125 C} {1.2671 V} layout met}} {{The limit is met at every point, so the stress proof holds for VDD up to 1.22 V from -40 to 125 C, as judged at each corner's own supply and temperature and at the points above.}}}
+
+# 1.3201 V at slow and -40 C is just past the limit
+test at-cold {the cold end past the limit at both corners} -body {
+    set text [lindex [sheet at_cold LS_STK_1 -spec spec_slow_worse -spec spec_vmax_cold \
+        -config $cases/config_vmax.toml] 2]
+    list [lmap row [at_table $text] {lindex $row end}] [at_verdict $text]
+} -result {{{not met} met {not met} met} {{The limit is not met at -40 C (typ_1p20V_25C 1.4591 V, slow_1p08V_125C 1.3201 V), so the stress proof does not hold for VDD up to 1.22 V from -40 to 125 C. At VDD 1.22 V it holds at 125 C only.}}}
+
+test at-both-ends {both ends past the limit somewhere} -body {
+    at_verdict [lindex [sheet at_both_ends LS_STK_1 -spec spec_slow_worse -spec spec_vmax_none \
+        -config $cases/config_vmax.toml] 2]
+} -result {{The limit is not met at -40 C (typ_1p20V_25C 1.4591 V, slow_1p08V_125C 1.6792 V) and 125 C (slow_1p08V_125C 1.3300 V), so the stress proof does not hold for VDD up to 1.22 V from -40 to 125 C. At VDD 1.22 V it holds at none of the judged temperatures.}}
+
+test at-one-temperature {rows at one temperature state that temperature alone} -body {
+    set text [lindex [sheet at_hot LS_STK_1 -spec spec_slow_worse -spec spec_vmax_hot \
+        -config $cases/config_vmax_hot.toml] 2]
+    list [llength [at_table $text]] [regexp -inline {judges vgs, vgd and vds at [^(]*} $text] [at_verdict $text]
+} -result {2 {{judges vgs, vgd and vds at VDD 1.22 V and VDDH 2.44 V, at 125 C with the models of each corner, against 1.32 V }} {{The limit is met at every point, so the stress proof holds for VDD up to 1.22 V at 125 C, as judged at each corner's own supply and temperature and at the points above.}}}
+
 # inputs that must fail, each leaving no datasheet
 
 foreach {name cell options pattern} {
@@ -272,6 +361,34 @@ foreach {name cell options pattern} {
         {datasheet: */config_no_order.toml: no spec row order_LS_UP_HV_1}
     config-limits-differ LS_UP_HV_1 {-spec spec_hv_typ_worse -config tests/cases/datasheet/config_limits_differ.toml}
         {datasheet: */config_limits_differ.toml: the rows stress_hv_vgs_LS_UP_HV_1, stress_hv_vgd_LS_UP_HV_1, stress_hv_vds_LS_UP_HV_1 differ in max or stretch}
+    lag-no-log LS_STK_1 {-spec spec_stress_only -spec spec_lag_no_slow}
+        {datasheet: 0 run.log of leak_LS_STK_1 at slow_1p08V_125C in */spec_stress_only, */spec_lag_no_slow}
+    lag-two-logs LS_STK_1 {-spec spec_typ_worse -spec spec_lag_order}
+        {datasheet: 2 run.log of leak_LS_STK_1 at typ_1p20V_25C in *}
+    lag-garbled LS_STK_1 {-spec spec_stress_only -spec spec_lag_garbled}
+        {datasheet: */typ_1p20V_25C/run.log:7: unreadable figure: vddh_0v3_a1_vdd_ua = 25.12.3}
+    lag-missing-figure LS_STK_1 {-spec spec_stress_only -spec spec_lag_missing_figure}
+        {datasheet: */typ_1p20V_25C/run.log: no figure of vddh at VDDH 0v3 with A 1}
+    lag-second-figure LS_STK_1 {-spec spec_stress_only -spec spec_lag_second}
+        {datasheet: */typ_1p20V_25C/run.log:13: a second figure for VDDH 0v, A 0, vdd}
+    lag-no-least LS_STK_1 {-spec spec_stress_only -spec spec_lag_no_least}
+        {datasheet: leak_LS_STK_1: 0 levels of VDDH below VDD by a margin, not one}
+    lag-two-least LS_STK_1 {-spec spec_stress_only -spec spec_lag_two_least}
+        {datasheet: leak_LS_STK_1: 2 levels of VDDH below VDD by a margin, not one}
+    lag-differ LS_STK_1 {-spec spec_stress_only -spec spec_lag_differ}
+        {datasheet: leak_LS_STK_1: the figures with VDDH below VDD differ between typ_1p20V_25C and slow_1p08V_125C}
+    lag-old-run LS_STK_1 {-spec spec_stress_only -spec spec_lag_none}
+        {datasheet: */spec_lag_none/leak_LS_STK_1/typ_1p20V_25C/run.log: no figures with VDDH below VDD}
+    at-missing LS_STK_1 {-spec spec_slow_worse -spec spec_vmax_missing -config tests/cases/datasheet/config_vmax.toml}
+        {datasheet: no row stress_vgs_vmax_LS_STK_1 at slow_1p08V_125C, temp 125 in *}
+    at-unit LS_STK_1 {-spec spec_slow_worse -spec spec_vmax_unit -config tests/cases/datasheet/config_vmax.toml}
+        {datasheet: */spec_vmax_unit/values.csv:5: unit 'mV', not V}
+    at-differ LS_STK_1 {-spec spec_slow_worse -spec spec_vmax_met -config tests/cases/datasheet/config_vmax_differ.toml}
+        {datasheet: */config_vmax_differ.toml: the rows at other settings of stress_LS_STK_1 differ in their pairs, at or max (stress_vgs_vmax_LS_STK_1, stress_vgd_vmax_LS_STK_1, stress_vds_vmax_LS_STK_1)}
+    at-garbled LS_STK_1 {-spec spec_slow_worse -spec spec_vmax_met -config tests/cases/datasheet/config_vmax_garbled.toml}
+        {datasheet: */config_vmax_garbled.toml:*: unreadable at: at = {vdd = 1.22, vddh = 2.44, temp = \[-40, cold\]}}
+    config-missing-stacked LS_STK_1 {-spec spec_typ_worse -config tests/cases/datasheet/no_such.toml}
+        {datasheet: */no_such.toml: no such file}
 } {
     test fail-$name "the datasheet fails and is not written: $name" -body {
         lassign [sheet fail_$name $cell {*}$options] status output text

@@ -42,7 +42,9 @@ proc run_check {} {
         }
     }
     foreach name {delay_rise delay_fall t20_rise t80_rise t20_fall t80_fall q_vdd_rise q_vddh_rise
-                  q_vdd_fall q_vddh_fall q_a_rise q_a_fall} {
+                  q_vdd_fall q_vddh_fall q_a_rise q_a_fall xb_settle_10mv xb_settle_1mv
+                  q_vddh_rise_4n q_vddh_rise_40n q_vddh_rise_150n e_vddh_rise_4n e_vddh_rise_40n
+                  e_vddh_rise_150n} {
         if {![dict exists $measures $name]} {
             error "run.log has no $name"
         }
@@ -116,6 +118,18 @@ foreach {edge kind} {rise rise_power fall fall_power} {
         }
     } -result {1 1}
 }
+
+# the tail of the high latch node after Y rises: XB within 10 mV of VDDH inside the characteriser's
+# energy window, and the Liberty's VDDH energy within 3 % of the deck's over 150 ns
+test lib-tail-settle {XB settles within the energy window of the characteriser} -body {
+    expr {[dict get $measures delay_rise] + [dict get $measures xb_settle_10mv] < $char::settle}
+} -result 1
+
+test lib-tail-energy {the VDDH rise energy of the Liberty equals the plain deck over 150 ns within 3 %} -body {
+    set deck [expr {-2.4 * [dict get $measures q_vddh_rise_150n] - [leakage_of $cell VDDH] * 150e-9
+        - $load * 1.2 * 2.4}]
+    expr {abs([table_value $cell rise_power VDDH] * 1e-12 - $deck) <= 0.03 * $deck}
+} -result 1
 
 test lib-capacitance {rise and fall capacitance of A equal the charge over swing of the plain deck} -body {
     set pin [liberty::group $cell pin A]
