@@ -20,7 +20,7 @@ MNKA XA XB VDD VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MNKB XB XA VDD VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MPQA VDD JA XA VDDH sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MPQB VDD JB XB VDDH sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
-MCKA MA XA MA VSS sg13_lv_nmos m=1 w=5.76u l=1.54u ng=1
+MCKA MA XA MA VSS sg13_lv_nmos m=1 w=5.76u l=1.60u ng=1
 MCKB MB XB MB VSS sg13_lv_nmos m=1 w=5.76u l=1.68u ng=1
 MPBUF XBN XB VDDH VDDH sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MNBUF XBN XB VDD VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1

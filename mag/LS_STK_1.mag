@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797809125
+timestamp 1797811810
 << checkpaint >>
 rect -2000 3058 4688 3556
 rect -2060 -1620 4688 3058
@@ -19,10 +19,10 @@ rect 420 942 480 968
 rect 420 584 480 610
 rect 420 508 480 534
 rect 420 400 450 426
-rect 818 840 1126 1416
-rect 1202 840 1510 1416
-rect 1688 840 2024 1416
-rect 2100 840 2436 1416
+rect 818 840 1138 1416
+rect 1214 840 1534 1416
+rect 1712 840 2048 1416
+rect 2124 840 2460 1416
 rect 2366 696 2566 722
 rect 2300 430 2330 456
 rect 2300 316 2330 342
@@ -95,131 +95,131 @@ rect 750 906 818 942
 rect 750 874 764 906
 rect 796 874 818 906
 rect 750 840 818 874
-rect 1126 1382 1202 1416
-rect 1126 1350 1148 1382
-rect 1180 1350 1202 1382
-rect 1126 1314 1202 1350
-rect 1126 1282 1148 1314
-rect 1180 1282 1202 1314
-rect 1126 1246 1202 1282
-rect 1126 1214 1148 1246
-rect 1180 1214 1202 1246
-rect 1126 1178 1202 1214
-rect 1126 1146 1148 1178
-rect 1180 1146 1202 1178
-rect 1126 1110 1202 1146
-rect 1126 1078 1148 1110
-rect 1180 1078 1202 1110
-rect 1126 1042 1202 1078
-rect 1126 1010 1148 1042
-rect 1180 1010 1202 1042
-rect 1126 974 1202 1010
-rect 1126 942 1148 974
-rect 1180 942 1202 974
-rect 1126 906 1202 942
-rect 1126 874 1148 906
-rect 1180 874 1202 906
-rect 1126 840 1202 874
-rect 1510 1382 1578 1416
-rect 1510 1350 1532 1382
-rect 1564 1350 1578 1382
-rect 1510 1314 1578 1350
-rect 1510 1282 1532 1314
-rect 1564 1282 1578 1314
-rect 1510 1246 1578 1282
-rect 1510 1214 1532 1246
-rect 1564 1214 1578 1246
-rect 1510 1178 1578 1214
-rect 1510 1146 1532 1178
-rect 1564 1146 1578 1178
-rect 1510 1110 1578 1146
-rect 1510 1078 1532 1110
-rect 1564 1078 1578 1110
-rect 1510 1042 1578 1078
-rect 1510 1010 1532 1042
-rect 1564 1010 1578 1042
-rect 1510 974 1578 1010
-rect 1510 942 1532 974
-rect 1564 942 1578 974
-rect 1510 906 1578 942
-rect 1510 874 1532 906
-rect 1564 874 1578 906
-rect 1510 840 1578 874
-rect 1620 1382 1688 1416
-rect 1620 1350 1634 1382
-rect 1666 1350 1688 1382
-rect 1620 1314 1688 1350
-rect 1620 1282 1634 1314
-rect 1666 1282 1688 1314
-rect 1620 1246 1688 1282
-rect 1620 1214 1634 1246
-rect 1666 1214 1688 1246
-rect 1620 1178 1688 1214
-rect 1620 1146 1634 1178
-rect 1666 1146 1688 1178
-rect 1620 1110 1688 1146
-rect 1620 1078 1634 1110
-rect 1666 1078 1688 1110
-rect 1620 1042 1688 1078
-rect 1620 1010 1634 1042
-rect 1666 1010 1688 1042
-rect 1620 974 1688 1010
-rect 1620 942 1634 974
-rect 1666 942 1688 974
-rect 1620 906 1688 942
-rect 1620 874 1634 906
-rect 1666 874 1688 906
-rect 1620 840 1688 874
-rect 2024 1382 2100 1416
-rect 2024 1350 2046 1382
-rect 2078 1350 2100 1382
-rect 2024 1314 2100 1350
-rect 2024 1282 2046 1314
-rect 2078 1282 2100 1314
-rect 2024 1246 2100 1282
-rect 2024 1214 2046 1246
-rect 2078 1214 2100 1246
-rect 2024 1178 2100 1214
-rect 2024 1146 2046 1178
-rect 2078 1146 2100 1178
-rect 2024 1110 2100 1146
-rect 2024 1078 2046 1110
-rect 2078 1078 2100 1110
-rect 2024 1042 2100 1078
-rect 2024 1010 2046 1042
-rect 2078 1010 2100 1042
-rect 2024 974 2100 1010
-rect 2024 942 2046 974
-rect 2078 942 2100 974
-rect 2024 906 2100 942
-rect 2024 874 2046 906
-rect 2078 874 2100 906
-rect 2024 840 2100 874
-rect 2436 1382 2504 1416
-rect 2436 1350 2458 1382
-rect 2490 1350 2504 1382
-rect 2436 1314 2504 1350
-rect 2436 1282 2458 1314
-rect 2490 1282 2504 1314
-rect 2436 1246 2504 1282
-rect 2436 1214 2458 1246
-rect 2490 1214 2504 1246
-rect 2436 1178 2504 1214
-rect 2436 1146 2458 1178
-rect 2490 1146 2504 1178
-rect 2436 1110 2504 1146
-rect 2436 1078 2458 1110
-rect 2490 1078 2504 1110
-rect 2436 1042 2504 1078
-rect 2436 1010 2458 1042
-rect 2490 1010 2504 1042
-rect 2436 974 2504 1010
-rect 2436 942 2458 974
-rect 2490 942 2504 974
-rect 2436 906 2504 942
-rect 2436 874 2458 906
-rect 2490 874 2504 906
-rect 2436 840 2504 874
+rect 1138 1382 1214 1416
+rect 1138 1350 1160 1382
+rect 1192 1350 1214 1382
+rect 1138 1314 1214 1350
+rect 1138 1282 1160 1314
+rect 1192 1282 1214 1314
+rect 1138 1246 1214 1282
+rect 1138 1214 1160 1246
+rect 1192 1214 1214 1246
+rect 1138 1178 1214 1214
+rect 1138 1146 1160 1178
+rect 1192 1146 1214 1178
+rect 1138 1110 1214 1146
+rect 1138 1078 1160 1110
+rect 1192 1078 1214 1110
+rect 1138 1042 1214 1078
+rect 1138 1010 1160 1042
+rect 1192 1010 1214 1042
+rect 1138 974 1214 1010
+rect 1138 942 1160 974
+rect 1192 942 1214 974
+rect 1138 906 1214 942
+rect 1138 874 1160 906
+rect 1192 874 1214 906
+rect 1138 840 1214 874
+rect 1534 1382 1602 1416
+rect 1534 1350 1556 1382
+rect 1588 1350 1602 1382
+rect 1534 1314 1602 1350
+rect 1534 1282 1556 1314
+rect 1588 1282 1602 1314
+rect 1534 1246 1602 1282
+rect 1534 1214 1556 1246
+rect 1588 1214 1602 1246
+rect 1534 1178 1602 1214
+rect 1534 1146 1556 1178
+rect 1588 1146 1602 1178
+rect 1534 1110 1602 1146
+rect 1534 1078 1556 1110
+rect 1588 1078 1602 1110
+rect 1534 1042 1602 1078
+rect 1534 1010 1556 1042
+rect 1588 1010 1602 1042
+rect 1534 974 1602 1010
+rect 1534 942 1556 974
+rect 1588 942 1602 974
+rect 1534 906 1602 942
+rect 1534 874 1556 906
+rect 1588 874 1602 906
+rect 1534 840 1602 874
+rect 1644 1382 1712 1416
+rect 1644 1350 1658 1382
+rect 1690 1350 1712 1382
+rect 1644 1314 1712 1350
+rect 1644 1282 1658 1314
+rect 1690 1282 1712 1314
+rect 1644 1246 1712 1282
+rect 1644 1214 1658 1246
+rect 1690 1214 1712 1246
+rect 1644 1178 1712 1214
+rect 1644 1146 1658 1178
+rect 1690 1146 1712 1178
+rect 1644 1110 1712 1146
+rect 1644 1078 1658 1110
+rect 1690 1078 1712 1110
+rect 1644 1042 1712 1078
+rect 1644 1010 1658 1042
+rect 1690 1010 1712 1042
+rect 1644 974 1712 1010
+rect 1644 942 1658 974
+rect 1690 942 1712 974
+rect 1644 906 1712 942
+rect 1644 874 1658 906
+rect 1690 874 1712 906
+rect 1644 840 1712 874
+rect 2048 1382 2124 1416
+rect 2048 1350 2070 1382
+rect 2102 1350 2124 1382
+rect 2048 1314 2124 1350
+rect 2048 1282 2070 1314
+rect 2102 1282 2124 1314
+rect 2048 1246 2124 1282
+rect 2048 1214 2070 1246
+rect 2102 1214 2124 1246
+rect 2048 1178 2124 1214
+rect 2048 1146 2070 1178
+rect 2102 1146 2124 1178
+rect 2048 1110 2124 1146
+rect 2048 1078 2070 1110
+rect 2102 1078 2124 1110
+rect 2048 1042 2124 1078
+rect 2048 1010 2070 1042
+rect 2102 1010 2124 1042
+rect 2048 974 2124 1010
+rect 2048 942 2070 974
+rect 2102 942 2124 974
+rect 2048 906 2124 942
+rect 2048 874 2070 906
+rect 2102 874 2124 906
+rect 2048 840 2124 874
+rect 2460 1382 2528 1416
+rect 2460 1350 2482 1382
+rect 2514 1350 2528 1382
+rect 2460 1314 2528 1350
+rect 2460 1282 2482 1314
+rect 2514 1282 2528 1314
+rect 2460 1246 2528 1282
+rect 2460 1214 2482 1246
+rect 2514 1214 2528 1246
+rect 2460 1178 2528 1214
+rect 2460 1146 2482 1178
+rect 2514 1146 2528 1178
+rect 2460 1110 2528 1146
+rect 2460 1078 2482 1110
+rect 2514 1078 2528 1110
+rect 2460 1042 2528 1078
+rect 2460 1010 2482 1042
+rect 2514 1010 2528 1042
+rect 2460 974 2528 1010
+rect 2460 942 2482 974
+rect 2514 942 2528 974
+rect 2460 906 2528 942
+rect 2460 874 2482 906
+rect 2514 874 2528 906
+rect 2460 840 2528 874
 rect 2366 776 2566 790
 rect 2366 744 2382 776
 rect 2414 744 2450 776
@@ -429,21 +429,21 @@ rect 1804 666 1872 680
 rect 1804 634 1818 666
 rect 1850 634 1872 666
 rect 1804 620 1872 634
-rect 1898 636 1980 680
-rect 1898 620 1926 636
-rect 1912 604 1926 620
-rect 1958 604 1980 636
-rect 1912 568 1980 604
-rect 1912 536 1926 568
-rect 1958 536 1980 568
-rect 1912 500 1980 536
-rect 1912 468 1926 500
-rect 1958 468 1980 500
-rect 1912 432 1980 468
+rect 1898 643 1980 680
+rect 1898 620 1926 643
+rect 1912 611 1926 620
+rect 1958 611 1980 643
+rect 1912 575 1980 611
+rect 1912 543 1926 575
+rect 1958 543 1980 575
+rect 1912 507 1980 543
+rect 1912 475 1926 507
+rect 1958 475 1980 507
+rect 1912 439 1980 475
+rect 1912 407 1926 439
+rect 1958 407 1980 439
 rect 1500 392 1530 406
 rect 1638 392 1668 406
-rect 1912 400 1926 432
-rect 1958 400 1980 432
 rect 1500 378 1560 392
 rect 1500 346 1514 378
 rect 1546 346 1560 378
@@ -452,26 +452,26 @@ rect 1638 378 1698 392
 rect 1638 346 1652 378
 rect 1684 346 1698 378
 rect 1638 332 1698 346
-rect 1912 364 1980 400
-rect 1912 332 1926 364
-rect 1958 332 1980 364
-rect 1912 280 1980 332
-rect 2006 636 2074 680
-rect 2006 604 2028 636
-rect 2060 604 2074 636
-rect 2006 568 2074 604
-rect 2006 536 2028 568
-rect 2060 536 2074 568
-rect 2006 500 2074 536
-rect 2006 468 2028 500
-rect 2060 468 2074 500
-rect 2006 432 2074 468
-rect 2006 400 2028 432
-rect 2060 400 2074 432
-rect 2006 364 2074 400
-rect 2006 332 2028 364
-rect 2060 332 2074 364
-rect 2006 280 2074 332
+rect 1912 371 1980 407
+rect 1912 339 1926 371
+rect 1958 339 1980 371
+rect 1912 280 1980 339
+rect 2006 643 2074 680
+rect 2006 611 2028 643
+rect 2060 611 2074 643
+rect 2006 575 2074 611
+rect 2006 543 2028 575
+rect 2060 543 2074 575
+rect 2006 507 2074 543
+rect 2006 475 2028 507
+rect 2060 475 2074 507
+rect 2006 439 2074 475
+rect 2006 407 2028 439
+rect 2060 407 2074 439
+rect 2006 371 2074 407
+rect 2006 339 2028 371
+rect 2060 339 2074 371
+rect 2006 280 2074 339
 << ndiffc >>
 rect 764 1350 796 1382
 rect 764 1282 796 1314
@@ -486,46 +486,46 @@ rect 764 1078 796 1110
 rect 764 1010 796 1042
 rect 764 942 796 974
 rect 764 874 796 906
-rect 1148 1350 1180 1382
-rect 1148 1282 1180 1314
-rect 1148 1214 1180 1246
-rect 1148 1146 1180 1178
-rect 1148 1078 1180 1110
-rect 1148 1010 1180 1042
-rect 1148 942 1180 974
-rect 1148 874 1180 906
-rect 1532 1350 1564 1382
-rect 1532 1282 1564 1314
-rect 1532 1214 1564 1246
-rect 1532 1146 1564 1178
-rect 1532 1078 1564 1110
-rect 1532 1010 1564 1042
-rect 1532 942 1564 974
-rect 1532 874 1564 906
-rect 1634 1350 1666 1382
-rect 1634 1282 1666 1314
-rect 1634 1214 1666 1246
-rect 1634 1146 1666 1178
-rect 1634 1078 1666 1110
-rect 1634 1010 1666 1042
-rect 1634 942 1666 974
-rect 1634 874 1666 906
-rect 2046 1350 2078 1382
-rect 2046 1282 2078 1314
-rect 2046 1214 2078 1246
-rect 2046 1146 2078 1178
-rect 2046 1078 2078 1110
-rect 2046 1010 2078 1042
-rect 2046 942 2078 974
-rect 2046 874 2078 906
-rect 2458 1350 2490 1382
-rect 2458 1282 2490 1314
-rect 2458 1214 2490 1246
-rect 2458 1146 2490 1178
-rect 2458 1078 2490 1110
-rect 2458 1010 2490 1042
-rect 2458 942 2490 974
-rect 2458 874 2490 906
+rect 1160 1350 1192 1382
+rect 1160 1282 1192 1314
+rect 1160 1214 1192 1246
+rect 1160 1146 1192 1178
+rect 1160 1078 1192 1110
+rect 1160 1010 1192 1042
+rect 1160 942 1192 974
+rect 1160 874 1192 906
+rect 1556 1350 1588 1382
+rect 1556 1282 1588 1314
+rect 1556 1214 1588 1246
+rect 1556 1146 1588 1178
+rect 1556 1078 1588 1110
+rect 1556 1010 1588 1042
+rect 1556 942 1588 974
+rect 1556 874 1588 906
+rect 1658 1350 1690 1382
+rect 1658 1282 1690 1314
+rect 1658 1214 1690 1246
+rect 1658 1146 1690 1178
+rect 1658 1078 1690 1110
+rect 1658 1010 1690 1042
+rect 1658 942 1690 974
+rect 1658 874 1690 906
+rect 2070 1350 2102 1382
+rect 2070 1282 2102 1314
+rect 2070 1214 2102 1246
+rect 2070 1146 2102 1178
+rect 2070 1078 2102 1110
+rect 2070 1010 2102 1042
+rect 2070 942 2102 974
+rect 2070 874 2102 906
+rect 2482 1350 2514 1382
+rect 2482 1282 2514 1314
+rect 2482 1214 2514 1246
+rect 2482 1146 2514 1178
+rect 2482 1078 2514 1110
+rect 2482 1010 2514 1042
+rect 2482 942 2514 974
+rect 2482 874 2514 906
 rect 2382 744 2414 776
 rect 2450 744 2482 776
 rect 2518 744 2550 776
@@ -590,18 +590,18 @@ rect 1400 353 1432 385
 rect 1514 634 1546 666
 rect 1652 634 1684 666
 rect 1818 634 1850 666
-rect 1926 604 1958 636
-rect 1926 536 1958 568
-rect 1926 468 1958 500
-rect 1926 400 1958 432
+rect 1926 611 1958 643
+rect 1926 543 1958 575
+rect 1926 475 1958 507
+rect 1926 407 1958 439
 rect 1514 346 1546 378
 rect 1652 346 1684 378
-rect 1926 332 1958 364
-rect 2028 604 2060 636
-rect 2028 536 2060 568
-rect 2028 468 2060 500
-rect 2028 400 2060 432
-rect 2028 332 2060 364
+rect 1926 339 1958 371
+rect 2028 611 2060 643
+rect 2028 543 2060 575
+rect 2028 475 2060 507
+rect 2028 407 2060 439
+rect 2028 339 2060 371
 << psubdiff >>
 rect 0 1528 2688 1542
 rect 0 1496 32 1528
@@ -735,12 +735,12 @@ rect 2624 -16 2656 16
 rect 25 740 57 772
 rect 1575 242 1607 274
 << poly >>
-rect 818 1430 1510 1456
-rect 818 1416 1126 1430
-rect 1202 1416 1510 1430
-rect 1688 1430 2436 1456
-rect 1688 1416 2024 1430
-rect 2100 1416 2436 1430
+rect 818 1430 1534 1456
+rect 818 1416 1138 1430
+rect 1214 1416 1534 1430
+rect 1712 1430 2460 1456
+rect 1712 1416 2048 1430
+rect 2124 1416 2460 1430
 rect 292 1100 420 1126
 rect 480 1100 736 1126
 rect 292 928 318 1100
@@ -791,10 +791,10 @@ rect 535 424 549 456
 rect 581 424 595 456
 rect 535 410 595 424
 rect 710 298 736 1100
-rect 818 804 1126 840
-rect 1202 804 1510 840
-rect 1688 804 2024 840
-rect 2100 804 2436 840
+rect 818 804 1138 840
+rect 1214 804 1534 840
+rect 1712 804 2048 840
+rect 2124 804 2460 840
 rect 818 754 946 768
 rect 818 722 866 754
 rect 898 722 946 754
@@ -924,8 +924,8 @@ rect 0 1468 2688 1496
 rect 424 1180 476 1468
 rect 424 1148 434 1180
 rect 466 1148 476 1180
-rect 764 1382 1564 1392
-rect 796 1360 1148 1382
+rect 764 1382 1588 1392
+rect 796 1360 1160 1382
 rect 764 1314 796 1350
 rect 764 1246 796 1282
 rect 764 1178 796 1214
@@ -934,11 +934,11 @@ rect 534 1060 581 1070
 rect 534 1020 536 1060
 rect 576 1020 581 1060
 rect 764 1050 796 1078
-rect 1180 1360 1532 1382
-rect 1148 1314 1180 1350
-rect 1148 1246 1180 1282
-rect 1148 1178 1180 1214
-rect 1148 1110 1180 1146
+rect 1192 1360 1556 1382
+rect 1160 1314 1192 1350
+rect 1160 1246 1192 1282
+rect 1160 1178 1192 1214
+rect 1160 1110 1192 1146
 rect 534 1010 581 1020
 rect 618 1018 628 1050
 rect 660 1042 800 1050
@@ -963,53 +963,53 @@ rect 172 848 208 880
 rect 240 848 320 880
 rect 549 880 581 888
 rect 796 1018 800 1042
-rect 1148 1042 1180 1078
+rect 1160 1042 1192 1078
 rect 764 974 796 1010
 rect 764 906 796 942
 rect 764 864 796 874
-rect 1148 974 1180 1010
-rect 1148 906 1180 942
-rect 1148 864 1180 874
-rect 1532 1314 1564 1350
-rect 1532 1246 1564 1282
-rect 1532 1178 1564 1214
-rect 1532 1110 1564 1146
-rect 1532 1042 1564 1078
-rect 1634 1382 2490 1392
-rect 1666 1360 2046 1382
-rect 1634 1314 1666 1350
-rect 1634 1246 1666 1282
-rect 1634 1178 1666 1214
-rect 1634 1110 1666 1146
-rect 1634 1070 1666 1078
-rect 2078 1360 2458 1382
-rect 2046 1314 2078 1350
-rect 2046 1246 2078 1282
-rect 2046 1178 2078 1214
-rect 2046 1110 2078 1146
-rect 1628 1060 1672 1070
-rect 1628 1020 1630 1060
-rect 1670 1020 1672 1060
-rect 1628 1010 1634 1020
-rect 1666 1010 1672 1020
-rect 2046 1042 2078 1078
-rect 1532 974 1564 1010
-rect 1532 906 1564 942
-rect 1532 864 1564 874
-rect 1634 974 1666 1010
-rect 1634 906 1666 942
-rect 1634 864 1666 874
-rect 2046 974 2078 1010
-rect 2046 906 2078 942
-rect 2046 864 2078 874
-rect 2458 1314 2490 1350
-rect 2458 1246 2490 1282
-rect 2458 1178 2490 1214
-rect 2458 1110 2490 1146
-rect 2458 1042 2490 1078
-rect 2458 974 2490 1010
-rect 2458 906 2490 942
-rect 2458 864 2490 874
+rect 1160 974 1192 1010
+rect 1160 906 1192 942
+rect 1160 864 1192 874
+rect 1556 1314 1588 1350
+rect 1556 1246 1588 1282
+rect 1556 1178 1588 1214
+rect 1556 1110 1588 1146
+rect 1556 1042 1588 1078
+rect 1658 1382 2514 1392
+rect 1690 1360 2070 1382
+rect 1658 1314 1690 1350
+rect 1658 1246 1690 1282
+rect 1658 1178 1690 1214
+rect 1658 1110 1690 1146
+rect 1658 1070 1690 1078
+rect 2102 1360 2482 1382
+rect 2070 1314 2102 1350
+rect 2070 1246 2102 1282
+rect 2070 1178 2102 1214
+rect 2070 1110 2102 1146
+rect 1652 1060 1696 1070
+rect 1652 1020 1654 1060
+rect 1694 1020 1696 1060
+rect 1652 1010 1658 1020
+rect 1690 1010 1696 1020
+rect 2070 1042 2102 1078
+rect 1556 974 1588 1010
+rect 1556 906 1588 942
+rect 1556 864 1588 874
+rect 1658 974 1690 1010
+rect 1658 906 1690 942
+rect 1658 864 1690 874
+rect 2070 974 2102 1010
+rect 2070 906 2102 942
+rect 2070 864 2102 874
+rect 2482 1314 2514 1350
+rect 2482 1246 2514 1282
+rect 2482 1178 2514 1214
+rect 2482 1110 2514 1146
+rect 2482 1042 2514 1078
+rect 2482 974 2514 1010
+rect 2482 906 2514 942
+rect 2482 864 2514 874
 rect 549 838 581 848
 rect 0 776 2688 800
 rect 0 772 80 776
@@ -1197,38 +1197,39 @@ rect 1575 232 1607 242
 rect 1196 120 1228 130
 rect 1298 110 1330 130
 rect 1457 120 1489 210
-rect 1744 188 1776 510
-rect 1818 256 1850 634
-rect 1926 636 1958 646
-rect 1926 568 1958 604
-rect 1902 540 1926 542
-rect 2028 636 2382 646
-rect 2060 614 2382 636
+rect 1744 200 1776 510
+rect 1818 268 1850 634
+rect 1926 643 1958 653
+rect 1926 575 1958 611
+rect 1926 542 1958 543
+rect 2028 646 2060 653
+rect 2028 643 2382 646
+rect 2060 614 2382 643
 rect 2414 614 2450 646
 rect 2482 614 2518 646
 rect 2550 614 2560 646
-rect 2028 568 2060 604
+rect 2028 575 2060 611
+rect 1902 540 1962 542
 rect 1902 500 1912 540
-rect 1958 536 1962 542
-rect 1952 500 1962 536
+rect 1952 507 1962 540
 rect 1902 498 1926 500
-rect 1958 498 1962 500
-rect 2028 500 2060 536
-rect 1926 432 1958 468
-rect 1926 384 1958 400
-rect 2028 432 2060 468
+rect 1958 498 1962 507
+rect 2028 507 2060 543
+rect 1926 439 1958 475
+rect 1926 384 1958 407
+rect 2028 439 2060 475
 rect 1902 382 1962 384
 rect 1902 342 1912 382
-rect 1952 364 1962 382
+rect 1952 371 1962 382
 rect 1902 340 1926 342
-rect 1958 340 1962 364
-rect 2028 364 2060 400
-rect 1926 322 1958 332
-rect 2028 322 2060 332
+rect 1958 340 1962 371
+rect 2028 371 2060 407
+rect 1926 329 1958 339
+rect 2028 329 2060 339
 rect 2143 484 2314 516
 rect 2346 484 2356 516
 rect 2143 416 2175 484
-rect 2143 256 2175 384
+rect 2143 268 2175 384
 rect 2304 406 2356 424
 rect 2304 366 2310 406
 rect 2350 366 2356 406
@@ -1236,16 +1237,15 @@ rect 2304 352 2356 366
 rect 2434 334 2486 352
 rect 2434 294 2440 334
 rect 2480 294 2486 334
+rect 1818 236 2175 268
 rect 2304 256 2314 288
 rect 2346 256 2356 288
 rect 2434 280 2486 294
 rect 2532 273 2564 283
-rect 1818 224 2175 256
 rect 2220 240 2264 250
 rect 2220 200 2222 240
 rect 2262 200 2264 240
-rect 2220 188 2264 200
-rect 1744 156 2264 188
+rect 1744 168 2264 200
 rect 2314 120 2346 256
 rect 2434 220 2486 240
 rect 2434 180 2440 220
@@ -1290,10 +1290,10 @@ rect 80 982 120 986
 rect 80 950 104 982
 rect 104 950 120 982
 rect 80 946 120 950
-rect 1630 1042 1670 1060
-rect 1630 1020 1634 1042
-rect 1634 1020 1666 1042
-rect 1666 1020 1670 1042
+rect 1654 1042 1694 1060
+rect 1654 1020 1658 1042
+rect 1658 1020 1690 1042
+rect 1690 1020 1694 1042
 rect 80 736 120 776
 rect 2310 736 2350 776
 rect 80 562 120 566
@@ -1345,12 +1345,12 @@ rect 1453 256 1457 288
 rect 1457 256 1489 288
 rect 1489 256 1493 288
 rect 1453 252 1493 256
-rect 1912 536 1926 540
-rect 1926 536 1952 540
-rect 1912 500 1952 536
-rect 1912 364 1952 382
-rect 1912 342 1926 364
-rect 1926 342 1952 364
+rect 1912 507 1952 540
+rect 1912 500 1926 507
+rect 1926 500 1952 507
+rect 1912 371 1952 382
+rect 1912 342 1926 371
+rect 1926 342 1952 371
 rect 2310 402 2350 406
 rect 2310 370 2314 402
 rect 2314 370 2346 402
@@ -1372,11 +1372,11 @@ rect 2444 184 2476 216
 rect 2476 184 2480 216
 rect 2440 180 2480 184
 << metal2 >>
-rect 526 1060 1680 1062
+rect 526 1060 1704 1062
 rect 526 1020 536 1060
-rect 576 1020 1630 1060
-rect 1670 1020 1680 1060
-rect 526 1018 1680 1020
+rect 576 1020 1654 1060
+rect 1694 1020 1704 1060
+rect 526 1018 1704 1020
 rect 78 986 122 996
 rect 78 946 80 986
 rect 120 946 122 986
@@ -1402,21 +1402,28 @@ rect 1780 550 1790 590
 rect 1182 548 1790 550
 rect 78 516 122 526
 rect 1902 540 1962 596
-rect 750 500 1698 502
+rect 750 500 1324 502
 rect 204 452 248 462
 rect 750 460 760 500
 rect 800 460 964 500
-rect 1004 460 1648 500
-rect 1688 460 1698 500
-rect 750 458 1698 460
-rect 1902 500 1912 540
-rect 1952 500 1962 540
+rect 1004 460 1324 500
+rect 750 458 1324 460
 rect 204 412 206 452
 rect 246 412 248 452
 rect 204 290 248 412
+rect 1280 412 1324 458
+rect 1451 500 1698 502
+rect 1451 460 1648 500
+rect 1688 460 1698 500
+rect 1451 458 1698 460
+rect 1902 500 1912 540
+rect 1952 500 1962 540
+rect 1451 412 1495 458
 rect 535 374 1234 376
 rect 535 334 545 374
 rect 585 334 1234 374
+rect 1280 368 1495 412
+rect 1902 384 1962 500
 rect 535 332 1234 334
 rect 204 288 753 290
 rect 204 248 430 288
@@ -1424,8 +1431,7 @@ rect 470 248 703 288
 rect 743 248 753 288
 rect 204 246 753 248
 rect 1190 204 1234 332
-rect 1451 292 1495 458
-rect 1902 384 1962 500
+rect 1451 292 1495 368
 rect 1570 382 1962 384
 rect 1570 342 1580 382
 rect 1620 342 1912 382

@@ -89,7 +89,7 @@ rect nwell 7.51 0.90 8.40 1.09
 chain p h 3.75 3.40 -1 {{c XA} {g VDD 1.75 0.13} {c JA} {g VDD 1.75 0.13} {c XA} {g JA 0.15 0.13} {c VDD} {g JB 0.15 0.13} {c XB} {g VDD 1.75 0.13} {c JB} {g VDD 1.75 0.13} {c XB}}
 chain p v 1.66 7.50 1 {{c VDDH} {g XA 0.15 1.0} {c XB}}
 chain p v 1.66 8.19 1 {{c VDDH} {g XB 0.15 1.0} {c XA}}
-set cut_window {1.51 3.33}
+set cut_window {1.58 3.33}
 chain p h 9.02 3.40 -1 {{c XBN} {g XB 0.3 0.13} {c VDDH} {g XBN 2.0 0.13} {c Y}}
 unset cut_window
 
@@ -124,7 +124,10 @@ poly_contact 7.365 1.36 vertical
 via 7.365 1.36 vertical vertical
 rect metal1 7.255 1.05 7.475 1.51
 rect metal2 7.255 1.25 7.475 2.51
-rect metal2 3.79 2.29 8.45 2.51
+rect metal2 3.79 2.29 6.62 2.51
+rect metal2 6.40 1.84 6.62 2.51
+rect metal2 6.40 1.84 7.475 2.06
+rect metal2 7.255 2.29 8.45 2.51
 foreach x {3.90 4.92 8.34} {
     via $x 2.40 horizontal horizontal
 }
@@ -155,9 +158,9 @@ via 9.66 1.81 horizontal horizontal
 via 9.66 2.60 horizontal horizontal
 
 # XBN: the MPBUF drain down and under the output stage to a lane off the MPOUT and MNOUT gates
-rect metal1 9.09 1.12 9.25 3.38
-rect metal1 9.09 1.12 10.875 1.28
-rect metal1 10.715 1.12 10.875 2.58
+rect metal1 9.09 1.18 9.25 3.38
+rect metal1 9.09 1.18 10.875 1.34
+rect metal1 10.715 1.18 10.875 2.58
 rect metal1 10.715 2.42 11.78 2.58
 rect poly 9.90 3.48 13.01 3.61
 rect poly 10.73 1.85 10.86 3.61
@@ -166,8 +169,8 @@ poly_contact 10.795 2.00 vertical
 # XA and XB under the output stage on Metal1, out to the side nmos
 rect metal1 7.285 0.44 7.445 1.51
 rect metal1 7.285 0.44 12.82 0.60
-rect metal1 8.72 0.78 8.88 2.88
-rect metal1 8.72 0.78 11.32 0.94
+rect metal1 8.72 0.84 8.88 2.88
+rect metal1 8.72 0.84 11.32 1.00
 
 # side nmos: MNOUT on the rail, MNKA and MNBUF on one gate pair, MNKB below
 chain n v 2.86 11.83 1 {{c Y 0.62} {g XBN 1.0 0.13} {c VDD}}
@@ -175,7 +178,7 @@ chain n v 1.21 11.50 1 {{c XA} {g XB 0.15 0.13} {c VDD} {g XB 0.15 0.13} {c XBN}
 chain n v 0.85 12.15 1 {{c XB} {g XA 0.15 0.13} {c VDD}}
 rect poly 11.30 1.10 11.43 2.28
 poly_contact 11.21 1.10 vertical
-rect metal1 11.10 0.78 11.32 1.25
+rect metal1 11.10 0.84 11.32 1.25
 via 11.21 1.10 vertical horizontal
 via 12.30 1.00 vertical horizontal
 rect metal1 12.17 0.85 12.43 1.20
@@ -199,15 +202,15 @@ rect metal2 12.19 1.46 12.41 2.08
 rect metal1 10.14 3.07 11.90 3.23
 
 # kick capacitors MCKA (MA to XA) and MCKB (MB to XB), fingers across the upper row
-chain n h 3.75 4.20 1 {{c MA} {g XA 2.88 1.54} {c MA} {g XA 2.88 1.54} {c MA}}
-chain n h 8.10 4.20 1 {{c MB} {g XB 2.88 1.68} {c MB} {g XB 2.88 1.68} {c MB}}
+chain n h 3.75 4.20 1 {{c MA} {g XA 2.88 1.60} {c MA} {g XA 2.88 1.60} {c MA}}
+chain n h 8.22 4.20 1 {{c MB} {g XB 2.88 1.68} {c MB} {g XB 2.88 1.68} {c MB}}
 rect metal1 3.09 5.09 4.00 5.25
-rect metal1 3.82 6.80 7.82 6.96
-rect poly 4.09 7.15 7.55 7.28
-rect metal1 8.17 6.80 12.45 6.96
-rect poly 8.44 7.15 12.18 7.28
-rect metal2 2.67 5.09 8.40 5.31
-via 8.25 5.20 vertical horizontal
+rect metal1 3.82 6.80 7.94 6.96
+rect poly 4.09 7.15 7.67 7.28
+rect metal1 8.29 6.80 12.57 6.96
+rect poly 8.56 7.15 12.30 7.28
+rect metal2 2.67 5.09 8.52 5.31
+via 8.37 5.20 vertical horizontal
 
 cell_frame $width
 set right [expr {$width - 0.30}]
