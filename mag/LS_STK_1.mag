@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797811810
+timestamp 1797812319
 << checkpaint >>
 rect -2000 3058 4688 3556
 rect -2060 -1620 4688 3058
@@ -1061,42 +1061,61 @@ rect 196 410 256 412
 rect 200 392 252 410
 rect 292 44 324 454
 rect 424 372 476 386
-rect 549 384 581 424
 rect 424 340 434 372
 rect 466 340 476 372
 rect 424 288 476 340
-rect 543 374 587 384
-rect 543 334 545 374
-rect 585 334 587 374
-rect 543 324 587 334
 rect 424 248 430 288
 rect 470 248 476 288
 rect 424 246 476 248
 rect 428 238 472 246
-rect 628 212 660 632
-rect 764 589 796 625
-rect 764 521 796 557
-rect 750 500 764 502
+rect 549 212 581 424
+rect 628 384 660 632
+rect 764 592 796 625
 rect 866 657 898 667
+rect 750 590 810 592
+rect 750 550 760 590
+rect 800 550 810 590
+rect 750 548 810 550
 rect 866 589 898 625
-rect 866 521 898 557
-rect 796 500 810 502
-rect 750 460 760 500
-rect 800 460 810 500
-rect 750 458 810 460
 rect 968 657 1000 667
-rect 968 589 1000 625
+rect 968 592 1000 625
 rect 1082 666 1114 712
 rect 1082 624 1114 634
 rect 1196 657 1228 667
-rect 1196 592 1228 625
+rect 764 521 796 548
+rect 764 453 796 489
+rect 764 385 796 421
+rect 622 374 666 384
+rect 622 334 624 374
+rect 664 334 666 374
+rect 764 343 796 353
+rect 866 521 898 557
+rect 954 590 1014 592
+rect 954 550 964 590
+rect 1004 550 1014 590
+rect 954 548 1014 550
+rect 1196 589 1228 625
+rect 866 453 898 489
+rect 866 385 898 421
+rect 622 324 666 334
+rect 701 288 745 312
+rect 701 248 703 288
+rect 743 248 745 288
+rect 701 224 745 248
+rect 866 288 898 353
+rect 968 521 1000 548
+rect 968 453 1000 489
+rect 1196 521 1228 557
+rect 1196 462 1228 489
 rect 1298 657 1330 667
-rect 968 521 1000 557
-rect 1182 590 1242 592
-rect 1182 550 1192 590
-rect 1232 550 1242 590
-rect 1182 548 1242 550
 rect 1298 589 1330 625
+rect 1298 521 1330 557
+rect 968 385 1000 421
+rect 1182 460 1242 462
+rect 1182 420 1192 460
+rect 1232 420 1242 460
+rect 1182 418 1242 420
+rect 1298 453 1330 489
 rect 1400 657 1432 667
 rect 1514 666 1546 676
 rect 1652 666 1684 676
@@ -1105,75 +1124,52 @@ rect 1504 634 1514 666
 rect 1546 634 1556 666
 rect 1642 634 1652 666
 rect 1684 634 1694 666
-rect 1400 592 1432 625
+rect 1400 589 1432 625
 rect 1514 592 1546 634
-rect 764 453 796 458
-rect 764 385 796 421
-rect 764 343 796 353
-rect 866 453 898 489
-rect 954 500 968 502
-rect 1196 521 1228 548
-rect 1000 500 1014 502
-rect 954 460 964 500
-rect 1004 460 1014 500
-rect 954 458 1014 460
-rect 866 385 898 421
-rect 701 288 745 312
-rect 701 248 703 288
-rect 743 248 745 288
-rect 701 224 745 248
-rect 866 288 898 353
-rect 968 453 1000 458
-rect 968 385 1000 421
-rect 968 343 1000 353
-rect 1196 453 1228 489
-rect 1196 385 1228 421
-rect 1196 343 1228 353
-rect 1298 521 1330 557
-rect 1386 590 1446 592
-rect 1386 550 1396 590
-rect 1436 550 1446 590
-rect 1386 548 1446 550
+rect 1400 521 1432 557
 rect 1500 590 1560 592
 rect 1500 550 1510 590
 rect 1550 550 1560 590
 rect 1500 548 1560 550
-rect 1298 453 1330 489
-rect 1298 385 1330 421
-rect 1298 288 1330 353
-rect 1400 521 1432 548
-rect 1652 502 1684 634
+rect 1400 462 1432 489
+rect 1652 462 1684 634
 rect 1738 590 1782 600
 rect 1738 550 1740 590
 rect 1780 550 1782 590
 rect 1738 544 1744 550
 rect 1776 544 1782 550
 rect 1738 510 1782 544
-rect 1400 453 1432 489
-rect 1638 500 1698 502
-rect 1638 460 1648 500
-rect 1688 460 1698 500
-rect 1638 458 1698 460
-rect 1400 385 1432 421
-rect 1570 382 1630 384
-rect 1570 378 1580 382
+rect 968 343 1000 353
+rect 1196 385 1228 418
+rect 1196 343 1228 353
+rect 1298 385 1330 421
+rect 1386 460 1446 462
+rect 1386 420 1396 460
+rect 1436 420 1446 460
+rect 1386 418 1446 420
+rect 1638 460 1698 462
+rect 1638 420 1648 460
+rect 1688 420 1698 460
+rect 1638 418 1698 420
+rect 1298 288 1330 353
+rect 1400 385 1432 418
 rect 1400 343 1432 353
 rect 1504 346 1514 378
-rect 1546 346 1580 378
-rect 1570 342 1580 346
-rect 1620 378 1630 382
-rect 1620 346 1652 378
+rect 1546 366 1652 378
+rect 1546 346 1580 366
+rect 1570 326 1580 346
+rect 1620 346 1652 366
 rect 1684 346 1694 378
-rect 1620 342 1630 346
-rect 1570 340 1630 342
+rect 1620 326 1630 346
+rect 1570 324 1630 326
 rect 866 256 1025 288
 rect 1057 256 1067 288
 rect 1129 256 1139 288
 rect 1171 256 1330 288
-rect 622 202 666 212
-rect 622 162 624 202
-rect 664 162 666 202
-rect 622 152 666 162
+rect 543 202 587 212
+rect 543 162 545 202
+rect 585 162 587 202
+rect 543 152 587 162
 rect 866 162 898 256
 rect 962 202 1006 212
 rect 962 162 964 202
@@ -1192,7 +1188,7 @@ rect 1451 292 1495 302
 rect 1451 252 1453 292
 rect 1493 252 1495 292
 rect 1451 210 1495 252
-rect 1575 274 1607 340
+rect 1575 274 1607 324
 rect 1575 232 1607 242
 rect 1196 120 1228 130
 rect 1298 110 1330 130
@@ -1305,39 +1301,41 @@ rect 206 416 210 448
 rect 210 416 242 448
 rect 242 416 246 448
 rect 206 412 246 416
-rect 545 334 585 374
 rect 430 248 470 288
-rect 760 489 764 500
-rect 764 489 796 500
-rect 796 489 800 500
-rect 760 460 800 489
-rect 1192 589 1232 590
-rect 1192 557 1196 589
-rect 1196 557 1228 589
-rect 1228 557 1232 589
-rect 1192 550 1232 557
-rect 964 489 968 500
-rect 968 489 1000 500
-rect 1000 489 1004 500
-rect 964 460 1004 489
+rect 760 589 800 590
+rect 760 557 764 589
+rect 764 557 796 589
+rect 796 557 800 589
+rect 760 550 800 557
+rect 624 334 664 374
+rect 964 589 1004 590
+rect 964 557 968 589
+rect 968 557 1000 589
+rect 1000 557 1004 589
+rect 964 550 1004 557
 rect 703 284 743 288
 rect 703 252 707 284
 rect 707 252 739 284
 rect 739 252 743 284
 rect 703 248 743 252
-rect 1396 589 1436 590
-rect 1396 557 1400 589
-rect 1400 557 1432 589
-rect 1432 557 1436 589
-rect 1396 550 1436 557
+rect 1192 453 1232 460
+rect 1192 421 1196 453
+rect 1196 421 1228 453
+rect 1228 421 1232 453
+rect 1192 420 1232 421
 rect 1510 550 1550 590
 rect 1740 576 1780 590
 rect 1740 550 1744 576
 rect 1744 550 1776 576
 rect 1776 550 1780 576
-rect 1648 460 1688 500
-rect 1580 342 1620 382
-rect 624 162 664 202
+rect 1396 453 1436 460
+rect 1396 421 1400 453
+rect 1400 421 1432 453
+rect 1432 421 1436 453
+rect 1396 420 1436 421
+rect 1648 420 1688 460
+rect 1580 326 1620 366
+rect 545 162 585 202
 rect 964 162 1004 202
 rect 1192 162 1232 202
 rect 1453 288 1493 292
@@ -1390,51 +1388,46 @@ rect 2308 776 2352 786
 rect 2308 736 2310 776
 rect 2350 736 2352 776
 rect 80 576 120 726
-rect 1182 590 1790 592
+rect 750 590 1790 592
 rect 78 566 122 576
 rect 78 526 80 566
 rect 120 526 122 566
-rect 1182 550 1192 590
-rect 1232 550 1396 590
-rect 1436 550 1510 590
+rect 750 550 760 590
+rect 800 550 964 590
+rect 1004 550 1510 590
 rect 1550 550 1740 590
 rect 1780 550 1790 590
-rect 1182 548 1790 550
+rect 750 548 1790 550
 rect 78 516 122 526
 rect 1902 540 1962 596
-rect 750 500 1324 502
-rect 204 452 248 462
-rect 750 460 760 500
-rect 800 460 964 500
-rect 1004 460 1324 500
-rect 750 458 1324 460
-rect 204 412 206 452
-rect 246 412 248 452
-rect 204 290 248 412
-rect 1280 412 1324 458
-rect 1451 500 1698 502
-rect 1451 460 1648 500
-rect 1688 460 1698 500
-rect 1451 458 1698 460
 rect 1902 500 1912 540
 rect 1952 500 1962 540
-rect 1451 412 1495 458
-rect 535 374 1234 376
-rect 535 334 545 374
-rect 585 334 1234 374
-rect 1280 368 1495 412
-rect 1902 384 1962 500
-rect 535 332 1234 334
+rect 204 452 248 462
+rect 204 412 206 452
+rect 246 412 248 452
+rect 1182 460 1698 462
+rect 1182 420 1192 460
+rect 1232 420 1396 460
+rect 1436 420 1648 460
+rect 1688 420 1698 460
+rect 1182 418 1698 420
+rect 204 290 248 412
+rect 614 374 1234 376
+rect 614 334 624 374
+rect 664 334 1234 374
+rect 614 332 1234 334
 rect 204 288 753 290
 rect 204 248 430 288
 rect 470 248 703 288
 rect 743 248 753 288
 rect 204 246 753 248
 rect 1190 204 1234 332
-rect 1451 292 1495 368
-rect 1570 382 1962 384
-rect 1570 342 1580 382
-rect 1620 342 1912 382
+rect 1451 292 1495 418
+rect 1902 382 1962 500
+rect 1902 368 1912 382
+rect 1570 366 1912 368
+rect 1570 326 1580 366
+rect 1620 342 1912 366
 rect 1952 342 1962 382
 rect 2308 408 2352 736
 rect 2438 408 2482 416
@@ -1443,20 +1436,21 @@ rect 2308 366 2310 406
 rect 2350 366 2482 406
 rect 2308 364 2482 366
 rect 2308 356 2352 364
-rect 1570 340 1962 342
+rect 1620 326 1962 342
+rect 1570 324 1962 326
 rect 1451 252 1453 292
 rect 1493 252 1495 292
 rect 1451 242 1495 252
-rect 614 202 1014 204
-rect 614 162 624 202
-rect 664 162 964 202
+rect 535 202 1014 204
+rect 535 162 545 202
+rect 585 162 964 202
 rect 1004 162 1014 202
-rect 614 160 1014 162
+rect 535 160 1014 162
 rect 1182 202 1242 204
 rect 1182 162 1192 202
 rect 1232 162 1242 202
 rect 1182 160 1242 162
-rect 1902 160 1962 340
+rect 1902 160 1962 324
 rect 2438 334 2482 364
 rect 2438 294 2440 334
 rect 2480 294 2482 334

@@ -70,13 +70,13 @@ rect metal2 1.02 1.23 3.765 1.45
 rect metal1 3.505 1.12 3.725 1.56
 
 # MA and MB down to the stacked nmos under the island on Metal2
-rect metal1 3.14 0.76 3.30 3.32
-via 3.22 0.91 vertical horizontal
-rect metal2 3.07 0.80 5.07 1.02
-rect metal1 2.745 1.66 2.905 2.33
-via 2.825 1.77 vertical horizontal
-rect metal2 2.675 1.66 6.17 1.88
+rect metal1 3.14 1.66 3.30 3.32
+via 3.22 1.77 vertical horizontal
+rect metal2 3.07 1.66 6.17 1.88
 rect metal2 5.95 0.80 6.17 1.88
+rect metal1 2.745 0.76 2.905 2.33
+via 2.825 0.91 vertical horizontal
+rect metal2 2.675 0.80 5.07 1.02
 
 # MB up to MCKB on Metal2
 rect metal1 2.745 4.19 2.905 5.35
@@ -86,7 +86,7 @@ via 2.78 5.20 vertical horizontal
 rect nwell 3.44 1.29 10.68 3.71
 rect nwell 7.51 1.09 10.68 1.29
 rect nwell 7.51 0.90 8.40 1.09
-chain p h 3.75 3.40 -1 {{c XA} {g VDD 1.75 0.13} {c JA} {g VDD 1.75 0.13} {c XA} {g JA 0.15 0.13} {c VDD} {g JB 0.15 0.13} {c XB} {g VDD 1.75 0.13} {c JB} {g VDD 1.75 0.13} {c XB}}
+chain p h 3.75 3.40 -1 {{c XB} {g VDD 1.75 0.13} {c JB} {g VDD 1.75 0.13} {c XB} {g JB 0.15 0.13} {c VDD} {g JA 0.15 0.13} {c XA} {g VDD 1.75 0.13} {c JA} {g VDD 1.75 0.13} {c XA}}
 chain p v 1.66 7.50 1 {{c VDDH} {g XA 0.15 1.0} {c XB}}
 chain p v 1.66 8.19 1 {{c VDDH} {g XB 0.15 1.0} {c XA}}
 set cut_window {1.58 3.33}
@@ -109,8 +109,8 @@ rect metal1 4.33 1.28 5.335 1.44
 rect metal1 5.645 1.28 6.65 1.44
 
 # stacked nmos N2A and N2B: the P3A and P3B gates carried down to them
-chain n h 4.26 0.48 1 {{c JA} {g VDD 0.5 0.13} {c MA}}
-chain n h 5.91 0.48 1 {{c MB} {g VDD 0.5 0.13} {c JB}}
+chain n h 4.26 0.48 1 {{c JB} {g VDD 0.5 0.13} {c MB}}
+chain n h 5.91 0.48 1 {{c MA} {g VDD 0.5 0.13} {c JA}}
 rect poly 4.60 1.06 4.73 1.47
 rect poly 6.25 1.06 6.38 1.47
 rect metal1 4.33 0.55 4.49 1.72
@@ -123,23 +123,20 @@ rect poly 7.30 1.21 7.43 4.10
 poly_contact 7.365 1.36 vertical
 via 7.365 1.36 vertical vertical
 rect metal1 7.255 1.05 7.475 1.51
-rect metal2 7.255 1.25 7.475 2.51
-rect metal2 3.79 2.29 6.62 2.51
-rect metal2 6.40 1.84 6.62 2.51
-rect metal2 6.40 1.84 7.475 2.06
-rect metal2 7.255 2.29 8.45 2.51
-foreach x {3.90 4.92 8.34} {
-    via $x 2.40 horizontal horizontal
+rect metal2 7.255 1.25 7.475 2.31
+rect metal2 5.95 2.09 8.45 2.31
+foreach x {6.06 7.08 8.34} {
+    via $x 2.20 horizontal horizontal
 }
-rect metal1 8.26 2.29 8.42 3.38
+rect metal1 8.26 2.09 8.42 3.38
 
 # XB: the P2B gate, carried up to MCKB, over to MPBUF and down to its contact
 rect poly 8.34 2.03 8.69 3.03
 rect poly 8.56 2.03 8.69 4.10
 rect poly 8.56 2.62 9.49 3.03
 poly_contact 8.80 2.80 vertical
-rect metal2 5.95 2.74 8.95 2.96
-foreach x {6.06 7.08 7.65} {
+rect metal2 3.79 2.74 8.95 2.96
+foreach x {3.90 4.92 7.65} {
     via $x 2.85 horizontal horizontal
 }
 via 8.80 2.85 vertical horizontal
@@ -151,8 +148,8 @@ rect nsd 7.75 1.14 8.16 1.44
 rect nsc 7.875 1.21 8.035 1.37
 rect metal1 7.57 1.73 8.42 1.89
 rect metal1 7.875 1.16 8.035 1.89
-via 8.00 1.81 horizontal horizontal
-rect metal2 7.85 1.70 9.81 1.92
+via 8.00 1.73 horizontal horizontal
+rect metal2 7.85 1.62 9.81 1.84
 rect metal2 9.51 0.80 9.81 2.98
 via 9.66 1.81 horizontal horizontal
 via 9.66 2.60 horizontal horizontal

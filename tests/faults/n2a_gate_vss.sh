@@ -8,17 +8,17 @@ import sys
 path = sys.argv[1]
 text = open(path).read()
 
-shared = "rect poly 4.60 1.06 4.73 1.47\n"
+shared = "rect poly 6.25 1.06 6.38 1.47\n"
 if text.count(shared) != 1:
     sys.exit("n2a_gate_vss: the N2A gate geometry of mag/gen/LS_STK_1.tcl has changed, "
              "expected exactly one line:\n" + shared)
 
-# The N2A gate is cut from the P3A gate above it and led out under its own JA contact to a
+# The N2A gate is cut from the P3A gate above it and led out under its own MA contact to a
 # contact beside the stack, whose metal1 drops onto the vss rail.
-bug = """rect poly 3.82 0.22 4.73 0.35
-rect poly 3.82 0.22 3.95 0.60
-poly_contact 3.97 0.70
-rect metal1 3.89 0 4.05 0.78
+bug = """rect poly 5.47 0.22 6.38 0.35
+rect poly 5.47 0.22 5.60 0.60
+poly_contact 5.62 0.70
+rect metal1 5.54 0 5.70 0.78
 """
 open(path, "w").write(text.replace(shared, bug))
 PY

@@ -8,14 +8,14 @@ import sys
 path = sys.argv[1]
 text = open(path).read()
 
-anchor = "rect metal1 4.33 0.55 4.49 1.72\n"
+anchor = "rect metal1 6.49 0.55 6.65 1.72\n"
 if text.count(anchor) != 1:
     sys.exit("p2a_n2a_cut: the JA riser of mag/gen/LS_STK_1.tcl has changed, "
              "expected exactly one line:\n" + anchor)
 
 # the lower stub is widened to keep the metal1 minimum area
-bug = """rect metal1 4.30 0.55 4.52 1.00
-rect metal1 4.33 1.20 4.49 1.72
+bug = """rect metal1 6.46 0.55 6.68 1.00
+rect metal1 6.49 1.20 6.65 1.72
 """
 open(path, "w").write(text.replace(anchor, bug))
 PY
