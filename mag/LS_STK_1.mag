@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797812319
+timestamp 1797813411
 << checkpaint >>
 rect -2000 3058 4688 3556
 rect -2060 -1620 4688 3058
@@ -1463,6 +1463,14 @@ rect 2212 180 2440 200
 rect 2480 180 2490 220
 rect 2212 178 2490 180
 << labels >>
+rlabel metal1 450 320 450 320 0 AN
+rlabel metal1 400 648 400 648 0 MA
+rlabel metal1 200 864 200 864 0 MB
+rlabel pdiffc 1416 520 1416 520 0 XA
+rlabel pdiffc 780 520 780 520 0 XB
+rlabel metal1 1314 320 1314 320 0 JA
+rlabel metal1 882 320 882 320 0 JB
+rlabel metal1 1834 400 1834 400 0 XBN
 rlabel metal1 0 -44 2688 44 0 VSS
 port 5 nsew ground bidirectional
 rlabel metal1 0 1468 2688 1556 0 VSS

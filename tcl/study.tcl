@@ -772,9 +772,11 @@ namespace eval study {
         {aborted}
         {can't parse}
         {[Uu]nknown}
+        {on non-existent node}
     }
 
-    # a line in which ngspice reports an error, a failure or a time step too small stops the caller
+    # a line in which ngspice reports an error, a failure, a time step too small or a forced start on a
+    # missing node stops the caller
     proc check_line {where line} {
         variable error_patterns
         foreach pattern $error_patterns {

@@ -340,6 +340,10 @@ test parse-aborted {an aborted run fails} -body {
     study::parse_log [case aborted.out] $names
 } -returnCodes error -match glob -result {*singular matrix*}
 
+test parse-missing-node {a forced start on a node the netlist lacks fails} -body {
+    study::parse_log [case missing_node.out] $names
+} -returnCodes error -match glob -result {*ngspice reports: Warning : Nodeset on non-existent node*}
+
 test parse-no-log {a missing log fails} -body {
     study::parse_log [case no_such.out] $names
 } -returnCodes error -match glob -result {*no ngspice log}

@@ -15,7 +15,7 @@ module LS_STK_1 (
 
     // delays at 0.0966 ns input transition and 0.0234 pF load, typ_1p20V_25C
     specify
-        (A => Y) = (0.898973, 1.15785);
+        (A => Y) = (1.09041, 1.20954);
     endspecify
 
 endmodule

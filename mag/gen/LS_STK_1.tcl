@@ -209,6 +209,11 @@ rect poly 8.56 7.15 12.30 7.28
 rect metal2 2.67 5.09 8.52 5.31
 via 8.37 5.20 vertical horizontal
 
+# schematic net names where the devices sit
+foreach {name x y} {AN 2.25 1.60 MA 2.00 3.24 MB 1.00 4.32 XA 7.08 2.60 XB 3.90 2.60 JA 6.57 1.60 JB 4.41 1.60 XBN 9.17 2.00} {
+    tag $name metal1 $x $y
+}
+
 cell_frame $width
 set right [expr {$width - 0.30}]
 set past [expr {$width + 0.07}]
