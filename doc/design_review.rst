@@ -29,23 +29,24 @@ First review
      - The schematic study chose a 24-device topology (``cdl/LS_STK_1.cdl``, report "LS_STK_1
        topology study"). The signoff bench ``stress_LS_STK_1`` runs every edge, load, slew and
        supply ramp on the extraction of the drawn cell, and the rows ``stress_vgs``, ``_vgd``,
-       ``_vds`` and ``_devices_LS_STK_1`` pass at both corners: 1.305 V at typ and 1.242 V at
-       slow (MCKA vgs), 24 devices (``signoff run signoff/ifstack.toml --only spec,faults``,
-       2026-12-20).
+       ``_vds`` and ``_devices_LS_STK_1`` pass at both corners on the second cut: 1.261 V at typ
+       (MN2A vds) and 1.146 V at slow (MCKA vgs), 26 devices (``signoff run
+       signoff/ifstack.toml``, 2026-12-21).
    * - R2
      - high
      - A clean sketch reached 1.3195 V of Vgd at typ through the Cgd coupling of a 50 ps edge, so
        the clean stress row could already fail and the planted N2A fault would prove nothing.
      - Every thin device keeps 50 mV of margin at typ on the clean design, and the row runs clean
        before the fault is planted.
-     - On the extraction of the re-sized layout every edge deck keeps the margin at typ (at most
-       1.250 V), but the wake and start decks that flip the latch from a wrong state reach
-       1.305 V (MCKA vgs), 35 mV past 1.27 V and 15 mV under the limit (``make
-       study-extracted``, 2026-12-20). Larger capacitors help the edges and hurt the flip, and no
-       size was found that keeps both (report "LS_STK_1 topology study", section "Re-sized
-       layout"). The row ``stress_vgd_LS_STK_1`` passes clean, and the fault ``n2a_gate_vss``
-       fails it with 2.446 V at typ and 2.202 V at slow (``signoff run --only spec,faults``,
-       2026-12-20), so the fault is caught despite the missed margin (``brief:review:R2``).
+     - On the extraction of the second cut every deck of the stress bench keeps the margin at
+       typ: the largest pair is 1.261 V (MN2A vds on the 1 ns edges and MCKA vgs on the 2.5 ns
+       edges), and the wake and start decks stay at VDD, because the keepers flip the latch
+       (``signoff run signoff/ifstack.toml``, 2026-12-21). The first cut missed it by 35 mV in
+       the flips from a wrong state (report "LS_STK_1 topology study", section "Re-sized
+       layout"). The wiring between XA and XB set the last 10 mV, and the second cut keeps their
+       Metal2 tracks 0.43 um apart and the lane of MCKA beside an XA contact (section "Second
+       cut"). The row ``stress_vgd_LS_STK_1`` passes clean, and the fault ``n2a_gate_vss``
+       fails it.
    * - R3
      - high
      - Signing off on the project's own extraction makes signoff refuse a patched layout as not an
@@ -153,8 +154,8 @@ LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, drawn since a
        125 C (R14).
      - The study's model corners (``make study-models`` and ``make study-models-extracted``) and
        the rows ``stress_*_vmax_LS_STK_1``, which run the bench at 1.22 V, -40 C and 125 C at
-       both corners of the specification. They pass at 125 C and fail at -40 C, where the flip
-       from a wrong latch state exceeds the limit (R14, ``ifstack:spec:*vmax_LS_STK_1``).
+       both corners of the specification. On the second cut they pass at both temperatures
+       (R14).
    * - S2
      - Stress was run only at 20 fF, so the overshoot of a lightly loaded output could pass
        unseen within the Liberty range of 1 fF to 0.3 pF and 18.6 ps to 2.5 ns.
@@ -176,10 +177,11 @@ LS_STK_1, and S4 on a schematic sketch of the thick-oxide shifter, drawn since a
        corners.
      - The row ``powerup_LS_STK_1`` (``bench/powerup_LS_STK_1.sp``) gives 0 wrong outputs at
        both corners on the extraction of the drawn cell in ``signoff run``. The fault
-       ``p2_latch_strong`` draws MP2A and MP2B 0.50/0.13 um in place of 0.15/1.00 um, which
-       makes the latch too strong to flip, and fails that row with 2 wrong outputs. At low
-       temperature, and with the ss and fs models up to 75 C, the flip itself takes thin
-       devices past 1.32 V (R14).
+       ``p2_latch_strong`` draws MP2A and MP2B 0.45/0.13 um in place of 0.15/1.00 um, which
+       makes the latch too strong to flip, and fails that row. On the second cut the keepers
+       take part in the flip, and a 0.45 um latch drawn only across the 0.15 um drains of the
+       first draft of the fault (0.24 um wide as extracted) was still flipped. The keepers
+       also keep the flip within the limit at -40 C (R14).
    * - S4
      - With VDDIO up and VDD absent, a plain thick-oxide level-up shifter keeps whatever state
        it started in. The sketch kept Y at 3.293 V and drew 4.47 uA from VDDIO at typ.
@@ -203,7 +205,9 @@ R12 came from simulating the schematic of LS_STK_1 with the net between N2A and 
 R13 from abutting TEMPLATE_DH with kit cells beyond the first list of neighbours, R14 from running
 the stated maximum supply over every model corner, R15 from characterising LS_STK_1, and R22 from
 the run time of that characterisation in CI. R20 and R21 came from a review of the plan before
-LS_UP_HV_1 was drawn, as faults of the template that it would be the first to meet.
+LS_UP_HV_1 was drawn, as faults of the template that it would be the first to meet. R16 and R17
+came from a review of the drawn, extracted and characterised LS_STK_1, R18 from a review of the
+plan with the keepers, and R23 from the schematic study with the keepers.
 
 .. list-table::
    :header-rows: 1
@@ -261,11 +265,12 @@ LS_UP_HV_1 was drawn, as faults of the template that it would be the first to me
        states 1.22 V. The supply ramps and the flips from a wrong latch state do not hold at
        -40 C with mos_tt, mos_ss, mos_sf and mos_fs, at 1.08 V as at 1.22 V: the extraction
        reaches 1.459 V at typ and 1.679 V at slow at 1.22 V and -40 C
-       (``signoff run --only spec,faults``, 2026-12-20). The rows ``stress_*_vmax_LS_STK_1``
-       stay on ``signoff/pending`` with these values. A PMOS keeper on each latch node, gated by
-       the stack node of its side, keeps every ramp and flip within 1 mV of VDD at all ten
-       corners on the schematic and on the extraction with the two devices added (report
-       "LS_STK_1 topology study", section "Keepers gated by the stack"). It is not drawn yet.
+       (``signoff run --only spec,faults``, 2026-12-20). A PMOS keeper on each latch node, gated
+       by the stack node of its side, keeps every ramp and flip within 1 mV of VDD, and the
+       second cut draws it. On its extraction the rows ``stress_*_vmax_LS_STK_1`` pass at both
+       temperatures: 1.290 V at -40 C and 1.266 V at 125 C at typ, 1.310 V at -40 C and 1.282 V
+       at 125 C at slow, each an edge deck (``signoff run signoff/ifstack.toml``, 2026-12-21).
+       The ten model corners on the extraction are in ``doc/supplies.rst``.
    * - R15
      - medium
      - After an edge the high latch node of LS_STK_1 is kicked only part of the way and rises to
@@ -432,7 +437,7 @@ LS_UP_HV_1 was drawn, as faults of the template that it would be the first to me
        extraction) gives ngspice a ``.nodeset`` of XA, XB, XBN and Y at the levels that A holds
        them. The leak deck takes A high in a second copy of the cell with its own supplies and its
        own guess, in place of a sweep from A low. Ramps start from zero supplies, and the forced
-       starts keep their ``.ic``. The log scan is unchanged.
+       starts keep their ``.ic``.
      - At typ, slow and the ten model corners at 1.22 V, the start of the edge deck ends in the
        same XA, XB and Y to 10 uV with no guess, with the guess and with the guess of A high.
        Without a guess 5 of the 12 needed stepping and 2 of those printed a failure, and with the
@@ -443,4 +448,6 @@ LS_UP_HV_1 was drawn, as faults of the template that it would be the first to me
        all 211, worst 1.314 V (MN2A vds at ss_cold, in the edges that had stopped), with every
        ramp and flip within 1.221 V (2026-12-20). Six hold decks at -40 C still complete a gmin
        stepping. ``tests/study.test`` holds the guesses and runs the guess and the opposite guess
-       at ss_cold and the leak deck at tt_cold (``start-*``).
+       at ss_cold and the leak deck at tt_cold (``start-*``). ngspice only warns of a
+       ``.nodeset`` or ``.ic`` on a net that the netlist lacks and then starts from its own guess,
+       so the log scan now fails a run on that warning (``parse-missing-node``).

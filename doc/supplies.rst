@@ -61,37 +61,21 @@ LS_STK_1 prints them with the rule.
 
 The maximum of 1.22 V is the highest VDD at which every thin-oxide device of LS_STK_1 stays
 within 1.32 V on every input edge over the whole range of input transition and load, with the tt,
-ss, ff, sf and fs models at -40 C and at 125 C, on the schematic and on the extraction of the
-layout. At 1.23 V the schematic goes over with the ss models at -40 C. The kit's own 1.2 V cells
-are characterised up to 1.32 V, so a block that runs its core above 1.22 V must not use the
-stacked cells.
+ss, ff, sf and fs models at -40 C and at 125 C. On the extraction of the drawn cell at 1.22 V
+the edges reach at most 1.310 V (MN2A vds, ss models at -40 C), and the supply ramps, the wakes
+and the starts from a wrong latch state stay within 1.221 V at all ten corners (``tclsh
+tcl/study.tcl -netlist build/extracted/LS_STK_1.spice -corners models -vdd 1.22 -cases all
+cdl/LS_STK_1.cdl``, 2026-12-21, 171 decks judged, none stopped). The schematic reaches 1.314 V
+with the same models (design review R23). 1.23 V was not run on the drawn cell. The kit's own
+1.2 V cells are characterised up to 1.32 V, so a block that runs its core above 1.22 V must not
+use the stacked cells.
 
 With A held at either level, Y equals A once both supplies have settled, whatever state the latch
-held before. The on stack alone flips the latch, so a supply ramp without an input edge still
-gives the right output. The flip does not keep the stress limit over the whole temperature range.
-While the latch is opposite to A, the stack holds the high latch node about VDD plus a PMOS
-threshold above its low M node, and the latch gives way only once VDD exceeds about two PMOS
-thresholds. A supply ramp that leaves the latch opposite to A therefore takes the kick capacitor
-and P3 of that side past 1.32 V at low temperature and with slow PMOS devices. On the extraction,
-run at -40, -20, 0, 10, 25, 50, 75 and 125 C, the ramps and flips stay within the limit in these
-ranges:
-
-==========  ==========================================
-models      ramps and flips within 1.32 V
-==========  ==========================================
-mos_tt      from 25 C
-mos_ss      at 125 C only
-mos_ff      from -40 C
-mos_sf      from -20 C
-mos_fs      from 75 C
-==========  ==========================================
-
-The specification's corners (typ at 25 C, slow at 125 C) lie in these ranges, so the stress rows
-of LS_STK_1 hold there. The rows at the maximum supply fail at -40 C and stay on
-``signoff/pending`` with their values. The runs and their values are in the report "LS_STK_1
-topology study", section "Maximum supply and temperature". The keepers MPQA and MPQB of the
-section "Keepers gated by the stack" keep the ramps and flips within the limit at every corner on
-the schematic. The netlist holds them, and the drawn cell does not yet.
+held before. The on stack flips the latch, and the keepers MPQA and MPQB, gated by the stack
+node of each side, pull the low latch node to VDD while it does, so a supply ramp without an
+input edge gives the right output and keeps the stress limit from -40 C to 125 C at every corner
+above. The first drawn cell had no keepers, and its flips went past 1.32 V at -40 C with all
+models but mos_ff (report "LS_STK_1 topology study", section "Maximum supply and temperature").
 
 Thick-oxide level-up shifters
 -----------------------------

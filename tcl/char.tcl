@@ -16,7 +16,7 @@ namespace eval char {
 
     # input edge from the run's start, and time left for the output after the input ramp
     variable edge_start 0.1e-9
-    variable settle 40e-9
+    variable settle 80e-9
     variable timing_settle 40e-9
 
     # a timing run stops once its output is this share of its swing from the final rail

@@ -82,7 +82,7 @@ rect metal2 2.675 0.80 5.07 1.02
 rect metal1 2.745 4.19 2.905 5.35
 via 2.78 5.20 vertical horizontal
 
-# vddh island: P3A, the keepers, P3B, then the two P2 and the output stage
+# vddh island: P3B, the keepers, P3A, then the two P2 and the output stage
 rect nwell 3.44 1.29 10.68 3.71
 rect nwell 7.51 1.09 10.68 1.29
 rect nwell 7.51 0.90 8.40 1.09
@@ -108,7 +108,7 @@ poly_contact 5.775 1.36
 rect metal1 4.33 1.28 5.335 1.44
 rect metal1 5.645 1.28 6.65 1.44
 
-# stacked nmos N2A and N2B: the P3A and P3B gates carried down to them
+# stacked nmos N2B and N2A: the P3B and P3A gates carried down to them
 chain n h 4.26 0.48 1 {{c JB} {g VDD 0.5 0.13} {c MB}}
 chain n h 5.91 0.48 1 {{c MA} {g VDD 0.5 0.13} {c JA}}
 rect poly 4.60 1.06 4.73 1.47
@@ -118,7 +118,7 @@ rect metal1 6.49 0.55 6.65 1.72
 via 4.92 0.91 vertical horizontal
 via 6.06 0.91 vertical horizontal
 
-# XA: the P2A gate, carried up to MCKA and down to its contact
+# XA: the MP2B gate, carried up to MCKA and down to its contact
 rect poly 7.30 1.21 7.43 4.10
 poly_contact 7.365 1.36 vertical
 via 7.365 1.36 vertical vertical
@@ -130,7 +130,7 @@ foreach x {6.06 7.08 8.34} {
 }
 rect metal1 8.26 2.09 8.42 3.38
 
-# XB: the P2B gate, carried up to MCKB, over to MPBUF and down to its contact
+# XB: the MP2A gate, carried up to MCKB and over to MPBUF, with its contact beside MPBUF
 rect poly 8.34 2.03 8.69 3.03
 rect poly 8.56 2.03 8.69 4.10
 rect poly 8.56 2.62 9.49 3.03

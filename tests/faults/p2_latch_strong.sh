@@ -11,9 +11,9 @@ bug = """foreach {x1 x2} {7.44 7.86 8.15 8.53} {
     box $x1 2.03 $x2 2.90
     erase poly
 }
-rect pdiff 7.50 2.03 7.95 3.03
+rect pdiff 7.50 2.03 7.95 3.40
 rect poly 7.83 2.90 7.98 3.03
-rect pdiff 8.04 2.03 8.49 3.03
+rect pdiff 8.04 2.03 8.49 3.40
 """
 at = text.index("select clear\nsave")
 open(path, "w").write(text[:at] + bug + text[at:])
