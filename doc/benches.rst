@@ -65,10 +65,11 @@ under the thin-oxide limit (design review R2).
 Leakage
 -------
 
-``leak_LS_STK_1`` (``bench/leak_LS_STK_1.sp``) holds eight instances of the cell, four with A low
-and four with A high, each with its own VDD and VDDH sources. In each group one instance starts at
-the right state and the others start with the VDDH latch, the NAND latch or both opposite to A
-(``.nodeset`` on XA, XB, MA and MB). One operating point gives ``vdd_na`` and ``vddh_na``, the
+``leak_LS_STK_1`` (``bench/leak_LS_STK_1.sp``) holds fourteen instances of the cell, each with its
+own VDD and VDDH sources. Eight give the standby figures, four with A low and four with A high,
+and six hold VDDH below VDD for the supply rule (``doc/supplies.rst``). In each group of four one
+instance starts at the right state and the others start with the VDDH latch, the NAND latch or
+both opposite to A (``.nodeset`` on XA, XB, MA and MB). One operating point gives ``vdd_na`` and ``vddh_na``, the
 current drawn from each supply in nA, for every instance, and an ``echo`` line with the node
 voltages at which each instance settled. ``reports/leakage.rst`` tabulates the figures.
 

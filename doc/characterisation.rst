@@ -25,7 +25,7 @@ leakage            the operating point in every static input state, and the curr
 edge, timing       a rail-to-rail input ramp from the operating point with the other inputs at
                    each state that lets the output follow, 10 ps steps, until the output is
                    within 10 % of its swing from the final rail, or 40 ns after the ramp
-edge, energy       the same ramp with coarse steps until 40 ns after the ramp: the energy of each
+edge, energy       the same ramp with coarse steps until 80 ns after the ramp: the energy of each
                    supply, the charge into the input and the output's final level
 =================  ============================================================================
 
@@ -70,8 +70,8 @@ the table values within 1 % at the points that it chooses. OpenSTA reads both fi
 warning (signoff's liberty check, item ``opensta``). It takes the thresholds as shares of the
 swing and computes no voltage from the pg pins with table delays, so a ground pin at VDD changes
 none of its timing. ``tests/lib.test`` times a one-cell design (``tests/cases/lib/top.v``) at
-0.0966 ns and 0.0234 pF with OpenSTA 3.1.0, which gives the table's delays and transitions
-(0.8990 and 1.1579 ns) to its five printed digits.
+0.0966 ns and 0.0234 pF with OpenSTA 3.1.0, which gives the table's delays and transitions to
+their five printed digits (table in "Check against a plain deck").
 
 Start state and energy
 ----------------------
@@ -85,35 +85,34 @@ check), so the tables give the slower delay from rest.
 
 The plain deck ``bench/char_check_LS_STK_1.sp`` measures the tail of XB after Y rises at
 0.0966 ns and 0.0234 pF, and the energy that VDDH delivers from the start of the input ramp over
-4 ns (signoff's window), until 40 ns after the ramp (the energy run's window) and over 150 ns. Run
-on the schematic of ``cdl/LS_STK_1.cdl`` with the keepers, converted for ngspice as
-``tcl/study.tcl`` converts it, at both corners (``ngspice -b`` in a scratch folder, 2026-12-20),
-and by ``tclsh tests/lib.test`` on the extraction of the layout as drawn before the keepers
-(2026-12-20):
+4 ns (signoff's window), until 40 ns after the ramp and over 150 ns. Run on the schematic of
+``cdl/LS_STK_1.cdl`` with the keepers, converted for ngspice as ``tcl/study.tcl`` converts it, at
+both corners (``ngspice -b`` in a scratch folder, 2026-12-20), and by ``tclsh tests/lib.test`` on
+the extraction of the second cut (2026-12-21):
 
 ======================================  ===============  ================  ===============
 figure                                  schematic, typ   schematic, slow   extraction, typ
 ======================================  ===============  ================  ===============
-XB within 10 mV of VDDH after Y rises   33.0 ns          51.5 ns           34.6 ns
-XB within 1 mV of VDDH after Y rises    57.4 ns          87.6 ns           58.8 ns
-VDDH energy over 4 ns                   106.9 fJ         76.9 fJ           105.2 fJ
-VDDH energy until 40 ns after the ramp  175.4 fJ         132.5 fJ          187.1 fJ
-VDDH energy over 150 ns                 178.2 fJ         139.4 fJ          190.2 fJ
+XB within 10 mV of VDDH after Y rises   33.0 ns          51.5 ns           36.4 ns
+XB within 1 mV of VDDH after Y rises    57.4 ns          87.6 ns           60.5 ns
+VDDH energy over 4 ns                   106.9 fJ         76.9 fJ           112.3 fJ
+VDDH energy until 40 ns after the ramp  175.4 fJ         132.5 fJ          209.0 fJ
+VDDH energy over 150 ns                 178.2 fJ         139.4 fJ          212.5 fJ
 ======================================  ===============  ================  ===============
 
 The energies include the charge put on the load, 67.4 fJ at typ and 54.6 fJ at slow, and the
 leakage. Less both, a 4 ns window holds 36 % of the internal energy of VDDH over 150 ns at typ
-and 27 % at slow on the schematic, and the energy run's window holds 98.5 % and 92.6 %. A scratch
-copy of the deck, run to 321 ns on a copy of the schematic without MPQA and MPQB, puts XB within
-10 mV of VDDH 31.1 ns after Y rises at typ (2026-12-20), so the keepers lengthen the tail slightly
-and do not end it. The figures on the extraction must be taken again on the layout with the
-keepers.
+and 27 % at slow on the schematic, and a 40 ns window 98.5 % and 92.6 %. A scratch copy of the
+deck, run to 321 ns on a copy of the schematic without MPQA and MPQB, puts XB within 10 mV of VDDH
+31.1 ns after Y rises at typ (2026-12-20), so the keepers lengthen the tail slightly and do not
+end it. On the extraction of the second cut the tail is longer again (36.4 ns).
 
-At slow the 40 ns window of the energy run therefore still misses part of the tail. At 0.1 ns
-and 0.02 pF the VDDH energy of the slow Liberty of the layout before the keepers is 9.4 % (Y
-rising) and 6.1 % (Y falling) under that of the 150 ns windows of ``tcl/compare.tcl`` (run of
-2026-12-20), while delays and transitions agree within 0.7 %. At typ the difference is 2.3 %.
-The window has not been lengthened, so the slow Liberty keeps this shortfall.
+With a 40 ns window the slow Liberty of the layout before the keepers was 9.4 % (Y rising) and
+6.1 % (Y falling) under the VDDH energy of the 150 ns windows of ``tcl/compare.tcl`` at 0.1 ns and
+0.02 pF (run of 2026-12-20), and on the second cut the typical Liberty missed the 3 % of
+``lib-tail-energy``. The energy run therefore integrates until 80 ns after the ramp, which holds
+the tail at typ to within 1 mV of VDDH. The delay and transition tables are unchanged by this, and
+the energy tables of LS_UP_HV_1 moved by up to 3.6 %.
 
 The internal energy of a supply is its energy over the energy run, less its leakage (the mean of
 the states before and after the edge) over the run, and less the load's share. On a rising
@@ -124,9 +123,10 @@ negative internal energy on LS_STK_1, because it takes back current from VDDH. A
 load the tail of the latch node is about half of the energy of an edge.
 
 Signoff's arcs check integrates the supplies only until Y settles, about 4 ns after the edge, and
-finds 110 fJ for rise and fall together where the Liberty holds 212 fJ (18.6 ps and 1 fF at typ,
-on the layout before the keepers). This item stays on ``signoff/pending`` as a 'tool:' row, and
-``tests/lib.test`` holds the Liberty to a plain deck.
+finds 104 fJ where the Liberty holds 231.8 fJ for rise and fall together (18.6 ps and 1 fF at
+typ), and 88.97 fJ against 187.1 fJ at slow (``signoff run signoff/ifstack.toml``,
+2026-12-21). Both items stay on ``signoff/pending`` as 'tool:' rows, and ``tests/lib.test`` holds
+the typical Liberty to a plain deck.
 
 Leakage is given for each input state and each supply (``related_pg_pin``), and
 ``cell_leakage_power`` is the mean of the states. The leakage of VDD on LS_STK_1 is negative with
@@ -143,26 +143,23 @@ Liberty at 0.0966 ns and 0.0234 pF. The delays must agree within 1 %, the transi
 the input capacitance within 3 %, and the energy of each supply within 3 % of the edge's whole
 energy. XB must also come within 10 mV of VDDH within 40 ns of the input's midpoint, and the VDDH
 energy of the rise must agree within 3 % with that of the deck over 150 ns, less leakage and the
-load's share. Run on 2026-12-20 with the Liberty of that day's ``make lib``:
+load's share. Run on 2026-12-21 on the second cut with the Liberty of that day's ``make lib``:
 
-=====================  ===========  ===========
+=====================  ===========  =================
 figure                 Liberty      plain deck
-=====================  ===========  ===========
-delay, Y rising        0.8990 ns    0.8993 ns
-delay, Y falling       1.1579 ns    1.1573 ns
-transition, rising     0.1578 ns    0.1574 ns
-transition, falling    0.1141 ns    0.1135 ns
-energy, rising         107.2 fJ     108.9 fJ
-energy, falling        104.7 fJ     105.6 fJ
-capacitance of A       2.831 fF     2.842 fF
-=====================  ===========  ===========
+=====================  ===========  =================
+delay, Y rising        1.0904 ns    1.0913 ns
+delay, Y falling       1.2095 ns    1.2103 ns
+transition, rising     0.2104 ns    0.2104 ns
+transition, falling    0.1119 ns    0.1120 ns
+energy, rising         112.5 fJ     114.9 fJ
+energy, falling        117.7 fJ     118.2 fJ
+capacitance of A       2.981 fF     2.973 to 3.002 fF
+=====================  ===========  =================
 
-The deck's energy runs to 60 ns after each edge, and the rest of the tail after 40 ns accounts for
-the difference. Over 150 ns the VDDH energy of the rise is 121.3 fJ, 2.2 % above the Liberty's
-118.6 fJ (``tclsh tests/lib.test``, 2026-12-20, on the extraction and Liberty of the layout before
-the keepers, where the fall at 161 ns left the table above unchanged). All of these figures must
-be taken again on the layout with the keepers. The rising and falling energies lie within 3 % of each other, so a swap of the two
-tables would pass this check. A swap of the supplies would not.
+Over 150 ns the VDDH energy of the rise, less leakage and the load's share, is 143.6 fJ, 2.3 %
+above the Liberty's 140.2 fJ. The rising and falling energies lie within 5 % of each other, so a
+swap of the two tables would pass this check. A swap of the supplies would not.
 
 Run time
 --------

@@ -280,7 +280,7 @@ plan with the keepers, and R23 from the schematic study with the keepers.
        about half of an edge's energy at small loads, and an edge that follows 4.5 ns later is
        faster than one from rest (808 against 1127 ps for Y falling at 50 ps and 20 fF at typ, in
        two decks of signoff's arcs check).
-     - Characterisation integrates the supplies until 40 ns after the input ramp and starts every
+     - Characterisation integrates the supplies until 80 ns after the input ramp and starts every
        edge from rest, so the tables hold the whole energy and the slower delay. MP2A and MP2B
        stay weak, because the on stack must flip the latch (S3).
      - ``tests/lib.test`` against the plain deck ``bench/char_check_LS_STK_1.sp``, which runs
@@ -289,12 +289,13 @@ plan with the keepers, and R23 from the schematic study with the keepers.
        after Y rises at typ and 51.5 ns at slow, and a 4 ns window holds 36 % and 27 % of the
        internal VDDH energy of 150 ns, the 40 ns window 98.5 % and 92.6 % (``ngspice -b`` on the
        converted schematic, 2026-12-20). On the extraction before the keepers XB takes 34.6 ns at
-       typ and the Liberty's VDDH energy of the rise is 2.2 % under that of 150 ns, within the
-       3 % of ``lib-tail-energy`` (``tclsh tests/lib.test``, 2026-12-20). These figures are to be
-       taken again on the layout with the keepers, and the slow Liberty keeps its shortfall of
-       6 to 9 %. Signoff's arcs check integrates until Y settles and finds 110 fJ against the
-       Liberty's 212 fJ for rise and fall at 18.6 ps and 1 fF at typ, which stays on
-       ``signoff/pending`` as a 'tool:' row.
+       typ and the Liberty's VDDH energy of the rise is 2.2 % under that of 150 ns (``tclsh
+       tests/lib.test``, 2026-12-20). On the extraction of the second cut XB takes 36.4 ns, so
+       the window was lengthened to 80 ns, and the Liberty's VDDH energy of the rise is 2.3 %
+       under that of 150 ns (``tclsh tests/lib.test``, 2026-12-21). Signoff's arcs check
+       integrates until Y settles and finds 104 fJ against the Liberty's 231.8 fJ for rise and
+       fall at 18.6 ps and 1 fF at typ, and 88.97 against 187.1 fJ at slow, which stay on
+       ``signoff/pending`` as 'tool:' rows.
    * - R16
      - high
      - A random draw of 24 edge cases on signoff's extraction of LS_STK_1 as drawn at 36 sites
@@ -327,7 +328,12 @@ plan with the keepers, and R23 from the schematic study with the keepers.
        from 1.253 to 1.255 V at typ and from 1.144 to 1.146 V at slow (MNINV vds), with equal
        delays. ``tests/study.test`` holds the timing (``timing-*``) and the case, its deck and a
        run of it (``r16-*``), and ``tests/stress.test`` the bench's deck and a run
-       (``cases-r16*``). The stress bench on the redrawn layout has not run the case.
+       (``cases-r16*``). On the extraction of the second cut the study's case reaches 1.260 V
+       (MN2A vgd) with delays of 596 ps rising and 792 ps falling (``tclsh tcl/study.tcl -netlist
+       build/extracted/LS_STK_1.spice -corners models -vdd 1.22 -cases all``, 2026-12-21). The
+       stress bench runs the case's transition and load with the models and temperature of each
+       of its corners, and those runs ended normally on the second cut (``signoff run``,
+       2026-12-21). It has no run with mos_ff at 97 C.
    * - R17
      - high
      - The datasheet of LS_STK_1 gives VDD 1.08 to 1.22 V and leaves out that a power-up from the
@@ -343,8 +349,9 @@ plan with the keepers, and R23 from the schematic study with the keepers.
        (``tests/datasheet.test``, cases ``at-*``, with a point at the limit and one 0.1 mV past).
        On a copy of the spec folder of the signoff run of 2026-12-20 (layout before the keepers)
        it states that at 1.22 V the proof holds at 125 C only, with 1.4591 V at typ and 1.6792 V
-       at slow at -40 C. The committed datasheet is written again after the signoff run of the
-       layout with the keepers, and the rows stay on ``signoff/pending`` until they pass.
+       at slow at -40 C. On the second cut the rows pass at both temperatures (R14), and the
+       committed datasheet, written from the signoff run of 2026-12-21, states that the proof
+       holds up to 1.22 V from -40 to 125 C.
    * - R18
      - high
      - The keepers MPQA and MPQB of LS_STK_1 put P+ Activ on VDD inside the VDDH island. With VDD
@@ -362,8 +369,9 @@ plan with the keepers, and R23 from the schematic study with the keepers.
        at VDD less 0.3 V at most 10.65 nA, of which at most 4.0 nA flows into VDDH (``signoff sim
        signoff/ifstack.toml leak_LS_STK_1 --schematic``, both corners, 2026-12-20).
        ``tcl/datasheet.tcl`` prints the rule and these currents for every cell with VDDH and
-       devices, and fails without them (``tests/datasheet.test``, cases ``lag-*``). The figures on
-       the extraction wait for the drawn keepers, and no specification row judges them.
+       devices, and fails without them (``tests/datasheet.test``, cases ``lag-*``). On the
+       extraction of the second cut the figures are in ``doc/supplies.rst`` and the datasheet
+       (``signoff run signoff/ifstack.toml``, 2026-12-21). No specification row judges them.
    * - R20
      - medium
      - TEMPLATE_DH had its VDDH pin in the upper row pair (y = 4.58 to 6.76 um) and LS_STK_1 in

@@ -35,29 +35,30 @@ the keepers stay in the island and the rule is stated instead.
 The bench ``leak_LS_STK_1`` holds instances with VDD at the corner's own voltage and VDDH at 0 V,
 at 0.3 V and at VDD less 0.3 V, each with A at 0 and at VDD. It prints the current of each
 supply under names such as ``vddh_0v3_a1_vdd_ua`` (VDDH at 0.3 V, A at VDD, current from VDD in
-uA), apart from the leakage figures that the rows judge. On the schematic the figures are as
-follows (``signoff sim signoff/ifstack.toml leak_LS_STK_1 --schematic --corner typ_1p20V_25C
--j 1`` and ``--corner slow_1p08V_125C``, 2026-12-20). A positive current is drawn from the supply,
-and a negative one flows back into it:
+uA), apart from the leakage figures that the rows judge. On the extraction of the second cut the
+figures are as follows (``signoff run signoff/ifstack.toml``, 2026-12-21). A positive current is
+drawn from the supply, and a negative one flows back into it:
 
 =============  =======  ==================  ==================  ==================  ==================
 VDDH           supply   typ, A = 0          typ, A = VDD        slow, A = 0         slow, A = VDD
 =============  =======  ==================  ==================  ==================  ==================
-0 V            VDD      35.22 mA            35.22 mA            15.45 mA            15.45 mA
-0 V            VDDH     -35.22 mA           -35.22 mA           -15.45 mA           -15.45 mA
-0.3 V          VDD      25.11 uA            25.11 uA            30.57 uA            30.57 uA
-0.3 V          VDDH     -25.11 uA           -25.11 uA           -30.57 uA           -30.56 uA
-VDD - 0.3 V    VDD      5.288 nA            4.909 nA            10.65 nA            10.56 nA
-VDD - 0.3 V    VDDH     -0.013 nA           -0.013 nA           -3.996 nA           -3.971 nA
+0 V            VDD      31.29 mA            31.29 mA            15.67 mA            15.67 mA
+0 V            VDDH     -31.29 mA           -31.29 mA           -15.67 mA           -15.67 mA
+0.3 V          VDD      24.47 uA            24.47 uA            32.19 uA            32.19 uA
+0.3 V          VDDH     -24.47 uA           -24.47 uA           -32.19 uA           -32.19 uA
+VDD - 0.3 V    VDD      5.208 nA            5.013 nA            10.75 nA            10.71 nA
+VDD - 0.3 V    VDDH     -0.013 nA           -0.013 nA           -3.966 nA           -3.941 nA
 =============  =======  ==================  ==================  ==================  ==================
 
-At the least VDDH that the rule allows, VDDH takes back no more than 4 nA, against 15 to 35 mA
-with VDDH at 0 V. The same instances on a copy of ``cdl/LS_STK_1.cdl`` without MPQA and MPQB,
+At the least VDDH that the rule allows, VDDH takes back no more than 4 nA, against 15 to 32 mA
+with VDDH at 0 V. On the schematic (``signoff sim signoff/ifstack.toml leak_LS_STK_1 --schematic
+--corner typ_1p20V_25C -j 1`` and ``--corner slow_1p08V_125C``, 2026-12-20) the currents with
+VDDH at 0 V are 35.22 mA at typ and 15.45 mA at slow, and the others lie within 6 % of the
+extraction. The same instances on a copy of ``cdl/LS_STK_1.cdl`` without MPQA and MPQB,
 converted for ngspice as ``tcl/study.tcl`` converts it, draw 0.188 uA from VDD with VDDH at 0 V
 and 1.23 nA with VDDH at 0.3 V at typ, and 0.741 uA and 19.9 nA at slow (``ngspice -b`` on a
-scratch deck, 2026-12-20), so nearly all of the current flows through the keepers. The figures
-on the extraction follow from the first signoff run of the drawn keepers, and the datasheet of
-LS_STK_1 prints them with the rule.
+scratch deck, 2026-12-20), so nearly all of the current flows through the keepers. The datasheet
+of LS_STK_1 prints the rule and the figures of the extraction.
 
 The maximum of 1.22 V is the highest VDD at which every thin-oxide device of LS_STK_1 stays
 within 1.32 V on every input edge over the whole range of input transition and load, with the tt,
