@@ -34,8 +34,8 @@ va a 0 pwl(0 0 1n 0 1.161n {vdd} 161n {vdd} 161.161n 0)
 .meas tran xb_settle_1mv trig v(y) val={1.5*vdd} rise=1 targ v(xdut.xb) val={vddh-0.001} rise=1
 
 * VDDH energy of the rise from the start of the input ramp, over signoff's window of about 4 ns,
-* until 40 ns after the ramp as in the characteriser, and over 150 ns. Leakage and the load's
-* charge are included.
+* until 40 ns after the ramp, the characteriser's window before it was lengthened to 80 ns, and
+* over 150 ns. Leakage and the load's charge are included.
 .meas tran q_vddh_rise_4n integ i(vvddh) from=1n to=5n
 .meas tran q_vddh_rise_40n integ i(vvddh) from=1n to=41.161n
 .meas tran q_vddh_rise_150n integ i(vvddh) from=1n to=151n

@@ -141,9 +141,9 @@ Check against a plain deck
 statements, on the extraction at typ, with A rising at 1 ns and falling at 161 ns, and reads the
 Liberty at 0.0966 ns and 0.0234 pF. The delays must agree within 1 %, the transitions within 2 %,
 the input capacitance within 3 %, and the energy of each supply within 3 % of the edge's whole
-energy. XB must also come within 10 mV of VDDH within 40 ns of the input's midpoint, and the VDDH
-energy of the rise must agree within 3 % with that of the deck over 150 ns, less leakage and the
-load's share. Run on 2026-12-21 on the second cut with the Liberty of that day's ``make lib``:
+energy. XB must also come within 10 mV of VDDH within 80 ns of the input's midpoint, the length of
+the energy run, and the VDDH energy of the rise must agree within 3 % with that of the deck over
+150 ns, less leakage and the load's share. Run on 2026-12-21 on the second cut with the Liberty of that day's ``make lib``:
 
 =====================  ===========  =================
 figure                 Liberty      plain deck
@@ -212,7 +212,8 @@ solver. The fixture follows a cell only while its netlist stays the same, so a c
 or a new cell writes it again from a Liberty of the current characteriser. It was written again
 when LS_UP_HV_1 joined the library, after the tables of LS_STK_1 and TEMPLATE_DH had been held to
 the files of 0c68a4f once more (525 values, none out of tolerance, at both corners), with the
-timing window lengthened to 40 ns (section "Runs").
+timing window lengthened to 40 ns (section "Runs"). It was written again from the second cut of
+LS_STK_1, whose netlist changed, with the energy run lengthened to 80 ns.
 
 The library will hold ten cells. TEMPLATE_DH and FILL_DH_1 have no inputs, and LS_STK_1,
 LS_UP_HV_1, LS_DN_HV_1 and LS_UP_HV_2 have one input and one output. ISO_LO_1, ISO_HI_1 and
