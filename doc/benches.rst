@@ -49,6 +49,10 @@ transition      load            reason
 2.5 ns          1 fF, 0.3 pF    slowest edge of the Liberty grid
 ==============  ==============  ============================
 
+The edges of each case are 20 ns apart. Pulses, toggling and slower transitions are not judged,
+and short pulses, fast toggling and slower transitions put thin-oxide devices of LS_STK_1 above
+1.32 V.
+
 The ramp cases of LS_STK_1 raise VDD and VDDH together from zero in 1 us with A held low or
 high. The wake cases start both supplies at half their value and raise them in 0.5 us, and the
 start cases raise them from zero in 1 us, with XA or XB (the drains of MP2A and MP2B) started high

@@ -459,3 +459,9 @@ plan with the keepers, and R23 from the schematic study with the keepers.
        at ss_cold and the leak deck at tt_cold (``start-*``). ngspice only warns of a
        ``.nodeset`` or ``.ic`` on a net that the netlist lacks and then starts from its own guess,
        so the log scan now fails a run on that warning (``parse-missing-node``).
+   * - R24
+     - high
+     - Short pulses, fast toggling and slow inputs on A take thin-oxide devices of the extracted
+       LS_STK_1 past 1.32 V.
+     - The documents require edges of A at least 20 ns apart, within 2.5074 ns.
+     - No bench runs these inputs.

@@ -61,15 +61,18 @@ scratch deck, 2026-12-20), so nearly all of the current flows through the keeper
 of LS_STK_1 prints the rule and the figures of the extraction.
 
 The maximum of 1.22 V is the highest VDD at which every thin-oxide device of LS_STK_1 stays
-within 1.32 V on every input edge over the whole range of input transition and load, with the tt,
-ss, ff, sf and fs models at -40 C and at 125 C. On the extraction of the drawn cell at 1.22 V
-the edges reach at most 1.310 V (MN2A vds, ss models at -40 C), and the supply ramps, the wakes
-and the starts from a wrong latch state stay within 1.221 V at all ten corners (``tclsh
+within 1.32 V on every edge of A that comes at least 20 ns after the one before, with transitions
+up to 2.5074 ns and every load of the Liberty range, with the tt, ss, ff, sf and fs models at
+-40 C and at 125 C. On the extraction of the drawn cell at 1.22 V the edges reach at most
+1.310 V (MN2A vds, ss models at -40 C), and the supply ramps, the wakes and the starts from a
+wrong latch state stay within 1.221 V at all ten corners (``tclsh
 tcl/study.tcl -netlist build/extracted/LS_STK_1.spice -corners models -vdd 1.22 -cases all
 cdl/LS_STK_1.cdl``, 2026-12-21, 171 decks judged, none stopped). The schematic reaches 1.314 V
 with the same models (design review R23). 1.23 V was not run on the drawn cell. The kit's own
 1.2 V cells are characterised up to 1.32 V, so a block that runs its core above 1.22 V must not
-use the stacked cells.
+use the stacked cells. Short pulses on A, fast toggling, slower transitions and an input held
+between the rails put thin-oxide devices above 1.32 V, so A must hold each level for at least
+20 ns and switch within 2.5074 ns.
 
 With A held at either level, Y equals A once both supplies have settled, whatever state the latch
 held before. The on stack flips the latch, and the keepers MPQA and MPQB, gated by the stack

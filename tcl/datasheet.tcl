@@ -909,6 +909,10 @@ namespace eval datasheet {
                     set range "from [tcl::mathfunc::min {*}$temps] to [tcl::mathfunc::max {*}$temps] C"
                     set points "at [join [lrange $temps 0 end-1] {, }] and [lindex $temps end] C"
                 }
+                if {![dict exists $prose stress_edges] || [string trim [dict get $prose stress_edges]] eq ""} {
+                    error "[dict get $options -cells]: $cell has no stress_edges"
+                }
+                set edges [dict get $prose stress_edges]
                 set names [dict get $judged names]
                 set at_summary [at_summary $spec $judged $corners]
                 lappend text "The specification also judges vgs, vgd and vds at $supplies, $points with the\
@@ -920,7 +924,7 @@ namespace eval datasheet {
                 if {[dict size $failed] == 0} {
                     lappend text "The limit is met at every point, so the stress proof holds for VDD up to\
                         [dict get $at vdd] V $range, as judged at each corner's own supply and temperature\
-                        and at the points above." ""
+                        and at the points above, for $edges." ""
                 } else {
                     set missed [join [lmap {temp values} $failed {
                         string cat "$temp C (" [join $values {, }] ")"
@@ -934,7 +938,7 @@ namespace eval datasheet {
                     set sentence "The limit is not met at $missed, so the stress proof does not hold for VDD up\
                         to [dict get $at vdd] V $range."
                     if {[llength $held]} {
-                        append sentence " At $vdd it holds at [join $held { and }] only."
+                        append sentence " At $vdd it holds at [join $held { and }] only, for $edges."
                     } else {
                         append sentence " At $vdd it holds at none of the judged temperatures."
                     }

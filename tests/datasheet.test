@@ -280,14 +280,14 @@ test at-met {every point within the limit, one at it} -body {
     set text [lindex [sheet at_met LS_STK_1 -spec spec_slow_worse -spec spec_vmax_met \
         -config $cases/config_vmax.toml] 2]
     list [at_table $text] [at_verdict $text]
-} -result {{{typ_1p20V_25C {-40 C} {1.3200 V} layout met} {typ_1p20V_25C {125 C} {1.2594 V} layout met} {slow_1p08V_125C {-40 C} {1.2900 V} layout met} {slow_1p08V_125C {125 C} {1.2671 V} layout met}} {{The limit is met at every point, so the stress proof holds for VDD up to 1.22 V from -40 to 125 C, as judged at each corner's own supply and temperature and at the points above.}}}
+} -result {{{typ_1p20V_25C {-40 C} {1.3200 V} layout met} {typ_1p20V_25C {125 C} {1.2594 V} layout met} {slow_1p08V_125C {-40 C} {1.2900 V} layout met} {slow_1p08V_125C {125 C} {1.2671 V} layout met}} {{The limit is met at every point, so the stress proof holds for VDD up to 1.22 V from -40 to 125 C, as judged at each corner's own supply and temperature and at the points above, for edges of A at least 20 ns apart.}}}
 
 # 1.3201 V at slow and -40 C is just past the limit
 test at-cold {the cold end past the limit at both corners} -body {
     set text [lindex [sheet at_cold LS_STK_1 -spec spec_slow_worse -spec spec_vmax_cold \
         -config $cases/config_vmax.toml] 2]
     list [lmap row [at_table $text] {lindex $row end}] [at_verdict $text]
-} -result {{{not met} met {not met} met} {{The limit is not met at -40 C (typ_1p20V_25C 1.4591 V, slow_1p08V_125C 1.3201 V), so the stress proof does not hold for VDD up to 1.22 V from -40 to 125 C. At VDD 1.22 V it holds at 125 C only.}}}
+} -result {{{not met} met {not met} met} {{The limit is not met at -40 C (typ_1p20V_25C 1.4591 V, slow_1p08V_125C 1.3201 V), so the stress proof does not hold for VDD up to 1.22 V from -40 to 125 C. At VDD 1.22 V it holds at 125 C only, for edges of A at least 20 ns apart.}}}
 
 test at-both-ends {both ends past the limit somewhere} -body {
     at_verdict [lindex [sheet at_both_ends LS_STK_1 -spec spec_slow_worse -spec spec_vmax_none \
@@ -298,7 +298,7 @@ test at-one-temperature {rows at one temperature state that temperature alone} -
     set text [lindex [sheet at_hot LS_STK_1 -spec spec_slow_worse -spec spec_vmax_hot \
         -config $cases/config_vmax_hot.toml] 2]
     list [llength [at_table $text]] [regexp -inline {judges vgs, vgd and vds at [^(]*} $text] [at_verdict $text]
-} -result {2 {{judges vgs, vgd and vds at VDD 1.22 V and VDDH 2.44 V, at 125 C with the models of each corner, against 1.32 V }} {{The limit is met at every point, so the stress proof holds for VDD up to 1.22 V at 125 C, as judged at each corner's own supply and temperature and at the points above.}}}
+} -result {2 {{judges vgs, vgd and vds at VDD 1.22 V and VDDH 2.44 V, at 125 C with the models of each corner, against 1.32 V }} {{The limit is met at every point, so the stress proof holds for VDD up to 1.22 V at 125 C, as judged at each corner's own supply and temperature and at the points above, for edges of A at least 20 ns apart.}}}
 
 # inputs that must fail, each leaving no datasheet
 
@@ -389,6 +389,8 @@ foreach {name cell options pattern} {
         {datasheet: */config_vmax_garbled.toml:*: unreadable at: at = {vdd = 1.22, vddh = 2.44, temp = \[-40, cold\]}}
     config-missing-stacked LS_STK_1 {-spec spec_typ_worse -config tests/cases/datasheet/no_such.toml}
         {datasheet: */no_such.toml: no such file}
+    at-no-edges LS_STK_1 {-spec spec_slow_worse -spec spec_vmax_met -config tests/cases/datasheet/config_vmax.toml -cells tests/cases/datasheet/cells_no_edges.tcl}
+        {datasheet: */cells_no_edges.tcl: LS_STK_1 has no stress_edges}
 } {
     test fail-$name "the datasheet fails and is not written: $name" -body {
         lassign [sheet fail_$name $cell {*}$options] status output text

@@ -1,5 +1,6 @@
 # per-cell prose of the datasheets, read by tcl/datasheet.tcl
 # stress names the cell's stress bench, or none for a cell without devices
+# stress_edges bounds the input edges of the stress proof, needed where the proof is judged at the maximum supply
 
 dict set cells TEMPLATE_DH {
     function {TEMPLATE_DH is the empty double-height cell on which the library is drawn, with the VSS and VDD rails, the VDDH well island and their ties but no transistors.}
@@ -9,8 +10,9 @@ dict set cells TEMPLATE_DH {
 
 dict set cells LS_STK_1 {
     function {LS_STK_1 shifts A, which swings from VSS to VDD, to Y, which swings from VDD to VDDH at twice VDD, with thin-oxide devices only. After each edge the latch node that goes high settles to VDDH over about 30 ns, and the energy figures include that time (doc/characterisation.rst).}
-    supplies {VDD may lie between 1.08 and 1.22 V with VDDH at twice VDD (doc/supplies.rst). VDD must be present whenever VDDH is, and VDDH must follow twice VDD while both rise and fall, because with VDDH up and VDD absent the thin-oxide devices see VDDH across a single gate oxide.}
+    supplies {VDD may lie between 1.08 and 1.22 V with VDDH at twice VDD (doc/supplies.rst). VDD must be present whenever VDDH is, and VDDH must follow twice VDD while both rise and fall, because with VDDH up and VDD absent the thin-oxide devices see VDDH across a single gate oxide. A must switch within 2.5074 ns and hold each level for at least 20 ns. Short pulses, fast toggling, slower edges and an input held between the rails put thin-oxide devices above 1.32 V.}
     stress stress_LS_STK_1
+    stress_edges {edges of A at least 20 ns apart with transitions up to 2.5074 ns}
 }
 
 dict set cells LS_UP_HV_1 {

@@ -8,6 +8,7 @@ dict set cells LS_STK_1 {
     function {LS_STK_1 is the test entry of a cell with a stress bench.}
     supplies {LS_STK_1 takes VDD before VDDH.}
     stress stress_LS_STK_1
+    stress_edges {edges of A at least 20 ns apart}
 }
 
 dict set cells LS_UP_HV_1 {
